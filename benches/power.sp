@@ -1,0 +1,14 @@
+* ============================================================================
+* power.sp  supply current and start-up after a supply ramp
+* ============================================================================
+.include benches/tile_fixture.sp
+
+Vdd   vdd  0  pwl(0 0 10u {vdd})
+Iin   vcm  src  dc 0
+
+.option method=gear reltol=1e-4
+.control
+tran 0.1u 400u 0 0.5u
+write power.raw i(vdd)
+.endc
+.end

@@ -1,0 +1,121 @@
+* ============================================================================
+* bias.sp  UT/Rb reference, tail DACs and class-AB bias
+* ============================================================================
+*
+* The V-to-I amplifier's input pair is ratioed 1:8 and runs in weak
+* inversion on a tail taken from IREF, so its built-in offset n*UT*ln(8) is
+* the PTAT voltage that the loop forces across Rb. I0 = n*UT*ln(8)/Rb.
+
+* ----------------------------------------------------------------------------
+* V-to-I core
+* ----------------------------------------------------------------------------
+* go is the amplifier output and g the gate of the Rb driver. The parent ties
+* them, so that a loop bench can open the loop between the two ports.
+.subckt bias_core iref go g vdd vss
+
+* IREF mirror and tail
+XMR    iref iref vss  vss  sg13_lv_nmos w=2u  l=8u  m=2   $ 1 uA sunk
+XMT    pb   iref vss  vss  sg13_lv_nmos w=2u  l=8u        $ 0.5 uA
+XMPB   pb   pb   vdd  vdd  sg13_lv_pmos w=4u  l=4u        $ tail diode
+XMPT   cs   pb   vdd  vdd  sg13_lv_pmos w=4u  l=4u        $ tail 0.5 uA
+
+* ratioed pair, weak inversion, body on the common source
+XMA    n2   y    cs   cs   sg13_lv_pmos w=8u  l=2u        $ 1 unit
+XMB    n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u  m=8   $ 8 units, ln(8)
+
+* symmetrical OTA loads, long for gain
+XMN1   n1   n1   vss  vss  sg13_lv_nmos w=8u  l=8u
+XMN3   go   n1   vss  vss  sg13_lv_nmos w=8u  l=8u
+XMN2   n2   n2   vss  vss  sg13_lv_nmos w=8u  l=8u
+XMN4   pd   n2   vss  vss  sg13_lv_nmos w=8u  l=8u
+XMPD   pd   pd   vdd  vdd  sg13_lv_pmos w=8u  l=8u        $ density of MP0
+XMP5   go   pd   vdd  vdd  sg13_lv_pmos w=8u  l=8u
+
+* Rb driver and return diode
+* Rb returns to a diode rather than to vss, and the unit side of the pair
+* senses the diode. This lifts the pair by one NMOS Vgs, which the loads
+* need at 1.08 V and 0 C, and puts the driver's drain near the output pins.
+XMP0   x    g    vdd  vdd  sg13_lv_pmos w=8u  l=4u        $ 4 mirror units, I0
+XRB    x    y    vss       rhigh        w=0.5u l=47u      $ Rb, 152 kohm
+XMY    y    y    vss  vss  sg13_lv_nmos w=4u  l=4u        $ I0 return
+
+* wire loads, estimated, dropped by the drawn cell
+CWX    x    vss  5f
+CWY    y    vss  5f
+CWCS   cs   vss  3f
+CWGO   go   vss  5f
+.ends bias_core
+
+* ----------------------------------------------------------------------------
+* mirror cell
+* ----------------------------------------------------------------------------
+* k is the cell current in mirror units. The switch stays in the drain so that
+* the gate load on g does not change with the code.
+.subckt bias_cell g en out vdd vss k=4
+XMP    d    g    vdd  vdd  sg13_lv_pmos w={k*2e-6} l=4u    $ k mirror units
+XMS    d    en   out  vss  sg13_lv_nmos w=0.5u l=4u        $ long, leaks at 70 C
+.ends bias_cell
+
+* ----------------------------------------------------------------------------
+* 4-bit tail DAC
+* ----------------------------------------------------------------------------
+.subckt bias_dac g b3 b2 b1 b0 out vdd vss k=4
+X0     g    b0   out  vdd  vss  bias_cell k={k}            $ bit 0
+X1A    g    b1   out  vdd  vss  bias_cell k={k}            $ bit 1
+X1B    g    b1   out  vdd  vss  bias_cell k={k}
+X2A    g    b2   out  vdd  vss  bias_cell k={k}            $ bit 2
+X2B    g    b2   out  vdd  vss  bias_cell k={k}
+X2C    g    b2   out  vdd  vss  bias_cell k={k}
+X2D    g    b2   out  vdd  vss  bias_cell k={k}
+X3A    g    b3   out  vdd  vss  bias_cell k={k}            $ bit 3
+X3B    g    b3   out  vdd  vss  bias_cell k={k}
+X3C    g    b3   out  vdd  vss  bias_cell k={k}
+X3D    g    b3   out  vdd  vss  bias_cell k={k}
+X3E    g    b3   out  vdd  vss  bias_cell k={k}
+X3F    g    b3   out  vdd  vss  bias_cell k={k}
+X3G    g    b3   out  vdd  vss  bias_cell k={k}
+X3H    g    b3   out  vdd  vss  bias_cell k={k}
+.ends bias_dac
+
+* ----------------------------------------------------------------------------
+* mirrors on the driver gate
+* ----------------------------------------------------------------------------
+* One mirror unit is a quarter of I0, 0.12 uA at tt. The parameters count
+* mirror units per LSB (lsb_t1, lsb_t23, lsb_t4) and per class-AB output
+* (unit_q).
+.subckt bias_mirrors g nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4
++ vdd vss lsb_t1=4 lsb_t23=4 lsb_t4=4 unit_q=4
+
+* tails, code N on t1 to t3, code N0 on t4
+XDT1   g nf3 nf2 nf1 nf0 t1 vdd vss bias_dac k={lsb_t1}   $ summer
+XDT2   g nf3 nf2 nf1 nf0 t2 vdd vss bias_dac k={lsb_t23}  $ CV2
+XDT3   g nf3 nf2 nf1 nf0 t3 vdd vss bias_dac k={lsb_t23}  $ CV3
+XDT4   g nd3 nd2 nd1 nd0 t4 vdd vss bias_dac k={lsb_t4}   $ CV4
+
+* class-AB bias, switch held on to match the tail cells
+XQ1    g    vdd  q1   vdd  vss  bias_cell k={unit_q}
+XQ2    g    vdd  q2   vdd  vss  bias_cell k={unit_q}
+XQ3    g    vdd  q3   vdd  vss  bias_cell k={unit_q}
+XQ4    g    vdd  q4   vdd  vss  bias_cell k={unit_q}
+
+* wire loads, estimated, dropped by the drawn cell
+CWG    g    vss  100f                                      $ gate bus, 64 cells
+CWT1   t1   vss  20f
+CWT2   t2   vss  20f
+CWT3   t3   vss  20f
+CWT4   t4   vss  20f
+CWQ1   q1   vss  20f
+CWQ2   q2   vss  20f
+CWQ3   q3   vss  20f
+CWQ4   q4   vss  20f
+.ends bias_mirrors
+
+* ----------------------------------------------------------------------------
+* bias
+* ----------------------------------------------------------------------------
+.subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4
++ vdd vss lsb_t1=4 lsb_t23=4 lsb_t4=4 unit_q=4
+XCORE  iref g    g    vdd  vss  bias_core
+XMIR   g nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
++      bias_mirrors lsb_t1={lsb_t1} lsb_t23={lsb_t23} lsb_t4={lsb_t4} unit_q={unit_q}
+.ends bias

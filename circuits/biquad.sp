@@ -1,0 +1,63 @@
+* ============================================================================
+* biquad.sp  lontar-biquad current-mode filter tile
+* ============================================================================
+* Two-integrator loop of four conveyors. f0 = N/(15 R C), Q = (N/N0)(Rd/R).
+* Currents count out of a Z port or into in.
+
+.subckt biquad in lp bp hp br ap nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 vcm iref vdd vss
+
+* ----------------------------------------------------------------------------
+* bias
+* ----------------------------------------------------------------------------
+XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss  bias
++    lsb_t1=1 lsb_t23=1 lsb_t4=1 unit_q=0.5833       $ 0.12 uA per code step, iq 0.07 uA
+
+* ----------------------------------------------------------------------------
+* CV1, summing conveyor
+* ----------------------------------------------------------------------------
+* h = -(i_in + i_lp + i_d + i_t) leaves each of the four copies.
+XCV1 vcm in v1 hp br ap t1 q1 vdd vss  summer
+XRt  in vcm vss  rhigh w=0.5u l=8.395u               $ Rt = R/2, 27.5 kohm
+XC1  v1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
+
+* ----------------------------------------------------------------------------
+* CV2, first integrator driver
+* ----------------------------------------------------------------------------
+XCV2 v1 x2 v2 bp bp nf3 nf2 nf1 nf0 gp2 gn2 t2 q2 vdd vss  ccii
+XR2  x2 vcm vss  rhigh w=0.5u l=16.89u               $ R, 55 kohm
+XC2  v2 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V2
+
+* band-pass tap t = 0.05 into the summing node
+* Both outputs feed X1, so each unit carries 1/40 of a main unit's current.
+XTAP gp2 gn2 in in in nf3 nf2 nf1 nf0 vdd vss  csn
++    wnu=0.3u lnu=42u wpu=0.6u lpu=5.5u
+
+* ----------------------------------------------------------------------------
+* CV3, second integrator driver
+* ----------------------------------------------------------------------------
+XCV3 v2 x3 lp in in nf3 nf2 nf1 nf0 gp3 gn3 t3 q3 vdd vss  ccii
+XR3  x3 vcm vss  rhigh w=0.5u l=16.89u               $ R, 55 kohm
+
+* BR and AP copies of i_lp
+XCP3 gp3 gn3 br ap ap nf3 nf2 nf1 nf0 vdd vss  csn
+
+* ----------------------------------------------------------------------------
+* CV4, damping
+* ----------------------------------------------------------------------------
+XCV4 v1 in ap nd3 nd2 nd1 nd0 t4 q4 vcm vdd vss  dpr
+
+* ----------------------------------------------------------------------------
+* wire load estimate
+* ----------------------------------------------------------------------------
+Cw1  in  vss 60f
+Cw2  v1  vss 40f
+Cw3  v2  vss 40f
+Cw4  x2  vss 20f
+Cw5  x3  vss 20f
+Cw6  lp  vss 20f
+Cw7  bp  vss 20f
+Cw8  hp  vss 20f
+Cw9  br  vss 30f
+Cw10 ap  vss 40f
+
+.ends biquad

@@ -1,0 +1,7 @@
+* ============================================================================
+* ccii.sp  programmable conveyor: core and one current summing network
+* ============================================================================
+.subckt ccii y x z1 zp2 zn2 b3 b2 b1 b0 gp gn itail iq vdd vss
+XCORE y  x  gp gn itail iq vdd vss                   ccii_core
+XCSN  gp gn z1 zp2 zn2 b3 b2 b1 b0 vdd vss            csn
+.ends ccii

@@ -1,0 +1,120 @@
+* ============================================================================
+* ccii_core.sp  conveyor core: Y-to-X follower and class-AB X stage
+* ============================================================================
+.subckt ccii_core y x gp gn itail iq vdd vss
+
+* ----------------------------------------------------------------------------
+* tail, four times the itail pin
+* ----------------------------------------------------------------------------
+XMT0  itail  itail  vss    vss  sg13_lv_nmos  w=2u    l=4u          $ pin diode
+XMT1  tail   itail  vss    vss  sg13_lv_nmos  w=2u    l=4u    m=4   $ tail, 4x pin
+
+* ----------------------------------------------------------------------------
+* input pair and mirror load
+* ----------------------------------------------------------------------------
+XM1   d1     x      tail   vss  sg13_lv_nmos  w=10u   l=1u          $ feedback side
+XM2   gp     y      tail   vss  sg13_lv_nmos  w=10u   l=1u          $ output side
+XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load diode
+XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load, drives gp
+
+* ----------------------------------------------------------------------------
+* floating class-AB control
+* ----------------------------------------------------------------------------
+* Each gate drive is set by a translinear loop of a three-unit replica and
+* an ab device. A unit idles near iq at tt.
+XMQ0  iq     iq     vss    vss  sg13_lv_nmos  w=2u    l=8u          $ pin diode
+XMQ1  vbp    iq     vss    vss  sg13_lv_nmos  w=2u    l=8u          $ P stack sink
+XMQ2  gn     iq     vss    vss  sg13_lv_nmos  w=2u    l=8u          $ floating sink
+
+XPR   pr     pr     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u m=3   $ P replica, 3 units
+XPAR  vbp    vbp    pr     vdd  sg13_lv_pmos  w=2u    l=2u          $ P ab replica
+XPS1  vbn    pr     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u m=3   $ N stack source
+XPS2  gp     pr     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u m=3   $ floating source
+
+XNAR  vbn    vbn    nr     vss  sg13_lv_nmos  w=1u    l=2u          $ N ab replica
+XNR   nr     nr     vss    vss  sg13_lv_nmos  w=4u    l=14u   m=3   $ N replica, 3 units
+
+XMNA  gp     vbn    gn     vss  sg13_lv_nmos  w=1u    l=2u          $ floating N
+XMPA  gn     vbp    gp     vdd  sg13_lv_pmos  w=2u    l=2u          $ floating P
+
+* ----------------------------------------------------------------------------
+* N cascode bias, tracks the N units
+* ----------------------------------------------------------------------------
+* vcn is two diode drops, so the N units sit near Vgs at every corner
+* and signal level. The csn derives its own vcn from identical devices. The
+* filter cap keeps the leg's signal off the cascode gates near fu, where it
+* would couple back into gp and gn through the unit drains and cost 5 deg.
+XNL   dl     gn     vss    vss  sg13_lv_nmos  w=2u    l=14u         $ half unit
+XPLD  dl     dl     vdd    vdd  sg13_lv_pmos  w=1u    l=4u          $ leg mirror diode
+XPLM  vcn    dl     vdd    vdd  sg13_lv_pmos  w=1u    l=4u          $ leg mirror out
+XDB2  vcn    vcn    vb1    vss  sg13_lv_nmos  w=1u    l=4u          $ cascode density
+XDB1  vb1    vb1    vss    vss  sg13_lv_nmos  w=2u    l=14u         $ unit density
+XCN   vss    vcn    vss    vss  sg13_lv_nmos  w=8u    l=8u          $ leg filter cap
+
+* ----------------------------------------------------------------------------
+* P cascode bias, tracks the P units
+* ----------------------------------------------------------------------------
+* vcp sits two diode drops below vdd, the upper one 4x below the cascode
+* density, so the P units keep about Vsg - 50 mV and Z can reach VCM + 0.1 V
+* at the slow corner.
+XPL   el     gp     vdd    vdd  sg13_lv_pmos  w=6u    l=2.75u       $ half unit
+XNLD  el     el     vss    vss  sg13_lv_nmos  w=1u    l=4u          $ leg mirror diode
+XNLM  vcp    el     vss    vss  sg13_lv_nmos  w=1u    l=4u          $ leg mirror out
+XDP2  vcp    vcp    vp1    vdd  sg13_lv_pmos  w=4u    l=1u          $ cascode density / 4
+XDP1  vp1    vp1    vdd    vdd  sg13_lv_pmos  w=6u    l=2.75u       $ unit density
+XCP   vdd    vcp    vdd    vdd  sg13_lv_pmos  w=5u    l=5u          $ leg filter cap
+
+* ----------------------------------------------------------------------------
+* X stage, P half: 15 units, cascode on vcp
+* ----------------------------------------------------------------------------
+* Two fingers halve the unit drain area on spx, whose pole sits near 4 fu.
+* The csn units use the same layout so that both match.
+XPX01 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX02 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX03 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX04 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX05 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX06 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX07 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX08 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX09 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX10 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX11 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX12 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX13 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX14 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPX15 spx    gp     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u ng=2
+XPXC  x      vcp    spx    vdd  sg13_lv_pmos  w=1u    l=0.5u  m=15  $ cascode, small for spx
+
+* ----------------------------------------------------------------------------
+* X stage, N half: 15 units, cascode on vcn
+* ----------------------------------------------------------------------------
+XNX01 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX02 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX03 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX04 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX05 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX06 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX07 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX08 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX09 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX10 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX11 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX12 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX13 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX14 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNX15 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
+XNXC  x      vcn    snx    vss  sg13_lv_nmos  w=2u    l=4u    m=15  $ cascode
+
+* ----------------------------------------------------------------------------
+* estimated wire loads, dropped in the drawn cell
+* ----------------------------------------------------------------------------
+CWX   x      vss    10f
+CWGP  gp     vss    10f
+CWGN  gn     vss    10f
+CWSP  spx    vss    5f
+CWSN  snx    vss    5f
+CWVC  vcn    vss    3f
+CWVP  vcp    vss    3f
+
+.ends ccii_core

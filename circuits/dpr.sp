@@ -1,0 +1,26 @@
+* ============================================================================
+* dpr.sp  digitally programmable damping conveyor
+* ============================================================================
+* The damping current i_d = (N0/15) V(y)/Rd leaves z. Its inverted copy
+* leaves ap through the class-AB inverter.
+
+.subckt dpr y z ap b3 b2 b1 b0 itail iq vcm vdd vss
+
+* ----------------------------------------------------------------------------
+* conveyor
+* ----------------------------------------------------------------------------
+XCV  y x z zp zn b3 b2 b1 b0 gp gn itail iq vdd vss  ccii
+XRd  x vcm vss  rhigh w=0.5u l=16.89u                $ Rd = R, 55 kohm
+
+* ----------------------------------------------------------------------------
+* inverted copy for AP
+* ----------------------------------------------------------------------------
+XINV zp zn ap vdd vss  zinv
+
+* ----------------------------------------------------------------------------
+* wire load estimate
+* ----------------------------------------------------------------------------
+Cwx  x  vss 20f
+Cwz  z  vss 10f
+
+.ends dpr

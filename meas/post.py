@@ -1,0 +1,209 @@
+# ---------------------------------------------------------------------------
+# post.py  post steps of the sign-off benches
+# ---------------------------------------------------------------------------
+"""Reads a bench's raw files in $SIGNOFF_DIR and prints its figures.
+
+    SIGNOFF_DIR=run python3 -m meas.post bode
+
+Figures go to stdout as 'name = value'. Any fault in the input, any
+measurement that cannot be made and any figure outside its sanity range
+stops the step with a message on stderr and a non-zero exit, before a
+single figure is printed. The thd bench alone prints its figures first and
+then fails when the input amplitude is off its nominal.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasurementError, biquad, loop, power, rawfile, thd
+
+# ---------------------------------------------------------------------------
+# bench settings
+# ---------------------------------------------------------------------------
+RAMP_END        = 10e-6    # s, supply ramp of the power bench
+INPUT_PEAK      = 100.0    # nA, thd stimulus
+INPUT_TOLERANCE = 0.02     # relative to INPUT_PEAK
+FIGURE_FORMAT   = ".6g"
+
+# Bounds so wide that only garbage falls outside: a wrong unit, a dead vector.
+SANITY = (                   # figure pattern, lowest, highest
+    (r"f0_(n\d+_)?khz",          1e-2,   1e5),
+    (r"f0_cross_khz",            1e-2,   1e5),
+    (r"q",                       1e-2,   1e2),
+    (r"gain_(lp|bp|hp|br|ap)",   1e-9,   1e3),
+    (r"response_error",          0.0,    1e3),
+    (r"error_(lp|bp|hp|br|ap)",  0.0,    1e3),
+    (r"ratio_(worst|n\d\d)",     1e-2,   1e2),
+    (r"thd_db",                  -300,   40),
+    (r"in_peak_na",              1e-3,   1e6),
+    (r"idd_ua",                  1e-3,   1e5),
+    (r"settle_us",               0.0,    1e6),
+    (r"pm(_\w+)?_deg",           -180,   180),
+    (r"fu(_\w+)?_mhz",           1e-9,   1e4),
+)
+
+
+class BenchFailure(MeasurementError):
+    """A bench whose figures were measured and printed, but that fails."""
+
+
+# ---------------------------------------------------------------------------
+# input
+# ---------------------------------------------------------------------------
+def _plot(directory, name, analysis):
+    path = directory / name
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    return rawfile.read_plot(path, analysis)
+
+
+def _ratio(plot, numerator, denominator):
+    bottom = plot.vector(denominator)
+    if np.any(bottom == 0):
+        raise MeasurementError(
+            f"{plot.path}: '{denominator}' is zero at some points")
+    return plot.vector(numerator) / bottom
+
+
+# ---------------------------------------------------------------------------
+# benches
+# ---------------------------------------------------------------------------
+def bode(directory):
+    plot = _plot(directory, "bode.raw", "ac")
+    freq = plot.scale
+    responses = {name: _ratio(plot, f"i(v{name})", "i(vin)")
+                 for name in biquad.OUTPUTS}
+    f0, q = biquad.pole(freq, responses["bp"])
+    cross = biquad.crossing(freq, responses["hp"], responses["lp"])
+    gains = biquad.gains(freq, responses, f0)
+    errors = biquad.response_errors(freq, responses, f0, q)
+    figures = [("f0_khz", f0 / 1e3), ("q", q), ("f0_cross_khz", cross / 1e3)]
+    figures += [(f"gain_{name}", gains[name]) for name in biquad.OUTPUTS]
+    figures += [("response_error", max(errors.values()))]
+    figures += [(f"error_{name}", errors[name]) for name in biquad.OUTPUTS]
+    return figures
+
+
+def codes(directory):
+    f0 = {}
+    for n in biquad.CODES:
+        plot = _plot(directory, f"codes_{n:02d}.raw", "ac")
+        bp = _ratio(plot, "i(vbp)", "i(vin)")
+        try:
+            f0[n], _ = biquad.pole(plot.scale, bp)
+        except MeasurementError as error:
+            raise MeasurementError(f"{plot.path}: {error}")
+    worst, ratios = biquad.ratio_worst(f0)
+    figures = [("f0_n1_khz", f0[1] / 1e3), ("ratio_worst", worst)]
+    figures += [(f"ratio_n{n:02d}", ratios[n]) for n in sorted(ratios)]
+    figures += [(f"f0_n{n:02d}_khz", f0[n] / 1e3) for n in sorted(ratios)]
+    return figures
+
+
+def thd_bench(directory):
+    plot = _plot(directory, "thd.raw", "tran")
+    thd_db, peak = thd.thd(plot.scale, plot.vector("i(vin)"),
+                           plot.vector("i(vlp)"))
+    return [("thd_db", thd_db), ("in_peak_na", peak * 1e9)]
+
+
+def thd_check(figures):
+    peak = dict(figures)["in_peak_na"]
+    if abs(peak / INPUT_PEAK - 1) > INPUT_TOLERANCE:
+        raise BenchFailure(
+            f"input peak {peak:.4g} nA is outside {INPUT_PEAK:g} nA "
+            f"+- {100 * INPUT_TOLERANCE:g}%: THD judged at the wrong level")
+
+
+def power_bench(directory):
+    plot = _plot(directory, "power.raw", "tran")
+    idd, settle = power.supply(plot.scale, -plot.vector("i(vdd)"), RAMP_END)
+    return [("idd_ua", idd * 1e6), ("settle_us", settle * 1e6)]
+
+
+def loop_bench(directory):
+    ccii   = _plot(directory, "loop_ccii.raw", "ac")
+    summer = _plot(directory, "loop_summer.raw", "ac")
+    bias   = _plot(directory, "loop_bias.raw", "ac")
+    margins = {
+        "":        loop.follower_phase_margin(ccii.scale,
+                                              _ratio(ccii, "v(xc)", "v(yc)")),
+        "_summer": loop.follower_phase_margin(summer.scale,
+                                              _ratio(summer, "v(xs)", "v(ys)")),
+        "_bias":   loop.phase_margin(bias.scale,
+                                     -_ratio(bias, "v(bret)", "v(binj)")),
+    }
+    figures = [(f"pm{key}_deg", pm) for key, (pm, _) in margins.items()]
+    figures += [(f"fu{key}_mhz", fu / 1e6) for key, (_, fu) in margins.items()]
+    return figures
+
+
+BENCHES = {
+    "bode":  (bode,        None),
+    "codes": (codes,       None),
+    "thd":   (thd_bench,   thd_check),
+    "power": (power_bench, None),
+    "loop":  (loop_bench,  None),
+}
+
+
+# ---------------------------------------------------------------------------
+# output
+# ---------------------------------------------------------------------------
+def check_sanity(figures):
+    for name, value in figures:
+        ranges = [(low, high) for pattern, low, high in SANITY
+                  if re.fullmatch(pattern, name)]
+        if len(ranges) != 1:
+            raise MeasurementError(f"figure '{name}' has no sanity range")
+        low, high = ranges[0]
+        if not np.isfinite(value) or not low <= value <= high:
+            raise MeasurementError(
+                f"{name} = {value:{FIGURE_FORMAT}} is outside its sanity "
+                f"range {low:g} to {high:g}")
+
+
+def run(bench, directory):
+    """Measure a bench and return its figures, or raise."""
+    if bench not in BENCHES:
+        raise MeasurementError(
+            f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
+    measure, _ = BENCHES[bench]
+    figures = measure(Path(directory))
+    check_sanity(figures)
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m meas.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print(f"post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = run(bench, directory)
+    except MeasurementError as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:{FIGURE_FORMAT}}")
+    sys.stdout.flush()
+    _, check = BENCHES[bench]
+    if check is not None:
+        try:
+            check(figures)
+        except BenchFailure as error:
+            print(f"post {bench}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,293 @@
+# ---------------------------------------------------------------------------
+# test_biquad.py  f0, Q, gains and response error on analytic biquads
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+from scipy import signal
+
+from meas import MeasurementError
+from meas.biquad import (crossing, gains, pole, ratio_worst, response_error,
+                         response_errors)
+
+# ---------------------------------------------------------------------------
+# analytic biquads
+# ---------------------------------------------------------------------------
+F0       = 150e3
+Q_VALUES = (0.1125, 1.0)
+LIMIT    = 0.25          # function row
+
+
+def deck_grid():
+    """10 Hz to 100 MHz, 50 points a decade, as the decks sweep."""
+    return np.logspace(1, 8, 351)
+
+
+def tight_grid(f0):
+    """From f0/10 to 100 f0, 50 points a decade."""
+    return f0 / 10 * np.logspace(0, 3, 151)
+
+
+def numerators(w0, q):
+    return {
+        "lp": [w0 ** 2],
+        "bp": [w0, 0],
+        "hp": [1, 0, 0],
+        "br": [1, 0, w0 ** 2],
+        "ap": [1, -w0 / q, w0 ** 2],
+    }
+
+
+def responses(freq, f0, q, sign=-1, denominator=None, extra=None):
+    """sign * H of the five outputs by scipy.signal.freqs."""
+    w0 = 2 * np.pi * f0
+    a = [1, w0 / q, w0 ** 2] if denominator is None else denominator
+    result = {}
+    for name, b in numerators(w0, q).items():
+        if extra and name in extra:
+            b = extra[name]
+        _, h = signal.freqs(b, a, worN=2 * np.pi * freq)
+        result[name] = sign * h
+    return result
+
+
+def pole_frequency(denominator):
+    """|p| of the complex pole pair of a denominator in s (rad/s)."""
+    roots = np.roots(denominator)
+    pair = roots[np.abs(roots.imag) > 1e-9 * np.abs(roots)]
+    assert pair.size == 2
+    return abs(pair[0]) / (2 * np.pi)
+
+
+# ---------------------------------------------------------------------------
+# ideal responses
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("f0", [9.64e3, F0])
+@pytest.mark.parametrize("grid", ["tight", "deck"])
+@pytest.mark.parametrize("q", Q_VALUES)
+@pytest.mark.parametrize("sign", [-1, 1], ids=["inverted", "non-inverted"])
+def test_pole_of_ideal(f0, grid, q, sign):
+    freq = tight_grid(f0) if grid == "tight" else deck_grid()
+    h = responses(freq, f0, q, sign)
+    f0_measured, q_measured = pole(freq, h["bp"])
+    assert f0_measured == pytest.approx(f0, rel=5e-3)
+    assert q_measured == pytest.approx(q, rel=5e-3)
+    assert crossing(freq, h["hp"], h["lp"]) == pytest.approx(f0, rel=5e-3)
+    error = response_error(freq, h, f0_measured, q_measured)
+    if sign == -1:
+        assert error < 1e-3
+    else:
+        assert error > 2 * LIMIT
+
+
+@pytest.mark.parametrize("q", Q_VALUES)
+def test_gains_of_ideal(q):
+    freq = deck_grid()
+    h = responses(freq, F0, q)
+    points = {"lp": F0 / 20, "bp": F0, "hp": 5 * F0, "br": F0 / 20,
+              "ap": F0 / 20}
+    expected = {name: abs(responses(np.array([at]), F0, q)[name][0])
+                for name, at in points.items()}
+    measured = gains(freq, h, pole(freq, h["bp"])[0])
+    for name in points:
+        assert measured[name] == pytest.approx(expected[name], rel=1e-3)
+    assert measured["bp"] == pytest.approx(q, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# non-ideal loops: the crossing misses the pole, BP finds it
+# ---------------------------------------------------------------------------
+def lossy_bp_integrator(w0, q, loss):
+    """Integrator before BP with a pole at loss * w0."""
+    a = [1, w0 * (loss + 1 / q), w0 ** 2]
+    extra = {"bp": [w0, 0], "hp": [1, loss * w0, 0]}
+    return a, extra
+
+
+def lossy_lp_integrator(w0, q, loss):
+    """Integrator before LP with a pole at loss * w0."""
+    a = [1, w0 * (loss + 1 / q), w0 ** 2 * (1 + loss / q)]
+    extra = {"bp": [w0, loss * w0 ** 2], "hp": [1, loss * w0, 0]}
+    return a, extra
+
+
+def delayed_damping(w0, q, lag):
+    """Damping path with a first-order lag of time constant lag / w0."""
+    tau = lag / w0
+    a = [tau, 1, w0 ** 2 * tau + w0 / q, w0 ** 2]
+    extra = {"lp": [w0 ** 2 * tau, w0 ** 2], "bp": [w0 * tau, w0, 0],
+             "hp": [tau, 1, 0, 0]}
+    return a, extra
+
+
+@pytest.mark.parametrize("case, size, miss", [
+    (lossy_bp_integrator, 0.2,  0.009),
+    (lossy_lp_integrator, 0.05, 0.02),
+    (delayed_damping,     0.05, 0.02),
+], ids=["lossy-bp-integrator", "lossy-lp-integrator", "delayed-damping"])
+def test_band_pass_finds_the_pole(case, size, miss):
+    freq = deck_grid()
+    w0 = 2 * np.pi * F0
+    a, extra = case(w0, 1.0, size)
+    h = responses(freq, F0, 1.0, denominator=a, extra=extra)
+    expected = pole_frequency(a)
+    f0_measured, _ = pole(freq, h["bp"])
+    assert f0_measured == pytest.approx(expected, rel=5e-3)
+    assert abs(crossing(freq, h["hp"], h["lp"]) / expected - 1) > miss
+
+
+# ---------------------------------------------------------------------------
+# faults that the function row must fail
+# ---------------------------------------------------------------------------
+def measured_error(h, window=(0.1, 2.0)):
+    freq = deck_grid()
+    f0, q = pole(freq, h["bp"])
+    return response_error(freq, h, f0, q, window)
+
+
+def test_swapped_lp_and_hp_fails():
+    h = responses(deck_grid(), F0, 1.0)
+    h["lp"], h["hp"] = h["hp"], h["lp"]
+    assert measured_error(h) > LIMIT
+
+
+@pytest.mark.parametrize("output", ["lp", "bp", "hp", "br", "ap"])
+def test_sign_error_fails(output):
+    h = responses(deck_grid(), F0, 1.0)
+    h[output] = -h[output]
+    assert measured_error(h) > LIMIT
+
+
+def test_missing_notch_fails():
+    freq = deck_grid()
+    h = responses(freq, F0, 1.0)
+    h["br"] = h["hp"]
+    assert measured_error(h) > LIMIT
+    w0 = 2 * np.pi * F0
+    shallow = responses(freq, F0, 1.0, extra={"br": [1, 0.5 * w0, w0 ** 2]})
+    assert measured_error(shallow) > LIMIT
+
+
+@pytest.mark.parametrize("output", ["lp", "hp"])
+def test_gain_error_of_25_percent_fails(output):
+    h = responses(deck_grid(), F0, 1.0)
+    h[output] = 1.25 * h[output]
+    assert measured_error(h) > LIMIT
+
+
+@pytest.mark.parametrize("output", ["bp", "br", "ap"])
+def test_gain_error_on_unit_outputs_sits_at_the_limit(output):
+    """At Q = 1 these peak at 1 or below, so 25% reads 0.25 at most."""
+    freq = deck_grid()
+    h = responses(freq, F0, 1.0)
+    ideal = responses(freq, F0, 1.0)[output]
+    h[output] = 1.25 * h[output]
+    inside = (freq >= F0 / 10) & (freq <= 2 * F0)
+    expected = 0.25 * np.max(np.abs(ideal[inside]))
+    assert measured_error(h) == pytest.approx(expected, rel=1e-2)
+    assert measured_error(h) <= LIMIT + 1e-3
+
+
+def test_ideal_at_twice_f0_fails():
+    freq = deck_grid()
+    h = responses(freq, 2 * F0, 1.0)
+    assert response_error(freq, h, F0, 1.0) > LIMIT
+
+
+# ---------------------------------------------------------------------------
+# HP with an extra pole
+# ---------------------------------------------------------------------------
+POLE = 2e6
+
+
+def hp_pole_error(stop):
+    """max |HP (1/(1 + s/p) - 1)| from f0/10 to stop * f0, on a dense grid."""
+    f = np.logspace(np.log10(F0 / 10), np.log10(stop * F0), 200001)
+    x = 1j * f / F0
+    hp = x * x / (x * x + x + 1)
+    lag = 1 / (1 + 1j * f / POLE)
+    return np.max(np.abs(hp * (lag - 1)))
+
+
+def test_hp_extra_pole():
+    freq = deck_grid()
+    w0 = 2 * np.pi * F0
+    wp = 2 * np.pi * POLE
+    a = [1, w0, w0 ** 2]
+    h = responses(freq, F0, 1.0)
+    _, h_hp = signal.freqs([1, 0, 0], np.polymul(a, [1 / wp, 1]),
+                           worN=2 * np.pi * freq)
+    h["hp"] = -h_hp
+    standard = measured_error(h)
+    wide = measured_error(h, (0.1, 10.0))
+    assert standard == pytest.approx(hp_pole_error(2.0), rel=1e-3)
+    assert wide == pytest.approx(hp_pole_error(10.0), rel=1e-3)
+    assert wide == pytest.approx(0.55, rel=0.1)
+    errors = response_errors(freq, h, *pole(freq, h["bp"]))
+    assert max(errors, key=errors.get) == "hp"
+
+
+# ---------------------------------------------------------------------------
+# code linearity
+# ---------------------------------------------------------------------------
+def code_table(ratios, f1=9.64e3):
+    table = {1: f1}
+    table.update({n: n * f1 * ratios.get(n, 1.0) for n in range(2, 16)})
+    return table
+
+
+@pytest.mark.parametrize("ratios, worst", [
+    ({3: 0.96, 12: 1.02},  0.96),
+    ({3: 1.02, 12: 0.96},  0.96),
+    ({5: 1.04, 9: 0.98},   1.04),
+    ({5: 0.98, 9: 1.04},   1.04),
+    ({7: 2.0},             2.0),
+])
+def test_ratio_worst(ratios, worst):
+    found, table = ratio_worst(code_table(ratios))
+    assert found == pytest.approx(worst, rel=1e-12)
+    assert sorted(table) == list(range(2, 16))
+    for n, r in table.items():
+        assert r == pytest.approx(ratios.get(n, 1.0), rel=1e-12)
+
+
+def test_ratio_worst_needs_every_code():
+    table = code_table({})
+    del table[11]
+    with pytest.raises(MeasurementError, match="N = 11"):
+        ratio_worst(table)
+
+
+# ---------------------------------------------------------------------------
+# measurements that cannot be made
+# ---------------------------------------------------------------------------
+def test_band_edge_outside_the_sweep_raises():
+    freq = 0.7 * F0 * np.logspace(0, 2, 101)
+    h = responses(freq, F0, 1.0)
+    with pytest.raises(MeasurementError, match="lower -3 dB edge"):
+        pole(freq, h["bp"])
+    freq = F0 / 100 * np.logspace(0, 2.1, 106)
+    h = responses(freq, F0, 1.0)
+    with pytest.raises(MeasurementError, match="upper -3 dB edge"):
+        pole(freq, h["bp"])
+
+
+def test_peak_at_the_sweep_edge_raises():
+    freq = F0 * np.logspace(0.5, 2, 76)
+    with pytest.raises(MeasurementError, match="peaks at the sweep's edge"):
+        pole(freq, responses(freq, F0, 1.0)["bp"])
+
+
+def test_no_crossing_raises():
+    freq = F0 * np.logspace(0.5, 2, 76)
+    h = responses(freq, F0, 1.0)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        crossing(freq, h["hp"], h["lp"])
+
+
+def test_window_outside_the_sweep_raises():
+    freq = tight_grid(F0)
+    h = responses(freq, F0, 1.0)
+    with pytest.raises(MeasurementError, match="not inside the sweep"):
+        response_error(freq, h, F0, 1.0, (0.05, 2.0))
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        gains(freq, h, F0)

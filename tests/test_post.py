@@ -1,0 +1,284 @@
+# ---------------------------------------------------------------------------
+# test_post.py  post steps on synthetic SIGNOFF_DIR folders
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from conftest import ROOT, figures, raw_plot, run_ngspice, run_post, write_raw
+
+# ---------------------------------------------------------------------------
+# synthetic benches
+# ---------------------------------------------------------------------------
+FREQ     = np.logspace(1, 8, 351)
+F0       = 9.64e3
+INPUT    = 1e-7 * (0.98 + 0.05j)      # ammeter current, not a unit
+OUTPUTS  = ("lp", "bp", "hp", "br", "ap")
+
+
+def biquad(freq, f0, q):
+    """Ideal -H of the five outputs by scipy.signal.freqs."""
+    w0 = 2 * np.pi * f0
+    numerators = {"lp": [w0 ** 2], "bp": [w0, 0], "hp": [1, 0, 0],
+                  "br": [1, 0, w0 ** 2], "ap": [1, -w0 / q, w0 ** 2]}
+    return {name: -signal.freqs(b, [1, w0 / q, w0 ** 2],
+                                worN=2 * np.pi * freq)[1]
+            for name, b in numerators.items()}
+
+
+def write_bode(directory, f0=F0, q=1.0, scale=1.0, freq=FREQ):
+    h = biquad(freq, f0, q)
+    names = ["frequency", "i(vin)"] + [f"v{name}#branch" if name == "hp"
+                                       else f"i(v{name})" for name in OUTPUTS]
+    columns = [freq + 0j, np.full(freq.size, INPUT)]
+    columns += [scale * h[name] * INPUT for name in OUTPUTS]
+    write_raw(directory / "bode.raw", [raw_plot("AC Analysis", names, columns)])
+
+
+def write_codes(directory, ratios, f1=F0):
+    for n in range(1, 16):
+        f0 = n * f1 * ratios.get(n, 1.0)
+        h = biquad(FREQ, f0, 1.0)
+        names = ["frequency", "i(vin)", "i(vbp)", "i(vlp)", "i(vhp)"]
+        columns = [FREQ + 0j, np.full(FREQ.size, INPUT)]
+        columns += [h[name] * INPUT for name in ("bp", "lp", "hp")]
+        write_raw(directory / f"codes_{n:02d}.raw",
+                  [raw_plot("AC Analysis", names, columns)], "ascii")
+
+
+def write_thd(directory, peak=100e-9):
+    frequency = F0 / 5
+    t = np.linspace(0, 12 / frequency, 2401)
+    phase = 2 * np.pi * frequency * t
+    source = peak * np.sin(phase) + 2e-9
+    output = -peak * (np.sin(phase) + 0.01 * np.sin(2 * phase + 1.1)
+                      + 0.005 * np.sin(3 * phase + 2.3))
+    write_raw(directory / "thd.raw", [raw_plot(
+        "Transient Analysis", ["time", "i(vin)", "i(vlp)"],
+        [t, source, output])])
+
+
+def write_power(directory):
+    t = np.linspace(0, 300e-6, 3001)
+    idd = np.where(t <= 10e-6, 60e-6 * t / 10e-6,
+                   40e-6 * (1 + 0.5 * np.exp(-(t - 10e-6) / 5e-6)))
+    write_raw(directory / "power.raw", [raw_plot(
+        "Transient Analysis", ["time", "vdd#branch"], [t, -idd])])
+
+
+def loop_gain(gain, poles):
+    a = [1.0]
+    for p in poles:
+        a = np.polymul(a, [1 / (2 * np.pi * p), 1])
+    return signal.freqs([gain], a, worN=2 * np.pi * FREQ)[1]
+
+
+LOOPS = {                      # file, nodes, loop gain
+    "":        ("loop_ccii.raw",   ("v(yc)", "v(xc)"),     (1000, [1e3, 1e6])),
+    "_summer": ("loop_summer.raw", ("v(ys)", "v(xs)"),     (500, [2e3, 3e6])),
+    "_bias":   ("loop_bias.raw",   ("v(binj)", "v(bret)"), (100, [1e2, 4e4])),
+}
+
+
+def write_loops(directory):
+    for key, (name, (a, b), (gain, poles)) in LOOPS.items():
+        t = loop_gain(gain, poles)
+        drive = np.full(FREQ.size, 0.7 + 0.1j)
+        if key == "_bias":
+            response = -t * drive
+        else:
+            response = t / (1 + t) * drive
+        write_raw(directory / name, [raw_plot(
+            "AC Analysis", ["frequency", a, b], [FREQ + 0j, drive, response])])
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# bode
+# ---------------------------------------------------------------------------
+def test_bode(tmp_path):
+    write_bode(tmp_path)
+    result = run_post("bode", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert list(found) == ["f0_khz", "q", "f0_cross_khz", "gain_lp",
+                           "gain_bp", "gain_hp", "gain_br", "gain_ap",
+                           "response_error", "error_lp", "error_bp",
+                           "error_hp", "error_br", "error_ap"]
+    assert found["f0_khz"] == pytest.approx(9.64, rel=1e-4)
+    assert found["f0_cross_khz"] == pytest.approx(9.64, rel=1e-4)
+    assert found["q"] == pytest.approx(1.0, rel=1e-3)
+    assert found["gain_bp"] == pytest.approx(1.0, rel=1e-3)
+    assert found["gain_ap"] == pytest.approx(1.0, rel=1e-3)
+    assert found["response_error"] < 1e-3
+
+
+def test_bode_from_ngspice(tmp_path):
+    run_ngspice("biquad_ideal.sp", tmp_path)
+    result = run_post("bode", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["f0_khz"] == pytest.approx(9.64, rel=1e-3)
+    assert found["q"] == pytest.approx(1.0, rel=1e-3)
+    assert found["response_error"] < 1e-3
+
+
+def test_bode_missing_file_fails(tmp_path):
+    assert_fails(run_post("bode", tmp_path), "bode.raw: file is missing")
+
+
+def test_bode_band_edge_outside_fails(tmp_path):
+    write_bode(tmp_path, freq=np.logspace(3.8, 8, 211))
+    assert_fails(run_post("bode", tmp_path), "lower -3 dB edge")
+
+
+def test_bode_out_of_sanity_fails(tmp_path):
+    write_bode(tmp_path, scale=1e4)
+    assert_fails(run_post("bode", tmp_path), "sanity range")
+
+
+def test_bode_truncated_fails(tmp_path):
+    write_bode(tmp_path)
+    path = tmp_path / "bode.raw"
+    path.write_bytes(path.read_bytes()[:-50])
+    assert_fails(run_post("bode", tmp_path), "cut short")
+
+
+# ---------------------------------------------------------------------------
+# codes
+# ---------------------------------------------------------------------------
+def test_codes(tmp_path):
+    write_codes(tmp_path, {4: 0.975, 13: 1.02})
+    result = run_post("codes", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    expected = (["f0_n1_khz", "ratio_worst"]
+                + [f"ratio_n{n:02d}" for n in range(2, 16)]
+                + [f"f0_n{n:02d}_khz" for n in range(2, 16)])
+    assert list(found) == expected
+    assert found["f0_n1_khz"] == pytest.approx(9.64, rel=1e-4)
+    assert found["ratio_worst"] == pytest.approx(0.975, rel=1e-4)
+    assert found["ratio_n13"] == pytest.approx(1.02, rel=1e-4)
+    assert found["f0_n15_khz"] == pytest.approx(15 * 9.64, rel=1e-4)
+
+
+def test_codes_missing_file_fails(tmp_path):
+    write_codes(tmp_path, {})
+    (tmp_path / "codes_09.raw").unlink()
+    assert_fails(run_post("codes", tmp_path), "codes_09.raw: file is missing")
+
+
+# ---------------------------------------------------------------------------
+# thd
+# ---------------------------------------------------------------------------
+def test_thd(tmp_path):
+    write_thd(tmp_path)
+    result = run_post("thd", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert list(found) == ["thd_db", "in_peak_na"]
+    assert found["thd_db"] == pytest.approx(-39.03, abs=0.05)
+    assert found["in_peak_na"] == pytest.approx(100, rel=1e-3)
+
+
+def test_thd_input_off_nominal_prints_then_fails(tmp_path):
+    write_thd(tmp_path, peak=90e-9)
+    result = run_post("thd", tmp_path)
+    assert result.returncode != 0
+    found = figures(result.stdout)
+    assert found["in_peak_na"] == pytest.approx(90, rel=1e-3)
+    assert "outside 100 nA" in result.stderr
+
+
+def test_thd_missing_vector_fails(tmp_path):
+    write_thd(tmp_path)
+    path = tmp_path / "thd.raw"
+    path.write_bytes(path.read_bytes().replace(b"i(vlp)", b"i(vbp)"))
+    assert_fails(run_post("thd", tmp_path), "no vector 'i(vlp)'")
+
+
+# ---------------------------------------------------------------------------
+# power
+# ---------------------------------------------------------------------------
+def test_power(tmp_path):
+    write_power(tmp_path)
+    result = run_post("power", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert list(found) == ["idd_ua", "settle_us"]
+    assert found["idd_ua"] == pytest.approx(40, rel=1e-6)
+    assert found["settle_us"] == pytest.approx(5 * np.log(50), rel=2e-3)
+
+
+def test_power_missing_file_fails(tmp_path):
+    assert_fails(run_post("power", tmp_path), "power.raw: file is missing")
+
+
+# ---------------------------------------------------------------------------
+# loop
+# ---------------------------------------------------------------------------
+def exact_margin(gain, poles):
+    poles = np.asarray(poles)
+    a = 1 / np.prod(poles) ** 2
+    b = np.sum(1 / poles ** 2)
+    u = (-b + np.sqrt(b * b - 4 * a * (1 - gain ** 2))) / (2 * a)
+    fu = np.sqrt(u)
+    return 180 - np.degrees(np.sum(np.arctan(fu / poles))), fu
+
+
+def test_loop(tmp_path):
+    write_loops(tmp_path)
+    result = run_post("loop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert list(found) == ["pm_deg", "pm_summer_deg", "pm_bias_deg",
+                           "fu_mhz", "fu_summer_mhz", "fu_bias_mhz"]
+    for key, (_, _, (gain, poles)) in LOOPS.items():
+        pm, fu = exact_margin(gain, poles)
+        assert found[f"pm{key}_deg"] == pytest.approx(pm, abs=0.05)
+        assert found[f"fu{key}_mhz"] == pytest.approx(fu / 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["loop_ccii.raw", "loop_summer.raw",
+                                  "loop_bias.raw"])
+def test_loop_missing_file_fails(tmp_path, name):
+    write_loops(tmp_path)
+    (tmp_path / name).unlink()
+    assert_fails(run_post("loop", tmp_path), f"{name}: file is missing")
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+def test_unknown_bench_fails(tmp_path):
+    assert_fails(run_post("weights", tmp_path), "unknown bench")
+
+
+def test_unset_directory_fails():
+    result = subprocess.run([sys.executable, "-m", "meas.post", "bode"],
+                            cwd=ROOT, env={"PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True, timeout=60)
+    assert_fails(result, "SIGNOFF_DIR is not set")
+
+
+def test_post_runs_without_scipy(tmp_path):
+    """The machine's python3 has numpy but no scipy."""
+    write_bode(tmp_path)
+    code = ("import sys, runpy; sys.modules['scipy'] = None; "
+            "sys.argv = ['post', 'bode']; "
+            "runpy.run_module('meas.post', run_name='__main__')")
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT,
+                            env={"SIGNOFF_DIR": str(tmp_path),
+                                 "PYTHONPATH": str(ROOT),
+                                 "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["q"] == pytest.approx(1.0, rel=1e-3)

@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# test_power.py  supply current and settling of synthetic start-ups
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas import MeasurementError
+from meas.power import supply
+
+# ---------------------------------------------------------------------------
+# waveforms
+# ---------------------------------------------------------------------------
+RAMP  = 10e-6
+IDLE  = 42e-6
+TAU   = 8e-6
+KICK  = 0.6          # overshoot at the ramp's end, relative
+
+
+def start_up(stop=300e-6, points=4000, seed=2):
+    """Current that ramps with the supply, then decays to IDLE."""
+    rng = np.random.default_rng(seed)
+    t = np.sort(np.concatenate(([0.0, RAMP, stop],
+                                rng.uniform(0, stop, points))))
+    i = np.where(t <= RAMP, IDLE * (1 + KICK) * t / RAMP,
+                 IDLE * (1 + KICK * np.exp(-(t - RAMP) / TAU)))
+    return t, i
+
+
+def test_exponential_settling():
+    t, i = start_up()
+    idd, settle = supply(t, i, RAMP)
+    assert idd == pytest.approx(IDLE, rel=1e-6)
+    assert settle == pytest.approx(TAU * np.log(KICK / 0.01), rel=2e-3)
+
+
+def test_settled_at_the_ramp_end():
+    t = np.linspace(0, 100e-6, 1001)
+    i = np.where(t < RAMP, IDLE * t / RAMP, IDLE * (1 + 0.002 * np.sin(t * 1e6)))
+    idd, settle = supply(t, i, RAMP)
+    assert idd == pytest.approx(IDLE, rel=3e-3)
+    assert settle == 0.0
+
+
+def test_never_settles_raises():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasurementError, match="outside 1%"):
+        supply(t, IDLE * (1 + 0.1 * np.sin(t * 3e5)), RAMP)
+
+
+def test_late_glitch_raises():
+    t, i = start_up()
+    i = np.where((t > 283e-6) & (t < 288e-6), 1.05 * i, i)
+    with pytest.raises(MeasurementError, match="run longer"):
+        supply(t, i, RAMP)
+
+
+def test_reversed_sign_raises():
+    t, i = start_up()
+    with pytest.raises(MeasurementError, match="sign"):
+        supply(t, -i, RAMP)
+
+
+def test_ramp_end_outside_the_run_raises():
+    t, i = start_up()
+    with pytest.raises(MeasurementError, match="outside the run"):
+        supply(t, i, 1e-3)
