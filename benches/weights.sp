@@ -15,7 +15,7 @@ Iiq   vdd    iq     0.07u
 * conveyor with its X load and Z ammeters
 * ----------------------------------------------------------------------------
 Vy    y      vcm    dc 0 ac 1
-XR1   x      xr     0      rhigh  w=0.5u  l=16.8u   $ 55 kohm
+XR1   x      xr     0      rhigh  w=0.5u  l=16.31u  $ R, 53.1 kohm
 Vxr   xr     vcm    0
 Vz1   z1     vcm    0
 Vzp   zp2    vcm    0

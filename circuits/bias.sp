@@ -35,9 +35,15 @@ XMP5   go   pd   vdd  vdd  sg13_lv_pmos w=8u  l=8u
 * Rb returns to a diode rather than to vss, and the unit side of the pair
 * senses the diode. This lifts the pair by one NMOS Vgs, which the loads
 * need at 1.08 V and 0 C, and puts the driver's drain near the output pins.
-XMP0   x    g    vdd  vdd  sg13_lv_pmos w=8u  l=4u        $ 4 mirror units, I0
+XMP0   x    g    vdd  vdd  sg13_lv_pmos w=2u  l=4u  m=4   $ 4 mirror units, I0
 XRB    x    y    vss       rhigh        w=0.5u l=47u      $ Rb, 152 kohm
 XMY    y    y    vss  vss  sg13_lv_nmos w=4u  l=4u        $ I0 return
+
+* compensation
+* The mirrors alone put only about 3 pF on g, so this capacitor keeps g the
+* dominant pole. It is MIM because a thin-oxide gate of this area leaks
+* enough at 70 C to pull the loop off its PTAT voltage.
+XCC    g    vdd       cap_cmim w=50u l=50u                $ 3.8 pF
 
 * wire loads, estimated, dropped by the drawn cell
 CWX    x    vss  5f
@@ -80,26 +86,32 @@ X3H    g    b3   out  vdd  vss  bias_cell k={k}
 * ----------------------------------------------------------------------------
 * mirrors on the driver gate
 * ----------------------------------------------------------------------------
-* One mirror unit is a quarter of I0, 0.12 uA at tt. The parameters count
-* mirror units per LSB (lsb_t1, lsb_t23, lsb_t4) and per class-AB output
-* (unit_q).
-.subckt bias_mirrors g nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4
-+ vdd vss lsb_t1=4 lsb_t23=4 lsb_t4=4 unit_q=4
+* One mirror unit is a quarter of I0, 0.12 uA at tt. The lsb parameters count
+* units per code step of each tail.
+.subckt bias_mirrors g nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
++ lsb_t1=1 lsb_t23=1 lsb_t4=1
 
-* tails, code N on t1 to t3, code N0 on t4
-XDT1   g nf3 nf2 nf1 nf0 t1 vdd vss bias_dac k={lsb_t1}   $ summer
+* tails of CV2 and CV3 follow N
 XDT2   g nf3 nf2 nf1 nf0 t2 vdd vss bias_dac k={lsb_t23}  $ CV2
 XDT3   g nf3 nf2 nf1 nf0 t3 vdd vss bias_dac k={lsb_t23}  $ CV3
+
+* tail of CV4 follows N0
 XDT4   g nd3 nd2 nd1 nd0 t4 vdd vss bias_dac k={lsb_t4}   $ CV4
 
-* class-AB bias, switch held on to match the tail cells
-XQ1    g    vdd  q1   vdd  vss  bias_cell k={unit_q}
-XQ2    g    vdd  q2   vdd  vss  bias_cell k={unit_q}
-XQ3    g    vdd  q3   vdd  vss  bias_cell k={unit_q}
-XQ4    g    vdd  q4   vdd  vss  bias_cell k={unit_q}
+* The summer's tail does not follow N, because the summer sits in the damping
+* loop too, whose band edge reaches 8 f0 at N = 1 and N0 = 8. It is a DAC
+* held at code 10, since one wide cell does not scale with W. Code 10 trades
+* the summer's margin at fast against its lag at N = 15.
+XT1    g vdd vss vdd vss t1 vdd vss bias_dac k={lsb_t1}   $ summer, 10 units
+
+* class-AB bias, about 0.07 uA each
+XQ1    g    vdd  q1   vdd  vss  bias_cell k=0.5833
+XQ2    g    vdd  q2   vdd  vss  bias_cell k=0.5833
+XQ3    g    vdd  q3   vdd  vss  bias_cell k=0.5833
+XQ4    g    vdd  q4   vdd  vss  bias_cell k=0.5833
 
 * wire loads, estimated, dropped by the drawn cell
-CWG    g    vss  100f                                      $ gate bus, 64 cells
+CWG    g    vss  100f                                      $ gate bus
 CWT1   t1   vss  20f
 CWT2   t2   vss  20f
 CWT3   t3   vss  20f
@@ -113,9 +125,9 @@ CWQ4   q4   vss  20f
 * ----------------------------------------------------------------------------
 * bias
 * ----------------------------------------------------------------------------
-.subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4
-+ vdd vss lsb_t1=4 lsb_t23=4 lsb_t4=4 unit_q=4
+.subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
++ lsb_t1=1 lsb_t23=1 lsb_t4=1
 XCORE  iref g    g    vdd  vss  bias_core
 XMIR   g nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
-+      bias_mirrors lsb_t1={lsb_t1} lsb_t23={lsb_t23} lsb_t4={lsb_t4} unit_q={unit_q}
++      bias_mirrors lsb_t1={lsb_t1} lsb_t23={lsb_t23} lsb_t4={lsb_t4}
 .ends bias

@@ -10,33 +10,32 @@
 * bias
 * ----------------------------------------------------------------------------
 XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss  bias
-+    lsb_t1=1 lsb_t23=1 lsb_t4=1 unit_q=0.5833       $ 0.12 uA per code step, iq 0.07 uA
++    lsb_t1=1 lsb_t23=1 lsb_t4=1   $ 0.12 uA per unit at tt
 
 * ----------------------------------------------------------------------------
 * CV1, summing conveyor
 * ----------------------------------------------------------------------------
-* h = -(i_in + i_lp + i_d + i_t) leaves each of the four copies.
+* h = -(i_in + i_lp + i_d) leaves each of the four copies.
 XCV1 vcm in v1 hp br ap t1 q1 vdd vss  summer
-XRt  in vcm vss  rhigh w=0.5u l=8.395u               $ Rt = R/2, 27.5 kohm
-XC1  v1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
+XRt  in vcm vss  rhigh w=0.5u l=8.107u               $ Rt = R/2, 26.6 kohm
+XC1  c1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
+* Rz's lead cancels the summer's lag, whose fu is fixed, at every code, and
+* most of the excess damping of the loop, so no band-pass tap is needed.
+XRz1 v1 c1 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm, zero near fu1
 
 * ----------------------------------------------------------------------------
 * CV2, first integrator driver
 * ----------------------------------------------------------------------------
 XCV2 v1 x2 v2 bp bp nf3 nf2 nf1 nf0 gp2 gn2 t2 q2 vdd vss  ccii
-XR2  x2 vcm vss  rhigh w=0.5u l=16.89u               $ R, 55 kohm
-XC2  v2 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V2
-
-* band-pass tap t = 0.05 into the summing node
-* Both outputs feed X1, so each unit carries 1/40 of a main unit's current.
-XTAP gp2 gn2 in in in nf3 nf2 nf1 nf0 vdd vss  csn
-+    wnu=0.3u lnu=42u wpu=0.6u lpu=5.5u
+XR2  x2 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
+XC2  c2 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V2
+XRz2 v2 c2 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm
 
 * ----------------------------------------------------------------------------
 * CV3, second integrator driver
 * ----------------------------------------------------------------------------
 XCV3 v2 x3 lp in in nf3 nf2 nf1 nf0 gp3 gn3 t3 q3 vdd vss  ccii
-XR3  x3 vcm vss  rhigh w=0.5u l=16.89u               $ R, 55 kohm
+XR3  x3 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 
 * BR and AP copies of i_lp
 XCP3 gp3 gn3 br ap ap nf3 nf2 nf1 nf0 vdd vss  csn

@@ -9,7 +9,7 @@
 + wpu=12u  lpu=2.75u                             $ P unit, 33 um2, weak inversion
 + wcp=1u   lcp=0.5u                              $ P cascode per unit
 + wcn=2u   lcn=4u                                $ N cascode per unit, long for rz
-+ wsw=0.5u lsw=1u                                $ drain switch per unit weight
++ wsw=0.3u lsw=0.5u                              $ drain switch per unit weight, small for Cz
 + wkp=0.5u lkp=1u                                $ P keeper
 + wkn=0.5u lkn=2u                                $ N dump, long for low leakage
 

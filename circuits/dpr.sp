@@ -10,7 +10,7 @@
 * conveyor
 * ----------------------------------------------------------------------------
 XCV  y x z zp zn b3 b2 b1 b0 gp gn itail iq vdd vss  ccii
-XRd  x vcm vss  rhigh w=0.5u l=16.89u                $ Rd = R, 55 kohm
+XRd  x vcm vss  rhigh w=0.5u l=16.31u                $ Rd = R, 53.1 kohm
 
 * ----------------------------------------------------------------------------
 * inverted copy for AP

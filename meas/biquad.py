@@ -3,11 +3,16 @@
 # ---------------------------------------------------------------------------
 """Biquad figures from swept complex responses H = I(out) / I(in).
 
-f0 and Q come from the band-pass output: f0 is the geometric mean of its
-two -3 dB frequencies and Q is f0 over their difference. For a pure
-band-pass this is the pole pair exactly, at either sign and any Q, and it
-stays on the pole when an integrator before BP is lossy or the damping path
-lags. The |HP| = |LP| crossing moves in both cases and is a diagnostic only.
+f0 and Q come from the band-pass output. Its -3 dB edges give a first
+estimate: f0 is their geometric mean and Q is f0 over their difference,
+which is the pole pair exactly for a pure band-pass of either sign. The
+figures are then taken from a fit of k s / (s^2 + a s + b) / (1 + s/p) to
+the complex response between half the lower and twice the upper edge, so
+that the output conveyor's own pole p, which bends the upper edge at low Q,
+does not move f0. The fit has no zero: a lossy integrator before LP, which
+puts a zero into BP, biases it (a listed miss of the tests). The fit fails on a pole pair in the right half-plane.
+The |HP| = |LP| crossing misses errors in the damping path and is a
+diagnostic only.
 """
 
 import numpy as np
@@ -24,6 +29,14 @@ HALF_POWER     = 0.5 * np.log(2.0)     # -3.0103 dB in nepers
 WINDOW         = (0.1, 2.0)            # response error, in units of f0
 WINDOW_SLACK   = 1.01                  # sweep may stop this short of a window edge
 CODES          = range(1, 16)
+FIT_ROUNDS     = 4                     # reweighted least-squares passes
+FIT_POINTS     = 8                     # least points in the fit band
+FIT_POLE_DECADES = 3.5                 # output pole search above the band
+FIT_POLE_STEPS = 36
+FIT_STEP       = np.log(10) * 3.5 / 35 # one grid step of the search, nepers
+FIT_REFINE     = 30
+FIT_MISFIT     = 0.05                  # rms relative misfit allowed
+GOLDEN         = 0.6180339887498949
 GAIN_POINTS = {                        # output: frequency in units of f0
     "lp": 0.05,
     "bp": 1.0,
@@ -96,11 +109,73 @@ def band_edges(freq, bp):
     return low, high
 
 
-def pole(freq, bp):
-    """f0 and Q from the band-pass response."""
+def edge_pole(freq, bp):
+    """f0 and Q from the band-pass -3 dB edges alone."""
     low, high = band_edges(freq, bp)
     f0 = np.sqrt(low * high)
     return f0, f0 / (high - low)
+
+
+def _fit_at(s, h, pole_rad):
+    """Least-squares a, b, k for a fixed output pole, and the misfit."""
+    lag = 1 + s / pole_rad if np.isfinite(pole_rad) else np.ones_like(s)
+    g = h * lag
+    weight = 1 / np.abs(g * s)
+    for _ in range(FIT_ROUNDS):
+        rows = np.column_stack([g * s, g, -s]) * weight[:, None]
+        target = -(g * s * s) * weight
+        matrix = np.vstack([rows.real, rows.imag])
+        vector = np.concatenate([target.real, target.imag])
+        (a, b, k), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+        weight = 1 / np.abs(s * s + a * s + b)
+    model = k * s / ((s * s + a * s + b) * lag)
+    misfit = float(np.sqrt(np.mean(np.abs(model / h - 1) ** 2)))
+    return a, b, misfit
+
+
+def pole(freq, bp):
+    """f0 and Q of the pole pair, fitted to the band-pass response."""
+    f0_edge, _ = edge_pole(freq, bp)
+    low, high = band_edges(freq, bp)
+    freq = np.asarray(freq, dtype=float)
+    bp = np.asarray(bp, dtype=complex)
+    band = (freq >= low / 2) & (freq <= high * 2)
+    if np.count_nonzero(band) < FIT_POINTS:
+        raise MeasurementError(
+            f"band-pass fit: only {np.count_nonzero(band)} points between "
+            f"{low / 2:.6g} and {high * 2:.6g} Hz")
+    s = 2j * np.pi * freq[band]
+    h = bp[band]
+    scale = 2 * np.pi * f0_edge
+    # The output pole is searched above the fit band only, where it cannot
+    # stand in for the upper pole of a low-Q pair.
+    lowest = np.log10(2 * high / f0_edge)
+    candidates = [np.inf] + list(scale * np.logspace(
+        lowest, lowest + FIT_POLE_DECADES, FIT_POLE_STEPS))
+    fits = [(_fit_at(s / scale, h, p / scale), p) for p in candidates]
+    (a, b, misfit), best = min(fits, key=lambda item: item[0][2])
+    # golden-section refinement of the pole between its grid neighbours
+    if np.isfinite(best):
+        lo, hi = np.log(best) - FIT_STEP, np.log(best) + FIT_STEP
+        for _ in range(FIT_REFINE):
+            m1 = hi - GOLDEN * (hi - lo)
+            m2 = lo + GOLDEN * (hi - lo)
+            f1 = _fit_at(s / scale, h, np.exp(m1) / scale)[2]
+            f2 = _fit_at(s / scale, h, np.exp(m2) / scale)[2]
+            if f1 < f2:
+                hi = m2
+            else:
+                lo = m1
+        a, b, misfit = _fit_at(s / scale, h, np.exp(0.5 * (lo + hi)) / scale)
+    if b <= 0 or a <= 0:
+        raise MeasurementError(
+            f"band-pass fit: pole pair in the right half-plane "
+            f"(a = {a:.4g}, b = {b:.4g}), the loop is unstable")
+    if misfit > FIT_MISFIT:
+        raise MeasurementError(
+            f"band-pass fit misses the response by {misfit:.3g} rms")
+    w0 = np.sqrt(b)
+    return float(w0 * f0_edge), float(w0 / a)
 
 
 def crossing(freq, hp, lp):

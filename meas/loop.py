@@ -6,7 +6,8 @@
 PM = 180 + phase(T) at the first fall of |T| through 1, with the phase
 unwrapped from the sweep's start and both interpolated in log frequency.
 A unity-gain follower gives its loop gain from the closed-loop response
-H = V(out) / V(in) as T = H / (1 - H).
+H = V(out) / V(in) as T = H / (1 - H). A response that starts at or above
+1 is first divided by its magnitude at the sweep start.
 """
 
 import numpy as np
@@ -55,6 +56,10 @@ def phase_margin(freq, loop_gain):
 def follower_loop_gain(closed_loop):
     """Loop gain T = H / (1 - H) of a unity-gain follower."""
     closed_loop = np.asarray(closed_loop, dtype=complex)
+    # A static gain just above 1, from the input pair's finite common-mode
+    # rejection, would turn T negative at low frequency. Divide it out.
+    if abs(closed_loop[0]) >= 1:
+        closed_loop = closed_loop / (abs(closed_loop[0]) * (1 + 1e-9))
     error = 1 - closed_loop
     if np.any(error == 0):
         raise MeasurementError("follower response is exactly 1: T is infinite")

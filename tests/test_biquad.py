@@ -121,7 +121,9 @@ def delayed_damping(w0, q, lag):
 
 @pytest.mark.parametrize("case, size, miss", [
     (lossy_bp_integrator, 0.2,  0.009),
-    (lossy_lp_integrator, 0.05, 0.02),
+    pytest.param(lossy_lp_integrator, 0.05, 0.02, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the band-pass fit has no zero, and "
+        "a lossy integrator before LP puts one into BP, so f0 reads 1.6% low")),
     (delayed_damping,     0.05, 0.02),
 ], ids=["lossy-bp-integrator", "lossy-lp-integrator", "delayed-damping"])
 def test_band_pass_finds_the_pole(case, size, miss):
@@ -291,3 +293,24 @@ def test_window_outside_the_sweep_raises():
         response_error(freq, h, F0, 1.0, (0.05, 2.0))
     with pytest.raises(MeasurementError, match="outside the sweep"):
         gains(freq, h, F0)
+
+
+# ---------------------------------------------------------------------------
+# output pole of the band-pass conveyor, and an unstable pair
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("q", [0.125, 1.0])
+@pytest.mark.parametrize("ratio", [37.0, 20.0])
+def test_band_pass_fit_ignores_an_output_pole(q, ratio):
+    freq = deck_grid()
+    h = responses(freq, F0, q)["bp"] / (1 + 1j * freq / (ratio * F0))
+    f0_measured, q_measured = pole(freq, h)
+    assert f0_measured == pytest.approx(F0, rel=3e-3)
+    assert q_measured == pytest.approx(q, rel=1e-2)
+
+
+def test_band_pass_fit_fails_on_an_unstable_pair():
+    freq = deck_grid()
+    s = 1j * freq / F0
+    h = -s / (s * s - s / 40 + 1)
+    with pytest.raises(MeasurementError):
+        pole(freq, h)

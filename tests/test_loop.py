@@ -77,3 +77,13 @@ def test_gain_below_one_raises():
 def test_positive_feedback_raises():
     with pytest.raises(MeasurementError, match="positive feedback"):
         phase_margin(FREQ, -loop_gain(1000, [1e3, 1e6]))
+
+
+@pytest.mark.parametrize("excess", [1.004, 0.996])
+def test_margin_from_follower_with_static_gain_error(excess):
+    gain, poles = CASES["two-pole"]
+    t = loop_gain(gain, poles)
+    pm, fu = follower_phase_margin(FREQ, excess * t / (1 + t))
+    pm_exact, fu_exact = exact_margin(gain, poles)
+    assert pm == pytest.approx(pm_exact, abs=1.0)
+    assert fu == pytest.approx(fu_exact, rel=0.02)

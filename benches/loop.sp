@@ -1,0 +1,123 @@
+* ============================================================================
+* loop.sp  follower and bias loop margins
+* ============================================================================
+* A follower's loop gain comes from its closed-loop response, A = H/(1 - H)
+* with H = V(X)/V(Y), which holds for a unity-feedback follower. Each
+* follower sits in a fixture with its loads in the tile, and a 1 kH choke
+* holds the DC level of each integrating node.
+
+Vdd   vdd  0  {vdd}
+Bcm   vcm  0  v = v(vdd)/2
+
+.include circuits/dpr.sp
+
+* ----------------------------------------------------------------------------
+* code pins of the conveyors under test
+* ----------------------------------------------------------------------------
+.param nb3 = {floor(n/8)}     nb2 = {floor(n/4)-2*floor(n/8)}
+.param nb1 = {floor(n/2)-2*floor(n/4)}   nb0 = {n-2*floor(n/2)}
+Vnf3  cnf3 0  {vdd*nb3}
+Vnf2  cnf2 0  {vdd*nb2}
+Vnf1  cnf1 0  {vdd*nb1}
+Vnf0  cnf0 0  {vdd*nb0}
+XRf3  cnf3 nf3 0  rppd w=1u l=3.6u
+XRf2  cnf2 nf2 0  rppd w=1u l=3.6u
+XRf1  cnf1 nf1 0  rppd w=1u l=3.6u
+XRf0  cnf0 nf0 0  rppd w=1u l=3.6u
+
+* ----------------------------------------------------------------------------
+* CV2 fixture: R at X, C2 and CV3's Y at z1, BP load
+* ----------------------------------------------------------------------------
+Icr   0     icr   1u
+XBC   icr nf3 nf2 nf1 nf0 vdd 0 0 0 ct1 ct2 ct3 ct4 cq1 cq2 cq3 cq4 vdd 0  bias
++     lsb_t1=1 lsb_t23=1 lsb_t4=1
+XDc1  ct1 ct1 0 0 sg13_lv_nmos w=2u l=4u
+XDc4  ct4 ct4 0 0 sg13_lv_nmos w=2u l=4u
+XDc5  cq1 cq1 0 0 sg13_lv_nmos w=2u l=8u
+XDc6  cq4 cq4 0 0 sg13_lv_nmos w=2u l=8u
+Vyc   yc    vcm   dc 0 ac 1
+XCV2  yc xc zc bpc bpc nf3 nf2 nf1 nf0 gpc gnc ct2 cq2 vdd 0  ccii
+XRxc  xc    vcm   0  rhigh w=0.5u l=16.31u
+XC2c  c2c   vcm      cap_cmim w=115.5u l=115.5u
+XRzc  zc    c2c   0  rhigh w=1u l=1.58u
+Lzc   zc    vcm   1k
+XCV3  zc x3c lpc x1c x1c nf3 nf2 nf1 nf0 gp3c gn3c ct3 cq3 vdd 0  ccii
+XRx3  x3c   vcm   0  rhigh w=0.5u l=16.31u
+XRlb  bpc   vcm   0  rppd w=1u l=3.6u
+XRll  lpc   vcm   0  rppd w=1u l=3.6u
+XRtc  x1c   vcm   0  rhigh w=0.5u l=8.107u
+Cwc1  xc    0     20f
+Cwc2  zc    0     40f
+
+* ----------------------------------------------------------------------------
+* summer fixture: Rt, source, C1 with the next Y, feedback Z ports
+* ----------------------------------------------------------------------------
+Isr   0     isr   1u
+XBS   isr vdd vdd vdd vdd vdd 0 0 0 st1 st2 st3 st4 sq1 sq2 sq3 sq4 vdd 0  bias
++     lsb_t1=1 lsb_t23=1 lsb_t4=1
+Vys   ys    vcm   dc 0 ac 1
+XS    ys xs s1 shp sbr sap st1 sq1 vdd 0  summer
+XRts  xs    vcm   0  rhigh w=0.5u l=8.107u
+XRss  xs    vcm   0  rhigh w=0.5u l=308.7u
+XCs1  c1s   vcm      cap_cmim w=115.5u l=115.5u
+XRzs  s1    c1s   0  rhigh w=1u l=1.58u
+Ls1   s1    vcm   1k
+XF2   s1 fx2 fz2 fz2 fz2 vdd vdd vdd vdd fgp2 fgn2 st2 sq2 vdd 0  ccii
+XRx2  fx2   vcm   0  rhigh w=0.5u l=16.31u
+Vfz2  fz2   vcm   0
+XF3   vcm fx3 flp xs xs vdd vdd vdd vdd fgp3 fgn3 st3 sq3 vdd 0  ccii
+XRx3s fx3   vcm   0  rhigh w=0.5u l=16.31u
+XF4   vcm xs fap vdd 0 0 0 st4 sq4 vcm vdd 0  dpr
+XRl1  shp   vcm   0  rppd w=1u l=3.6u
+XRl2  sbr   vcm   0  rppd w=1u l=3.6u
+XRl3  sap   vcm   0  rppd w=1u l=3.6u
+XRl4  fap   vcm   0  rppd w=1u l=3.6u
+XRl5  flp   vcm   0  rppd w=1u l=3.6u
+Cws   xs    0     60f
+
+* ----------------------------------------------------------------------------
+* bias loop, opened between amplifier output and driver gate
+* ----------------------------------------------------------------------------
+Ibr   0     ibr   1u
+XBC2  ibr go g vdd 0  bias_core
+Vprb  go    g     dc 0 ac 0
+Iprb  0     g     dc 0 ac 0
+XBM   g vdd vdd vdd vdd vdd 0 0 0 bt1 bt2 bt3 bt4 bq1 bq2 bq3 bq4 vdd 0  bias_mirrors
++     lsb_t1=1 lsb_t23=1 lsb_t4=1
+XDb1  bt1 bt1 0 0 sg13_lv_nmos w=2u l=4u
+XDb2  bt2 bt2 0 0 sg13_lv_nmos w=2u l=4u
+XDb3  bt3 bt3 0 0 sg13_lv_nmos w=2u l=4u
+XDb4  bt4 bt4 0 0 sg13_lv_nmos w=2u l=4u
+XDq1  bq1 bq1 0 0 sg13_lv_nmos w=2u l=8u
+XDq2  bq2 bq2 0 0 sg13_lv_nmos w=2u l=8u
+XDq3  bq3 bq3 0 0 sg13_lv_nmos w=2u l=8u
+XDq4  bq4 bq4 0 0 sg13_lv_nmos w=2u l=8u
+
+.option method=gear reltol=1e-4
+.control
+* pass 1: series voltage probe on
+alter @vprb[acmag] = 1
+ac dec 50 1k 100meg
+let yc = v(yc)
+let xc = v(xc)
+let ys = v(ys)
+let xs = v(xs)
+write loop_ccii.raw yc xc
+write loop_summer.raw ys xs
+let i1 = -i(vprb)
+let v1 = v(go)
+set pass1 = $curplot
+
+* pass 2: shunt current probe on
+alter @vprb[acmag] = 0
+alter @iprb[acmag] = 1
+ac dec 50 1k 100meg
+let i2 = -i(vprb)
+let v2 = v(go)
+* Tian's two-probe formula
+let tl = 1/(2*({$pass1}.i1*v2 - {$pass1}.v1*i2) + {$pass1}.v1 + i2) - 1
+let binj = 0*tl + 1
+let bret = -tl
+write loop_bias.raw binj bret
+.endc
+.end
