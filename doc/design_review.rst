@@ -34,39 +34,42 @@ with its cover in this project.
      - serious
      - HP, BR and AP pass through the summer's current transfer. With the
        follower at 2 MHz at fast the worst output error reached 0.61.
-     - Follower bandwidth held at a fixed multiple of f0, and a band-pass tap
-       cancels the loop's excess damping.
-     - bode at every corner (row function) and at the four code extremes at
-       tt (row function_codes), each output's error printed. Test
-       ``test_biquad.py`` checks an HP with a 2 MHz pole against its
-       analytic error.
+     - Follower bandwidth held at a fixed multiple of f0. A lead resistor
+       in series with each integrating capacitor replaced the planned
+       band-pass tap (section 5).
+     - bode at every corner (row function, 0.115 to 0.139) and at the four
+       code extremes at tt (row function_codes, 0.031 to 0.101), each
+       output's error printed. Test ``test_biquad.py`` checks an HP with a
+       2 MHz pole against its analytic error.
    * - DR-2
      - serious
      - The summer's X node carries the source and two feedback Z ports, so
        its margin fell to 46 to 48 deg.
      - Summer of its own with Rt = R/2, bench source of 1 Mohm.
      - loop (row stability_summer) with Rt, the source, CV3's feedback
-       output, CV4's damping output and the tap on X. Still missed at fast,
-       see doc/failures.md.
+       output and CV4's damping output on X: 70.4, 73.4 and 70.2 deg at tt,
+       slow and fast.
    * - DR-3
      - serious
      - Bias from IREF alone makes fu rise 3.1 times from fast to slow while
        the X pole falls.
      - All bias currents are n UT ln 8 / Rb with Rb of rhigh.
-     - loop and bode at slow and fast. The bias outputs track UT/Rb within
-       0.3% (block bench of the bias, three corners).
+     - loop and bode at slow and fast. The bias outputs track UT/Rb: a tail
+       at code 15 is 0.685 and 1.686 times its tt value at slow and fast
+       (lead's bias runs).
    * - DR-4
      - moderate
      - fu budgeted at N = 8 while codes reach 15.
      - Tails of CV2 and CV3 follow N, CV4's follows N0.
-     - bode at (15, 8) and (15, 15) at tt, row function_codes.
+     - bode at (15, 8) and (15, 15) at tt, row function_codes: Q 1.914
+       and 1.003, errors 0.101 and 0.084.
    * - DR-5
      - serious
      - Z-port loss amplified by N0/N raises f0(1).
      - Cascoded units for rz of about 1 Gohm a unit pair at tt.
-     - codes at every corner. The low-pass DC gain at (1, 15) is 0.80 at tt
-       (bode at tt), which points to a loss near 90 Mohm on V2. Open, see
-       RV-6.
+     - codes at every corner (row code_linearity, 1.021 to 1.029). The
+       low-pass DC gain at (1, 15) is 0.80 at tt, which points to a loss
+       near 90 Mohm on V2. Open, see RV-6.
    * - DR-6
      - moderate
      - A -90 deg search for f0 passes a swapped LP and HP.
@@ -78,15 +81,15 @@ with its cover in this project.
      - A 30-sample estimate of bit 0's weight exceeds 4% too often.
      - Unit area for a true 3 sigma of 3% or less, weights as small-signal
        slopes.
-     - weights, 30 samples at tt: bit 0 at 1.80%, bit 1 at 2.07% (row
+     - weights, 30 samples at tt: bit 0 at 1.80%, bit 1 at 2.08% (rows
        csn_weight_b0 to b3, on the schematic). The 300-sample run is not
-       made yet.
+       made yet and is listed under weights_300.
    * - DR-8
      - moderate
      - Systematic f0 shifts differ by corner.
      - Fixed fu/f0 by bias, f0(1) centred at tt.
-     - codes at slow and fast (row f0_n1). Slow reads 6.34 kHz against
-       6.5 kHz, so centring is still open.
+     - codes at slow and fast (row f0_n1): 6.58 and 15.74 kHz, 9.62 kHz at
+       tt, after R was lowered 3.5% to centre it.
    * - DR-9
      - moderate
      - A voltage drive through a resistor misses 100 nA by up to 47%.
@@ -104,7 +107,7 @@ with its cover in this project.
      - An L = 0.13 um NMOS switch leaks several nA at fast.
      - Long NMOS switches, and off bits kept running through keepers so that
        an off switch sees about -VCM on its gate.
-     - codes at fast, N = 1 (row code_linearity at fast is met).
+     - codes at fast, N = 1 (row code_linearity at fast, 1.021).
 
 3 Second review of the plan
 ===========================
@@ -134,8 +137,8 @@ outcome.
      - serious
      - At N = 15, N0 = 1 CV4's lag and the main-loop lags leave little net
        damping, so Q doubles and the loop may oscillate at a corner.
-     - Not built yet as a row. The tap is set from the measured Q at
-       (8, 8).
+     - Not built yet as a row. The tap was replaced by the Rz lead
+       (section 5), whose effect on Q(15, 1) is estimated in RZ-3.
      - Still open and listed in signoff/pending under r2_2_q_15_1.
    * - R2-3
      - serious
@@ -174,14 +177,15 @@ code steps instead of 15 for phase margin at fast.
      - The power budget does not match the 65.8 uA measured on the first
        cut.
      - Rebudget from the measured operating point.
-     - power at tt (row power): 62.3 uA against 60 uA in the whole run, so
-       still missed and listed.
+     - power at tt (row power): 55.8 uA after CV4's tail follows N0 again
+       and the summer's tail is held at 10 steps.
    * - RV-2
      - serious
      - The f0(1) window leaves about 1.5% at each end, and the damping-loop
        lag uses it up at fast.
      - Centre the measured f0(1) at N0 = 8 near 9.65 kHz at tt.
-     - codes (row f0_n1): 6.34 kHz at slow and 15.42 kHz at fast. Open.
+     - codes (row f0_n1): 6.58 kHz at slow and 15.74 kHz at fast, margins
+       of 1.3% and 1.6%.
    * - RV-3
      - serious
      - A constant tap set at (8, 8) leaves Q(15, 1) at 22 to 26, or
@@ -193,14 +197,18 @@ code steps instead of 15 for phase margin at fast.
      - The -3 dB width reports a finite Q for a tile whose poles lie in the
        right half-plane.
      - Fail the measure where BP's phase rises through f0.
-     - Not built yet, listed under rv4_unstable_q.
+     - The band-pass fit now fails on a pole pair in the right half-plane.
+       ``test_biquad.py`` checks it. Fixed.
    * - RV-5
      - moderate
      - At N = 1 the band-pass edge at 8 f0 lies where CV2's follower bends
        the response, so the measured f0(1) moves with CV2's phase margin.
      - Fit a biquad with one output pole to the complex BP response.
-     - Not built yet. It is the likely cause of the code ratio of 1.034 at
-       slow and is listed under code_linearity.
+     - f0 and Q come from a fit of a biquad with one output pole to the
+       complex BP response. ``test_biquad.py`` checks an output pole at 20
+       and 37 f0 at Q = 0.125 and 1. The ratio at slow fell from 1.036 to
+       1.028. The fit has no zero, so a lossy integrator before LP biases
+       it: that test case is a listed miss (xfail). Fixed.
    * - RV-6
      - serious
      - A cascode bias from a half-size copy leaves unit drains close to the
@@ -214,8 +222,10 @@ code steps instead of 15 for phase margin at fast.
      - The offset budget covers only the summer, but V2 also carries the
        offsets of CV2, CV3 and CV4.
      - Offset null in every conveyor.
-     - The conveyor core carries the pair cascode of R2-3 after its second
-       pass. The mismatch run is listed under r2_3_offset.
+     - A second pass on the conveyor core cascoded its pair too (offset
+       below 2 mV), but the tile then failed to find its operating point
+       at slow, so the first-cut core stands and its systematic offset of
+       up to 16 mV at N = 15 remains. Open, listed under r2_3_offset.
    * - RV-8
      - minor
      - CV3's full-size BR and AP copies cut its fu, and CV3 and CV4 have no
@@ -228,12 +238,61 @@ code steps instead of 15 for phase margin at fast.
      - A slow pole at low codes may keep V2 below CV3's input range after
        power-up.
      - Define start-up per code.
-     - power at (15, 8) (row startup): at most 90 us at every corner. The
-       low codes are listed under rv9_startup_low_codes.
+     - power at (15, 8) (row startup): 48, 73 and 25 us at tt, slow and
+       fast. The low codes are listed under rv9_startup_low_codes.
 
-5 Runs quoted
+5 Review of the lead resistor
+=============================
+
+The whole-tile runs then replaced the band-pass tap by a resistor Rz of
+2.5 kohm in series with each integrating capacitor, held the summer's tail
+at 10 steps, returned CV4's tail to N0 and lowered R to 53.1 kohm. A fresh
+reviewer given only the specification and this changed plan reported the
+findings below, from hand working and a loop model with one pole per
+follower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, result
+   * - RZ-1
+     - serious
+     - The corner spread of R and C leaves about 1.4% of the f0(1) window,
+       and Rz and the band-pass measure move f0(1) by more.
+     - Centre f0(1) on the measured slow and fast values with Rz in place.
+     - codes at N0 = 8 (row f0_n1): 6.58 and 15.74 kHz, met with 1.3% and
+       1.6% of margin. N0 = 1 and 15 are not a row and are not run.
+   * - RZ-2
+     - serious
+     - The summer's margin at fast was estimated at 41 to 46 deg with 10
+       steps.
+     - Raise the X-node pole instead.
+     - The X-node capacitance was cut first (tap removed, smaller CSN
+       switches). loop: 70.2 deg at fast, so the estimate does not hold.
+   * - RZ-3
+     - moderate
+     - At (15, 1) Q reads 17 to 29 against 15, and the notch fills in to
+       0.7.
+     - A floor on CV4's tail, and Q accuracy against Q in the datasheet.
+     - Not built yet, listed under r2_2_q_15_1.
+   * - RZ-4
+     - moderate
+     - The response error limit of 0.25 passes a BR copy 20% low at
+       (8, 8).
+     - A tighter own row and a planted fault of a low BR copy.
+     - The locked limit stands. The tighter own row and the fault are not
+       built yet, listed under rz4_copy_fault.
+
+The reviewer found Rz's tracking, the code linearity, Q at (8, 8) and
+(15, 8), the stability at (1, 15), the shapes and the DC levels sound.
+
+6 Runs quoted
 =============
 
-Every result above comes from the whole sign-off run of the project's
-configuration made during the first issue's work, unless a lead's or a
-block bench's run is named, and is repeated in the README's table.
+Every result above comes from the whole sign-off run of 2026-12-24 quoted
+in the README's table, unless a lead's or a block bench's run is named.

@@ -4,14 +4,15 @@ Each design failure met on the way is noted here with its cause and fix. Attempt
 
 ## 1 Attempts per missed limit
 
-The table counts the recorded attempts at each row that is missed in the latest whole run.
+The table counts the recorded attempts at each row that was missed at least once, and gives its figure in the latest whole sign-off run (2026-12-24, quoted in the README). Every binding row is now met on the schematic, and model_f0 is not built.
 
-| row | attempts | best figure | run |
+| row | attempts | worst figure now | failures |
 |---|---|---|---|
-| code_linearity | 1 (F1) | 1.034 at slow | whole sign-off run |
-| f0_n1 | 0 | 6.34 kHz at slow | whole sign-off run |
-| power | 1 (F7) | 62.3 uA at tt | whole sign-off run |
-| stability_summer | 2 (F6) | 52.3 deg at fast | lead's loop runs |
+| code_linearity | 3 | 1.029 at tt | F1, F12, F13 |
+| f0_n1 | 1 | 6.58 kHz at slow | F13 |
+| power | 2 | 55.8 uA at tt | F7 |
+| stability_summer | 3 | 70.2 deg at fast | F6 |
+| function_codes | 1 | 0.101 at (15, 8) | F12 |
 
 ## 2 Failures
 
@@ -25,10 +26,18 @@ The table counts the recorded attempts at each row that is missed in the latest 
 
 **F5. Bias loop margin.** With fewer DAC cells on the driver gate the V-to-I loop's margin fell to 51 deg (lead's loop run at tt). Cause: the gate capacitance that set its dominant pole fell from about 10 pF to 3 pF. Fix: a 20 um by 20 um NMOS gate capacitor on g. Margin 74, 71 and 83 deg at tt, slow and fast (lead's runs).
 
-**F6. Summer phase margin (stability_summer).** In the project's loop fixture the summer's margin was 41, 48 and 35 deg at tt, slow and fast (whole run). The summer's own block bench had shown 58 deg because it loaded X with two feedback outputs only, and the tile adds the tap's two outputs and wiring. Attempt 1: minimum-width cascodes, switches and keepers in the tap, whose units carry 1/40 of a unit's current: 51.7 and 44.7 deg at tt and fast. Attempt 2: the summer's tail held at 10 code steps instead of 15: 59.6, 65.6 and 52.3 deg at tt, slow and fast (lead's loop runs). Nine steps gave 54.2 deg at fast but raised the response error at (15, 8) to 0.288, above the 0.25 limit. Cause at fast: the X-stage idle current rises 2.0 times against 1.68 for the bias, so fu rises faster than the X-node pole. Still missed at fast.
+**F6. Summer phase margin (stability_summer).** In the project's loop fixture the summer's margin was 41, 48 and 35 deg at tt, slow and fast (whole run). The summer's own block bench had shown 58 deg because it loaded X with two feedback outputs only, and the tile adds the tap's two outputs and wiring. Attempt 1: minimum-width cascodes, switches and keepers in the tap, whose units carry 1/40 of a unit's current: 51.7 and 44.7 deg at tt and fast. Attempt 2: the summer's tail held at 10 code steps instead of 15: 59.6, 65.6 and 52.3 deg at tt, slow and fast (lead's loop runs). Nine steps gave 54.2 deg at fast but raised the response error at (15, 8) to 0.288, above the 0.25 limit. Cause at fast: the X-stage idle current rises 2.0 times against 1.68 for the bias, so fu rises faster than the X-node pole. Attempt 3: the tap removed and the CSN drain switches made smaller (0.3u/0.5u per unit weight), which cut the X-node capacitance: 70.4, 73.4 and 70.2 deg in the whole run.
 
-**F7. Supply current (power).** The first whole tile drew 65.8 uA at (15, 8) at tt with a stand-in summer, and 68.6 uA with the summer and CV4 tails held at code 15 (lead's runs). Attempt 1: CV4's tail follows N0 again, and the summer's tail is 10 steps. 62.3 uA in the whole run with 15 steps. Still missed.
+**F7. Supply current (power).** The first whole tile drew 65.8 uA at (15, 8) at tt with a stand-in summer, and 68.6 uA with the summer and CV4 tails held at code 15 (lead's runs). Attempt 1: CV4's tail follows N0 again: 62.3 uA in the whole run with the summer at 15 steps. Attempt 2: the summer's tail at 10 steps and the bias tracking fixed (F10): 55.8 uA in the whole run.
 
 **F8. Bench fixture error.** The first loop fixture tied both outputs of the CV3 stand-in to the summer's X, where the tile ties only one. It overstated the load. Fixed in the deck.
 
 **F9. Follower loop gain at low frequency.** The loop gain taken as H/(1 - H) turned negative at low frequency, because the follower's static gain was 1.004 from the input pair's finite common-mode rejection. Fix: a response that starts at or above 1 is divided by its starting magnitude first. A test with a gain of 1.004 and 0.996 covers it.
+
+**F10. Bias tracking at fast.** The tails at fast came out 2.15 times their tt value instead of 1.68, so fu rose faster than the X-node pole (lead's bias runs). Cause: the NMOS gate capacitor of F5, 400 um2 of thin oxide at 0.96 V, leaked enough at 70 C to pull the V-to-I loop off its PTAT voltage (109 mV against 83 mV). Fix: a 3.8 pF MIM capacitor, and every output built from the same 2 um units as the reference. Ratios 0.685 and 1.686.
+
+**F11. Second pass on the conveyor core.** A reworked core with a cascoded input pair, a wider pair and a 3 times tail mirror met its offset, power and margin goals in its block bench, but in the tile the operating point failed to converge at slow (gmin and source stepping failed) and the bode run at slow gave a response error of 6.1 (lead's runs). There was no time to find the cause, so the first-cut core stands. The reworked core is not in the project.
+
+**F12. Response error at (15, 8) (function_codes).** With the summer at 10 steps the error at (15, 8) reached 0.311 at tt (whole run). Cause: the followers' lags, above all the summer's, whose fu no longer follows N, and Q rose to 1.96. A larger CV3 tail (0.214) and a CV4 tail at full code (0.228) helped little for their current (lead's runs). Fix: a resistor Rz of 2.5 kohm in series with each integrating capacitor. Its zero near the summer's fu cancels the summer's lag at every code, so the band-pass tap was removed. Error 0.101, Q 1.914 (whole run). This change was reviewed (doc/design_review.rst, section 5).
+
+**F13. Centring and the band-pass measure (f0_n1, code_linearity).** f0(1) read 6.34 kHz at slow against 6.5 kHz (whole run). Fix: R, Rd and Rt lowered 3.5%. f0(1) then read 6.53 kHz at slow but the code ratio at slow was 1.036 (lead's codes runs). Cause: at N = 1 the band-pass upper edge lies near 8 f0, where CV2's own follower bends the response, so the edge measure read f0(1) low (review finding RV-5). Fix: f0 and Q from a fit of a biquad with one output pole. Ratios 1.029, 1.028 and 1.021, f0(1) 6.58 kHz at slow (whole run).

@@ -1,0 +1,101 @@
+# lontar-biquad
+
+lontar-biquad is a digitally programmable current-mode second-order filter tile for a field-programmable analog array on IHP SG13G2. Four digitally controlled second-generation current conveyors (DPCCII) and two 20 pF MIM capacitors form a two-integrator loop. A 4-bit binary-weighted current summing network (CSN) at each Z port sets the pole frequency in proportion to the code N, and a programmable damping conveyor sets Q = N/N0. The tile delivers low-pass, band-pass, high-pass, band-reject and all-pass current outputs from a single 1.08 to 1.32 V supply. Its f0 is about 9.6 kHz at N = 1 and rises to about 148 kHz at N = 15.
+
+The CSN units are drain-switched, and off bits keep running into keepers, so the CSN's gate capacitance, which compensates each conveyor's follower, does not change with the code. Every bias current is proportional to UT/Rb with Rb of the same rhigh as the filter's resistors, so each follower's bandwidth keeps its ratio to f0 over process, supply and temperature.
+
+## 1 Block diagram
+
+The loop is drawn below. Currents count out of a Z port or into the input pin.
+
+```
+            +----------------------------------- i_lp (CV3, code N) --------------------+
+            |  +-------------------------------- i_d  (CV4, code N0) -----+             |
+            v  v                                                          |             |
+ in --> X1 [CV1 summer] --h--> Rz-C1 (V1) --+--> Y2 [CV2, N] --i_bp--> Rz-C2 (V2) --> Y3 [CV3, N]
+   Rt to VCM  | h copies                    |     X2: R  | copy                       X3: R | copies
+              +--> hp, br, ap               |            +--> bp                            +--> lp, br, ap
+                                            +--> Y4 [CV4, N0] X4: Rd --> -i_d (inverter) --> ap
+```
+
+The loop gives w0 = N/(15 R C) and Q = (N/N0)(Rd/R). HP = h, BP = i_bp, LP = i_lp, BR = h + i_lp and AP = h + i_lp - i_d, each the negative of the ideal response. The resistor Rz in series with each capacitor is a phase lead that cancels the summing conveyor's lag and most of the loop's excess damping.
+
+## 2 Blocks
+
+The circuit is hand-written SPICE on the kit's sg13_lv MOS, rhigh, rppd and cap_cmim, one block to a file. The table lists the blocks.
+
+| block | file | content |
+|---|---|---|
+| ccii_core | circuits/ccii_core.sp | follower, floating class-AB control, cascoded X stage of 15 units |
+| csn | circuits/csn.sp | 4-bit CSN with two outputs, drain switches, keepers |
+| ccii | circuits/ccii.sp | ccii_core and one csn, the cell to be drawn |
+| summer | circuits/summer.sp | summing conveyor with four unity copies |
+| zinv | circuits/zinv.sp | class-AB current inverter |
+| dpr | circuits/dpr.sp | damping conveyor with Rd and the inverter |
+| bias | circuits/bias.sp | UT/Rb reference from IREF, tail DACs, class-AB bias |
+| biquad | circuits/biquad.sp | the tile |
+
+The tile's ports are given below.
+
+| port | kind | description |
+|---|---|---|
+| in | current input | summing node, held at VCM |
+| lp, bp, hp, br, ap | current outputs | into the next stage's input near VCM |
+| nf3 to nf0 | static code | N, frequency code, 1 to 15 |
+| nd3 to nd0 | static code | N0, damping code, 1 to 15 |
+| vcm | bench pin | signal ground, VDD/2 |
+| iref | bench pin | 1 uA reference current sunk by the tile |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+Codes 0 are invalid: N0 = 0 removes the damping and N = 0 leaves C2 without a driver.
+
+## 3 Results
+
+The table gives the figures of the specification's rows from a whole `signoff run signoff/biquad.toml` made on 2026-12-24 at the state of this commit, on the schematic with estimated wire loads (no layout is extracted yet). Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| code linearity, N0 = 8 | 1 +- 0.03 | 1.029 | 1.028 | 1.021 |
+| f0 at N = 1, N0 = 8 | 6.5 to 16 kHz | 9.62 kHz | 6.58 kHz | 15.74 kHz |
+| Q at N = N0 = 8 | 1 +- 0.15 | 1.034 | 1.043 | 1.049 |
+| response error at (8, 8) | at most 0.25 | 0.115 | 0.139 | 0.135 |
+| response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.059, 0.031, 0.101, 0.084 | not run | not run |
+| CV2 follower phase margin, N = 15 | at least 55 deg | 59.7 | 62.5 | 62.1 |
+| summer follower phase margin | at least 55 deg | 70.4 | 73.4 | 70.2 |
+| low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -70.0 | -64.1 | -72.7 |
+| supply current at (15, 8) | at most 60 uA | 55.8 uA | not a row | not a row |
+| start-up after a 10 us ramp | at most 200 us | 48 us | 73 us | 25 us |
+| CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 1.80, 2.08, 1.39, 1.11% | not a row | not a row |
+| model f0 agreement | at most 3% | not built | not built | not built |
+
+The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
+
+What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. doc/design_review.rst lists the review findings with the run that covers each, and doc/failures.md the design failures and attempts.
+
+## 4 Use
+
+Two commands serve on a fresh machine, from the repository root:
+
+```
+make bode        # f0, Q and the five pass-band gains; N=8 N0=8 CORNER=tt by default
+make test        # the measurement code's tests
+```
+
+`make bode N=4 N0=4 CORNER=slow` sets the codes and the corner. `make codes` tabulates f0(N)/(N f0(1)) for N = 1 to 15 on transistors. The targets codes-map, layout, extract, model-check and datasheet are not built yet and say so.
+
+## 5 Tools
+
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with venv (the Makefile installs numpy, scipy, matplotlib and pytest into .venv), and `signoff`, the sign-off command on this machine. `signoff run` holds every figure to the specification's locked limits, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+
+## 6 Layout of the repository
+
+The folders are listed below.
+
+| folder | content |
+|---|---|
+| circuits | the blocks |
+| benches | the sign-off benches, plain ngspice decks |
+| meas | the measurement code that the benches' post steps run |
+| tests | pytest tests of the measurement code, cases in tests/cases, planted faults in tests/faults |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | design review and failures |
