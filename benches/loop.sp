@@ -26,7 +26,8 @@ XRf1  cnf1 nf1 0  rppd w=1u l=3.6u
 XRf0  cnf0 nf0 0  rppd w=1u l=3.6u
 
 * ----------------------------------------------------------------------------
-* CV2 fixture: R at X, C2 and CV3's Y at z1, BP load
+* CV2 and CV3 fixture: R at each X, C2 and CV3's Y at CV2's z1, BP and LP
+* loads, CV3's feedback output into Rt, its BR and AP copies
 * ----------------------------------------------------------------------------
 Icr   0     icr   1u
 XBC   icr nf3 nf2 nf1 nf0 vdd 0 0 0 ct1 ct2 ct3 ct4 cq1 cq2 cq3 cq4 vdd 0  bias
@@ -45,6 +46,9 @@ XCV3  zc x3c lpc x1c x1c nf3 nf2 nf1 nf0 gp3c gn3c ct3 cq3 vdd 0  ccii
 XRx3  x3c   vcm   0  rhigh w=0.5u l=16.31u
 XRlb  bpc   vcm   0  rppd w=1u l=3.6u
 XRll  lpc   vcm   0  rppd w=1u l=3.6u
+XCP3c gp3c gn3c brc apc apc nf3 nf2 nf1 nf0 vdd 0  csn
+XRlr  brc   vcm   0  rppd w=1u l=3.6u
+XRla  apc   vcm   0  rppd w=1u l=3.6u
 XRtc  x1c   vcm   0  rhigh w=0.5u l=8.107u
 Cwc1  xc    0     20f
 Cwc2  zc    0     40f
@@ -100,9 +104,12 @@ alter @vprb[acmag] = 1
 ac dec 50 1k 100meg
 let yc = v(yc)
 let xc = v(xc)
+let y3c = v(zc)
+let x3c = v(x3c)
 let ys = v(ys)
 let xs = v(xs)
 write loop_ccii.raw yc xc
+write loop_cv3.raw y3c x3c
 write loop_summer.raw ys xs
 let i1 = -i(vprb)
 let v1 = v(go)

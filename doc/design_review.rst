@@ -82,8 +82,8 @@ with its cover in this project.
      - Unit area for a true 3 sigma of 3% or less, weights as small-signal
        slopes.
      - weights, 30 samples at tt: bit 0 at 1.80%, bit 1 at 2.08% (rows
-       csn_weight_b0 to b3, on the schematic). The 300-sample run is not
-       made yet and is listed under weights_300.
+       csn_weight_b0 to b3, on the schematic). 300 samples at tt, outside
+       CI: bit 0 at 2.54%, within the 3.0% budget.
    * - DR-8
      - moderate
      - Systematic f0 shifts differ by corner.
@@ -100,8 +100,9 @@ with its cover in this project.
      - moderate
      - N0 = 0 removes the damping and N = 0 leaves C2 floating.
      - Valid codes are 1 to 15.
-     - Not built yet: the transient at N0 = 0 for the datasheet is listed
-       in signoff/pending.
+     - Transient at N = 8, N0 = 0 at tt after a 100 nA pulse (lead's run):
+       the tile oscillates near 79 kHz with 4.9 uA peak to peak on LP. The
+       datasheet that will carry it is not built yet.
    * - DR-11
      - moderate
      - An L = 0.13 um NMOS switch leaks several nA at fast.
@@ -137,8 +138,10 @@ outcome.
      - serious
      - At N = 15, N0 = 1 CV4's lag and the main-loop lags leave little net
        damping, so Q doubles and the loop may oscillate at a corner.
-     - Not built yet as a row. The tap was replaced by the Rz lead
-       (section 5), whose effect on Q(15, 1) is estimated in RZ-3.
+     - bode at (15, 1), lead's runs: Q 21.8, 27.8 and 51.4 at tt, slow and
+       fast against 15. The case holds and is still open, listed under
+       r2_2_q_15_1. A floor of 4 steps on CV4's tail only moved Q to 19.4
+       and 39.0 at tt and fast.
      - Still open and listed in signoff/pending under r2_2_q_15_1.
    * - R2-3
      - serious
@@ -148,8 +151,10 @@ outcome.
        drains sit at one level. Its systematic offset fell from 13 mV to
        1.0 mV at tt and 0.8 mV at slow, and V2 sits 21 to 45 mV from VCM at
        N = 1 (operating points of the tile at tt and slow, lead's runs).
-     - The fixed-seed mismatch run of the tile at N = 1 and slow is not
-       built yet and is listed in signoff/pending under r2_3_offset.
+     - Operating point of the tile at N = 1, N0 = 8, slow, 30 seeds (lead's
+       runs): summer offset 2.4 mV sigma, V2 from -196 to +125 mV, LP DC up
+       to 182 nA. The random part of the case holds and is still open,
+       listed under r2_3_offset.
 
 4 Review of the changed plan
 ============================
@@ -231,8 +236,10 @@ code steps instead of 15 for phase margin at fast.
      - CV3's full-size BR and AP copies cut its fu, and CV3 and CV4 have no
        margin rows.
      - Margin of every conveyor.
-     - loop prints CV2's margin in row stability. CV3 and CV4 are not
-       printed yet, listed under rv8_margins.
+     - loop prints CV2's margin in row stability and CV3's as pm_cv3_deg,
+       with its BR and AP copies on its gates: 72.4, 74.2 and 73.9 deg at
+       tt, slow and fast (lead's loop runs). CV4 is not printed yet,
+       listed under rv8_margins.
    * - RV-9
      - moderate
      - A slow pole at low codes may keep V2 below CV3's input range after

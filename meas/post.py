@@ -127,11 +127,14 @@ def power_bench(directory):
 
 def loop_bench(directory):
     ccii   = _plot(directory, "loop_ccii.raw", "ac")
+    cv3    = _plot(directory, "loop_cv3.raw", "ac")
     summer = _plot(directory, "loop_summer.raw", "ac")
     bias   = _plot(directory, "loop_bias.raw", "ac")
     margins = {
         "":        loop.follower_phase_margin(ccii.scale,
                                               _ratio(ccii, "v(xc)", "v(yc)")),
+        "_cv3":    loop.follower_phase_margin(cv3.scale,
+                                              _ratio(cv3, "v(x3c)", "v(y3c)")),
         "_summer": loop.follower_phase_margin(summer.scale,
                                               _ratio(summer, "v(xs)", "v(ys)")),
         "_bias":   loop.phase_margin(bias.scale,

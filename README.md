@@ -47,7 +47,7 @@ The tile's ports are given below.
 | iref | bench pin | 1 uA reference current sunk by the tile |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-Codes 0 are invalid: N0 = 0 removes the damping and N = 0 leaves C2 without a driver.
+Codes 0 are invalid: N0 = 0 removes the damping, and the tile then oscillates near f0 (section 3), and N = 0 leaves C2 without a driver.
 
 ## 3 Results
 
@@ -61,6 +61,7 @@ The table gives the figures of the specification's rows from a whole `signoff ru
 | response error at (8, 8) | at most 0.25 | 0.115 | 0.139 | 0.135 |
 | response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.059, 0.031, 0.101, 0.084 | not run | not run |
 | CV2 follower phase margin, N = 15 | at least 55 deg | 59.7 | 62.5 | 62.1 |
+| CV3 follower phase margin, N = 15 (printed, not a row) | none | 72.4 | 74.2 | 73.9 |
 | summer follower phase margin | at least 55 deg | 70.4 | 73.4 | 70.2 |
 | low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -70.0 | -64.1 | -72.7 |
 | supply current at (15, 8) | at most 60 uA | 55.8 uA | not a row | not a row |
@@ -68,9 +69,22 @@ The table gives the figures of the specification's rows from a whole `signoff ru
 | CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 1.80, 2.08, 1.39, 1.11% | not a row | not a row |
 | model f0 agreement | at most 3% | not built | not built | not built |
 
-The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
+The CV3 margins come from the loop bench after it gained CV3's fixture, in the lead's runs of that bench at the three corners, which repeat CV2's, the summer's and the bias figures of the table exactly. The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
 
-What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. doc/design_review.rst lists the review findings with the run that covers each, and doc/failures.md the design failures and attempts.
+Further runs outside CI, each made once by the lead with the project's decks, are given below.
+
+| run | figure |
+|---|---|
+| weights, 300 samples at tt (`signoff sim signoff/biquad.toml weights --samples 300`) | 3 sigma of bits 0 to 3: 2.54, 1.92, 1.34, 1.11% |
+| bode at (8, 8), ff at 1.08 V and 70 C | response error 0.173, Q 1.069 |
+| bode at (8, 8), ss with rhigh and MIM bcs, 1.08 V, 0 C | response error 0.249, Q 1.086 |
+| bode at (8, 8), ff with rhigh and MIM wcs, 1.32 V, 70 C | response error 0.049, Q 1.010 |
+| loop at the same three crossings | CV2 margin 64.9, 64.8 and 55.9 deg, summer 73.3, 75.6 and 65.0 deg |
+| bode at (15, 1), tt, slow, fast | Q 21.8, 27.8 and 51.4 against 15 |
+| operating point at (1, 8), slow, 30 mismatch seeds | summer offset 2.4 mV sigma, V2 up to 196 mV from VCM |
+| transient at (8, 0), tt, after a 100 nA pulse | sustained oscillation near 79 kHz, 4.9 uA peak to peak on LP |
+
+The crossing with slow transistors and fast passives leaves almost no margin on the response error, and the (15, 1) and mismatch results are open items. What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. doc/design_review.rst lists the review findings with the run that covers each, and doc/failures.md the design failures and attempts.
 
 ## 4 Use
 
