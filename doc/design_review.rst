@@ -153,8 +153,11 @@ outcome.
        N = 1 (operating points of the tile at tt and slow, lead's runs).
      - Operating point of the tile at N = 1, N0 = 8, slow, 30 seeds (lead's
        runs): summer offset 2.4 mV sigma, V2 from -196 to +125 mV, LP DC up
-       to 182 nA. The random part of the case holds and is still open,
-       listed under r2_3_offset.
+       to 182 nA. A pair and load of 16 and 9 times the area cut the sigma
+       only to 1.6 mV on 12 seeds and cost 15 deg of the summer's margin at
+       fast, so most of the spread comes from elsewhere in the summer. The
+       random part of the case holds and is still open, listed under
+       r2_3_offset.
 
 4 Review of the changed plan
 ============================

@@ -284,3 +284,28 @@ def test_post_runs_without_scipy(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["q"] == pytest.approx(1.0, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# code table
+# ---------------------------------------------------------------------------
+def test_code_table_reads_codes_figures(tmp_path):
+    from meas.table import code_table, read_figures
+    lines = ["f0_n1_khz = 9.6", "ratio_worst = 1.02"]
+    lines += [f"ratio_n{n:02d} = {1 + n / 1000}" for n in range(2, 16)]
+    lines += [f"f0_n{n:02d}_khz = {9.6 * n}" for n in range(2, 16)]
+    log = tmp_path / "post.log"
+    log.write_text("\n".join(lines) + "\n")
+    rows = code_table(read_figures(log))
+    assert rows[0] == (1, 9.6, 1.0)
+    assert rows[14] == (15, pytest.approx(144.0), pytest.approx(1.015))
+
+
+@pytest.mark.parametrize("text", ["f0_n1_khz = 9.6\n", "f0_n1_khz = 9.6\ngarbage\n"])
+def test_code_table_fails_on_short_or_garbled_log(tmp_path, text):
+    from meas import MeasurementError
+    from meas.table import code_table, read_figures
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    with pytest.raises(MeasurementError):
+        code_table(read_figures(log))
