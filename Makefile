@@ -32,7 +32,7 @@ bode: $(PYTHON)
 
 codes: $(PYTHON)
 	signoff sim $(CONFIG) codes --corner $(CORNER) --at n0=$(N0)
-	@$(PYTHON) -m meas.table build/signoff/biquad.sim.codes/spec/codes/$(CORNER)_n0_$(N0)/post.log
+	@$(PYTHON) -m meas.table $(firstword $(wildcard build/signoff/biquad.sim.codes/spec/codes/$(CORNER)_n0_*/post.log) missing-post-log)
 
 # ----------------------------------------------------------------------------
 # tests
