@@ -19,7 +19,7 @@ XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss  bias
 XCV1 vcm in v1 hp br ap t1 q1 vdd vss  summer
 XRt  in vcm vss  rhigh w=0.5u l=8.107u               $ Rt = R/2, 26.6 kohm
 XC1  c1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
-* Rz's lead cancels the summer's lag, whose fu is fixed, at every code, and
+* Rz's phase lead cancels the summer's lag, whose fu is fixed, at every code, and
 * most of the excess damping of the loop, so no band-pass tap is needed.
 XRz1 v1 c1 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm, zero near fu1
 

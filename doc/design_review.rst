@@ -56,7 +56,7 @@ with its cover in this project.
      - All bias currents are n UT ln 8 / Rb with Rb of rhigh.
      - loop and bode at slow and fast. The bias outputs track UT/Rb: a tail
        at code 15 is 0.685 and 1.686 times its tt value at slow and fast
-       (lead's bias runs).
+       (design bias runs).
    * - DR-4
      - moderate
      - fu budgeted at N = 8 while codes reach 15.
@@ -100,7 +100,7 @@ with its cover in this project.
      - moderate
      - N0 = 0 removes the damping and N = 0 leaves C2 floating.
      - Valid codes are 1 to 15.
-     - Transient at N = 8, N0 = 0 at tt after a 100 nA pulse (lead's run):
+     - Transient at N = 8, N0 = 0 at tt after a 100 nA pulse (design run):
        the tile oscillates near 79 kHz with 4.9 uA peak to peak on LP. The
        datasheet that will carry it is not built yet.
    * - DR-11
@@ -138,7 +138,7 @@ outcome.
      - serious
      - At N = 15, N0 = 1 CV4's lag and the main-loop lags leave little net
        damping, so Q doubles and the loop may oscillate at a corner.
-     - bode at (15, 1), lead's runs: Q 21.8, 27.8 and 51.4 at tt, slow and
+     - bode at (15, 1), design runs: Q 21.8, 27.8 and 51.4 at tt, slow and
        fast against 15. The case holds and is still open, listed under
        r2_2_q_15_1. A floor of 4 steps on CV4's tail only moved Q to 19.4
        and 39.0 at tt and fast.
@@ -150,8 +150,8 @@ outcome.
      - The summer's input pair is cascoded from its load diode, so both pair
        drains sit at one level. Its systematic offset fell from 13 mV to
        1.0 mV at tt and 0.8 mV at slow, and V2 sits 21 to 45 mV from VCM at
-       N = 1 (operating points of the tile at tt and slow, lead's runs).
-     - Operating point of the tile at N = 1, N0 = 8, slow, 30 seeds (lead's
+       N = 1 (operating points of the tile at tt and slow, design runs).
+     - Operating point of the tile at N = 1, N0 = 8, slow, 30 seeds (design
        runs): summer offset 2.4 mV sigma, V2 from -196 to +125 mV, LP DC up
        to 182 nA. A pair and load of 16 and 9 times the area cut the sigma
        only to 1.6 mV on 12 seeds and cost 15 deg of the summer's margin at
@@ -223,7 +223,7 @@ code steps instead of 15 for phase margin at fast.
        edge of saturation, so rz falls.
      - Denser cascode bias diode.
      - The second pass on the conveyor cell measured unit drain voltages;
-       see doc/failures.md. The low-pass DC gain of 0.80 at (1, 15) shows
+       see the lontar-biquad design failures note. The low-pass DC gain of 0.80 at (1, 15) shows
        a loss that is still open.
    * - RV-7
      - moderate
@@ -241,7 +241,7 @@ code steps instead of 15 for phase margin at fast.
      - Margin of every conveyor.
      - loop prints CV2's margin in row stability and CV3's as pm_cv3_deg,
        with its BR and AP copies on its gates: 72.4, 74.2 and 73.9 deg at
-       tt, slow and fast (lead's loop runs). CV4 is not printed yet,
+       tt, slow and fast (design loop runs). CV4 is not printed yet,
        listed under rv8_margins.
    * - RV-9
      - moderate
@@ -251,8 +251,8 @@ code steps instead of 15 for phase margin at fast.
      - power at (15, 8) (row startup): 48, 73 and 25 us at tt, slow and
        fast. The low codes are listed under rv9_startup_low_codes.
 
-5 Review of the lead resistor
-=============================
+5 Review of the phase-lead resistor
+==================================
 
 The whole-tile runs then replaced the band-pass tap by a resistor Rz of
 2.5 kohm in series with each integrating capacitor, held the summer's tail
@@ -305,4 +305,4 @@ The reviewer found Rz's tracking, the code linearity, Q at (8, 8) and
 =============
 
 Every result above comes from the whole sign-off run of 2026-12-24 quoted
-in the README's table, unless a lead's or a block bench's run is named.
+in the README's table, unless a design run or a block bench's run is named.

@@ -69,9 +69,9 @@ The table gives the figures of the specification's rows from a whole `signoff ru
 | CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 1.80, 2.08, 1.39, 1.11% | not a row | not a row |
 | model f0 agreement | at most 3% | not built | not built | not built |
 
-The CV3 margins come from the loop bench after it gained CV3's fixture, in the lead's runs of that bench at the three corners, which repeat CV2's, the summer's and the bias figures of the table exactly. The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
+The CV3 margins come from the loop bench after it gained CV3's fixture, in design runs of that bench at the three corners, which repeat CV2's, the summer's and the bias figures of the table exactly. The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
 
-Further runs outside CI, each made once by the lead with the project's decks, are given below.
+Further design runs outside CI, each made once with the project's decks, are given below.
 
 | run | figure |
 |---|---|
@@ -84,7 +84,7 @@ Further runs outside CI, each made once by the lead with the project's decks, ar
 | operating point at (1, 8), slow, 30 mismatch seeds | summer offset 2.4 mV sigma, V2 up to 196 mV from VCM |
 | transient at (8, 0), tt, after a 100 nA pulse | sustained oscillation near 79 kHz, 4.9 uA peak to peak on LP |
 
-The crossing with slow transistors and fast passives leaves almost no margin on the response error, and the (15, 1) and mismatch results are open items. What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. doc/design_review.rst lists the review findings with the run that covers each, and doc/failures.md the design failures and attempts.
+The crossing with slow transistors and fast passives leaves almost no margin on the response error, and the (15, 1) and mismatch results are open items. What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
 
 ## 4 Use
 

@@ -1,6 +1,6 @@
 # lontar-biquad design failures
 
-Each design failure met on the way is noted here with its cause and fix. Attempts at a missed limit are counted per row of the specification, and a row stays in signoff/pending until it is met. Figures name the run that made them. "Lead's run" means a plain ngspice run of the project's deck at one corner, outside sign-off.
+Each design failure met on the way is noted here with its cause and fix. Attempts at a missed limit are counted per row of the specification, and a row stays in signoff/pending until it is met. Figures name the run that made them. "Design run" means a plain ngspice run of the project's deck at one corner, outside sign-off.
 
 ## 1 Attempts per missed limit
 
@@ -16,28 +16,28 @@ The table counts the recorded attempts at each row that was missed at least once
 
 ## 2 Failures
 
-**F1. Code linearity at N = 1 (code_linearity).** With the summer's tail following N, f0(1) read 9% high and the ratio at N = 15 was 0.908 at tt (lead's codes run with a transistor stand-in for the summer). Cause: at N = 1 and N0 = 8 the band-pass upper edge sits near 8 f0, where the summer's follower, at about 0.4 MHz, adds 12 deg of lag to the damping loop. Fix: the summer's tail no longer follows N. The ratio then read 1.023 at tt (lead's run) and 1.028 at tt, 1.034 at slow and 1.012 at fast in the whole run. The slow corner still misses. Its likely cause is the band-pass measure at N = 1, whose upper edge lies where CV2's follower bends the response (review finding RV-5).
+**F1. Code linearity at N = 1 (code_linearity).** With the summer's tail following N, f0(1) read 9% high and the ratio at N = 15 was 0.908 at tt (design codes run with a transistor stand-in for the summer). Cause: at N = 1 and N0 = 8 the band-pass upper edge sits near 8 f0, where the summer's follower, at about 0.4 MHz, adds 12 deg of lag to the damping loop. Fix: the summer's tail no longer follows N. The ratio then read 1.023 at tt (design run) and 1.028 at tt, 1.034 at slow and 1.012 at fast in the whole run. The slow corner still misses. Its likely cause is the band-pass measure at N = 1, whose upper edge lies where CV2's follower bends the response (review finding RV-5).
 
-**F2. Summer offset (R2-3).** The first summer had 12.5 mV of systematic offset at X. Through Rt it put 0.45 uA on the summing node, and V2 sat 0.27 V from VCM at N = 1 (lead's operating point at tt), outside CV3's range. Cause: the input pair's drains sat at d1 and at gp, 0.17 V apart, and the pair's DIBL turned that into offset. A wider mirror load alone moved it by under 1 mV. Fix: both pair drains are cascoded from d1. Offset 1.0 mV at tt and 0.8 mV at slow, V2 within 45 mV of VCM at N = 1 (lead's operating points).
+**F2. Summer offset (R2-3).** The first summer had 12.5 mV of systematic offset at X. Through Rt it put 0.45 uA on the summing node, and V2 sat 0.27 V from VCM at N = 1 (design operating point at tt), outside CV3's range. Cause: the input pair's drains sat at d1 and at gp, 0.17 V apart, and the pair's DIBL turned that into offset. A wider mirror load alone moved it by under 1 mV. Fix: both pair drains are cascoded from d1. Offset 1.0 mV at tt and 0.8 mV at slow, V2 within 45 mV of VCM at N = 1 (design operating points).
 
-**F3. Quarter-area BR and AP copies.** CV3's BR and AP copies with units of the same W/L and a quarter of the area gave a low-pass copy 13.5% low (bode at tt, lead's run). Cause: the shorter units do not share the main units' threshold. Fix: full-size units. Gains 0.998 and 0.998.
+**F3. Quarter-area BR and AP copies.** CV3's BR and AP copies with units of the same W/L and a quarter of the area gave a low-pass copy 13.5% low (bode at tt, design run). Cause: the shorter units do not share the main units' threshold. Fix: full-size units. Gains 0.998 and 0.998.
 
-**F4. Wide bias cell.** A single bias cell of 15 units (30 um wide) gave 0.63 uA instead of 2.0 uA, so the summer's and CV4's tails ran at a third of their value (bias block bench at tt, lead's run). Fix: constant outputs are DACs held at a fixed code, built from the same unit cells.
+**F4. Wide bias cell.** A single bias cell of 15 units (30 um wide) gave 0.63 uA instead of 2.0 uA, so the summer's and CV4's tails ran at a third of their value (bias block bench at tt, design run). Fix: constant outputs are DACs held at a fixed code, built from the same unit cells.
 
-**F5. Bias loop margin.** With fewer DAC cells on the driver gate the V-to-I loop's margin fell to 51 deg (lead's loop run at tt). Cause: the gate capacitance that set its dominant pole fell from about 10 pF to 3 pF. Fix: a 20 um by 20 um NMOS gate capacitor on g. Margin 74, 71 and 83 deg at tt, slow and fast (lead's runs).
+**F5. Bias loop margin.** With fewer DAC cells on the driver gate the V-to-I loop's margin fell to 51 deg (design loop run at tt). Cause: the gate capacitance that set its dominant pole fell from about 10 pF to 3 pF. Fix: a 20 um by 20 um NMOS gate capacitor on g. Margin 74, 71 and 83 deg at tt, slow and fast (design runs).
 
-**F6. Summer phase margin (stability_summer).** In the project's loop fixture the summer's margin was 41, 48 and 35 deg at tt, slow and fast (whole run). The summer's own block bench had shown 58 deg because it loaded X with two feedback outputs only, and the tile adds the tap's two outputs and wiring. Attempt 1: minimum-width cascodes, switches and keepers in the tap, whose units carry 1/40 of a unit's current: 51.7 and 44.7 deg at tt and fast. Attempt 2: the summer's tail held at 10 code steps instead of 15: 59.6, 65.6 and 52.3 deg at tt, slow and fast (lead's loop runs). Nine steps gave 54.2 deg at fast but raised the response error at (15, 8) to 0.288, above the 0.25 limit. Cause at fast: the X-stage idle current rises 2.0 times against 1.68 for the bias, so fu rises faster than the X-node pole. Attempt 3: the tap removed and the CSN drain switches made smaller (0.3u/0.5u per unit weight), which cut the X-node capacitance: 70.4, 73.4 and 70.2 deg in the whole run.
+**F6. Summer phase margin (stability_summer).** In the project's loop fixture the summer's margin was 41, 48 and 35 deg at tt, slow and fast (whole run). The summer's own block bench had shown 58 deg because it loaded X with two feedback outputs only, and the tile adds the tap's two outputs and wiring. Attempt 1: minimum-width cascodes, switches and keepers in the tap, whose units carry 1/40 of a unit's current: 51.7 and 44.7 deg at tt and fast. Attempt 2: the summer's tail held at 10 code steps instead of 15: 59.6, 65.6 and 52.3 deg at tt, slow and fast (design loop runs). Nine steps gave 54.2 deg at fast but raised the response error at (15, 8) to 0.288, above the 0.25 limit. Cause at fast: the X-stage idle current rises 2.0 times against 1.68 for the bias, so fu rises faster than the X-node pole. Attempt 3: the tap removed and the CSN drain switches made smaller (0.3u/0.5u per unit weight), which cut the X-node capacitance: 70.4, 73.4 and 70.2 deg in the whole run.
 
-**F7. Supply current (power).** The first whole tile drew 65.8 uA at (15, 8) at tt with a stand-in summer, and 68.6 uA with the summer and CV4 tails held at code 15 (lead's runs). Attempt 1: CV4's tail follows N0 again: 62.3 uA in the whole run with the summer at 15 steps. Attempt 2: the summer's tail at 10 steps and the bias tracking fixed (F10): 55.8 uA in the whole run.
+**F7. Supply current (power).** The first whole tile drew 65.8 uA at (15, 8) at tt with a stand-in summer, and 68.6 uA with the summer and CV4 tails held at code 15 (design runs). Attempt 1: CV4's tail follows N0 again: 62.3 uA in the whole run with the summer at 15 steps. Attempt 2: the summer's tail at 10 steps and the bias tracking fixed (F10): 55.8 uA in the whole run.
 
 **F8. Bench fixture error.** The first loop fixture tied both outputs of the CV3 stand-in to the summer's X, where the tile ties only one. It overstated the load. Fixed in the deck.
 
 **F9. Follower loop gain at low frequency.** The loop gain taken as H/(1 - H) turned negative at low frequency, because the follower's static gain was 1.004 from the input pair's finite common-mode rejection. Fix: a response that starts at or above 1 is divided by its starting magnitude first. A test with a gain of 1.004 and 0.996 covers it.
 
-**F10. Bias tracking at fast.** The tails at fast came out 2.15 times their tt value instead of 1.68, so fu rose faster than the X-node pole (lead's bias runs). Cause: the NMOS gate capacitor of F5, 400 um2 of thin oxide at 0.96 V, leaked enough at 70 C to pull the V-to-I loop off its PTAT voltage (109 mV against 83 mV). Fix: a 3.8 pF MIM capacitor, and every output built from the same 2 um units as the reference. Ratios 0.685 and 1.686.
+**F10. Bias tracking at fast.** The tails at fast came out 2.15 times their tt value instead of 1.68, so fu rose faster than the X-node pole (design bias runs). Cause: the NMOS gate capacitor of F5, 400 um2 of thin oxide at 0.96 V, leaked enough at 70 C to pull the V-to-I loop off its PTAT voltage (109 mV against 83 mV). Fix: a 3.8 pF MIM capacitor, and every output built from the same 2 um units as the reference. Ratios 0.685 and 1.686.
 
-**F11. Second pass on the conveyor core.** A reworked core with a cascoded input pair, a wider pair and a 3 times tail mirror met its offset, power and margin goals in its block bench, but in the tile the operating point failed to converge at slow (gmin and source stepping failed) and the bode run at slow gave a response error of 6.1 (lead's runs). There was no time to find the cause, so the first-cut core stands. The reworked core is not in the project.
+**F11. Second pass on the conveyor core.** A reworked core with a cascoded input pair, a wider pair and a 3 times tail mirror met its offset, power and margin goals in its block bench, but in the tile the operating point failed to converge at slow (gmin and source stepping failed) and the bode run at slow gave a response error of 6.1 (design runs). There was no time to find the cause, so the first-cut core stands. The reworked core is not in the project.
 
-**F12. Response error at (15, 8) (function_codes).** With the summer at 10 steps the error at (15, 8) reached 0.311 at tt (whole run). Cause: the followers' lags, above all the summer's, whose fu no longer follows N, and Q rose to 1.96. A larger CV3 tail (0.214) and a CV4 tail at full code (0.228) helped little for their current (lead's runs). Fix: a resistor Rz of 2.5 kohm in series with each integrating capacitor. Its zero near the summer's fu cancels the summer's lag at every code, so the band-pass tap was removed. Error 0.101, Q 1.914 (whole run). This change was reviewed (doc/design_review.rst, section 5).
+**F12. Response error at (15, 8) (function_codes).** With the summer at 10 steps the error at (15, 8) reached 0.311 at tt (whole run). Cause: the followers' lags, above all the summer's, whose fu no longer follows N, and Q rose to 1.96. A larger CV3 tail (0.214) and a CV4 tail at full code (0.228) helped little for their current (design runs). Fix: a resistor Rz of 2.5 kohm in series with each integrating capacitor. Its zero near the summer's fu cancels the summer's lag at every code, so the band-pass tap was removed. Error 0.101, Q 1.914 (whole run). This change was reviewed (lontar-biquad design review, section 5).
 
-**F13. Centring and the band-pass measure (f0_n1, code_linearity).** f0(1) read 6.34 kHz at slow against 6.5 kHz (whole run). Fix: R, Rd and Rt lowered 3.5%. f0(1) then read 6.53 kHz at slow but the code ratio at slow was 1.036 (lead's codes runs). Cause: at N = 1 the band-pass upper edge lies near 8 f0, where CV2's own follower bends the response, so the edge measure read f0(1) low (review finding RV-5). Fix: f0 and Q from a fit of a biquad with one output pole. Ratios 1.029, 1.028 and 1.021, f0(1) 6.58 kHz at slow (whole run).
+**F13. Centring and the band-pass measure (f0_n1, code_linearity).** f0(1) read 6.34 kHz at slow against 6.5 kHz (whole run). Fix: R, Rd and Rt lowered 3.5%. f0(1) then read 6.53 kHz at slow but the code ratio at slow was 1.036 (design codes runs). Cause: at N = 1 the band-pass upper edge lies near 8 f0, where CV2's own follower bends the response, so the edge measure read f0(1) low (review finding RV-5). Fix: f0 and Q from a fit of a biquad with one output pole. Ratios 1.029, 1.028 and 1.021, f0(1) 6.58 kHz at slow (whole run).
