@@ -26,16 +26,14 @@ XRf1  cnf1 nf1 0  rppd w=1u l=3.6u
 XRf0  cnf0 nf0 0  rppd w=1u l=3.6u
 
 * ----------------------------------------------------------------------------
-* CV2 and CV3 fixture: R at each X, C2 and CV3's Y at CV2's z1, BP and LP
+* CV2 and CV3 fixture at N: R at each X, C2 and CV3's Y at CV2's z1, BP and LP
 * loads, CV3's feedback output into Rt, its BR and AP copies
 * ----------------------------------------------------------------------------
 Icr   0     icr   1u
-XBC   icr nf3 nf2 nf1 nf0 vdd 0 0 0 ct1 ct2 ct3 ct4 cq1 cq2 cq3 cq4 vdd 0  bias
+XBC   icr nf3 nf2 nf1 nf0 vdd vdd vdd vdd ct1 ct2 ct3 ct4 cq1 cq2 cq3 cq4 vdd 0  bias
 +     lsb_t1=1 lsb_t23=1 lsb_t4=1
 XDc1  ct1 ct1 0 0 sg13_lv_nmos w=2u l=4u
-XDc4  ct4 ct4 0 0 sg13_lv_nmos w=2u l=4u
 XDc5  cq1 cq1 0 0 sg13_lv_nmos w=2u l=8u
-XDc6  cq4 cq4 0 0 sg13_lv_nmos w=2u l=8u
 Vyc   yc    vcm   dc 0 ac 1
 XCV2  yc xc zc bpc bpc nf3 nf2 nf1 nf0 gpc gnc ct2 cq2 vdd 0  ccii
 XRxc  xc    vcm   0  rhigh w=0.5u l=16.31u
@@ -51,6 +49,14 @@ XRlr  brc   vcm   0  rppd w=1u l=3.6u
 XRla  apc   vcm   0  rppd w=1u l=3.6u
 XRtc  x1c   vcm   0  rhigh w=0.5u l=8.107u
 Cwc1  xc    0     20f
+
+* ----------------------------------------------------------------------------
+* CV4 fixture at N0 = 15: the summing node's Rt at z, AP load
+* ----------------------------------------------------------------------------
+Vy4   y4c   vcm   dc 0 ac 1
+XCV4  y4c z4c ap4c vdd vdd vdd vdd ct4 cq4 vcm vdd 0  dpr
+XRt4  z4c   vcm   0  rhigh w=0.5u l=8.107u
+XRl4c ap4c  vcm   0  rppd w=1u l=3.6u
 Cwc2  zc    0     40f
 
 * ----------------------------------------------------------------------------
@@ -106,10 +112,13 @@ let yc = v(yc)
 let xc = v(xc)
 let y3c = v(zc)
 let x3c = v(x3c)
+let y4c = v(y4c)
+let x4c = v(xcv4.x)
 let ys = v(ys)
 let xs = v(xs)
 write loop_ccii.raw yc xc
 write loop_cv3.raw y3c x3c
+write loop_cv4.raw y4c x4c
 write loop_summer.raw ys xs
 let i1 = -i(vprb)
 let v1 = v(go)

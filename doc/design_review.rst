@@ -241,8 +241,8 @@ code steps instead of 15 for phase margin at fast.
      - Margin of every conveyor.
      - loop prints CV2's margin in row stability and CV3's as pm_cv3_deg,
        with its BR and AP copies on its gates: 72.4, 74.2 and 73.9 deg at
-       tt, slow and fast (design loop runs). CV4 is not printed yet,
-       listed under rv8_margins.
+       tt, slow and fast, and CV4's at N0 = 15 as pm_cv4_deg: 59.8, 62.6
+       and 62.2 deg (design loop runs). Fixed.
    * - RV-9
      - moderate
      - A slow pole at low codes may keep V2 below CV3's input range after

@@ -128,6 +128,7 @@ def power_bench(directory):
 def loop_bench(directory):
     ccii   = _plot(directory, "loop_ccii.raw", "ac")
     cv3    = _plot(directory, "loop_cv3.raw", "ac")
+    cv4    = _plot(directory, "loop_cv4.raw", "ac")
     summer = _plot(directory, "loop_summer.raw", "ac")
     bias   = _plot(directory, "loop_bias.raw", "ac")
     margins = {
@@ -135,6 +136,8 @@ def loop_bench(directory):
                                               _ratio(ccii, "v(xc)", "v(yc)")),
         "_cv3":    loop.follower_phase_margin(cv3.scale,
                                               _ratio(cv3, "v(x3c)", "v(y3c)")),
+        "_cv4":    loop.follower_phase_margin(cv4.scale,
+                                              _ratio(cv4, "v(x4c)", "v(y4c)")),
         "_summer": loop.follower_phase_margin(summer.scale,
                                               _ratio(summer, "v(xs)", "v(ys)")),
         "_bias":   loop.phase_margin(bias.scale,

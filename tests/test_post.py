@@ -79,6 +79,7 @@ def loop_gain(gain, poles):
 LOOPS = {                      # file, nodes, loop gain
     "":        ("loop_ccii.raw",   ("v(yc)", "v(xc)"),     (1000, [1e3, 1e6])),
     "_cv3":    ("loop_cv3.raw",    ("v(y3c)", "v(x3c)"),   (800, [1.5e3, 2e6])),
+    "_cv4":    ("loop_cv4.raw",    ("v(y4c)", "v(x4c)"),   (600, [1e3, 2.5e6])),
     "_summer": ("loop_summer.raw", ("v(ys)", "v(xs)"),     (500, [2e3, 3e6])),
     "_bias":   ("loop_bias.raw",   ("v(binj)", "v(bret)"), (100, [1e2, 4e4])),
 }
@@ -240,9 +241,10 @@ def test_loop(tmp_path):
     result = run_post("loop", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == ["pm_deg", "pm_cv3_deg", "pm_summer_deg",
-                           "pm_bias_deg", "fu_mhz", "fu_cv3_mhz",
-                           "fu_summer_mhz", "fu_bias_mhz"]
+    assert list(found) == ["pm_deg", "pm_cv3_deg", "pm_cv4_deg",
+                           "pm_summer_deg", "pm_bias_deg", "fu_mhz",
+                           "fu_cv3_mhz", "fu_cv4_mhz", "fu_summer_mhz",
+                           "fu_bias_mhz"]
     for key, (_, _, (gain, poles)) in LOOPS.items():
         pm, fu = exact_margin(gain, poles)
         assert found[f"pm{key}_deg"] == pytest.approx(pm, abs=0.05)
@@ -250,7 +252,8 @@ def test_loop(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["loop_ccii.raw", "loop_cv3.raw",
-                                  "loop_summer.raw", "loop_bias.raw"])
+                                  "loop_cv4.raw", "loop_summer.raw",
+                                  "loop_bias.raw"])
 def test_loop_missing_file_fails(tmp_path, name):
     write_loops(tmp_path)
     (tmp_path / name).unlink()

@@ -62,6 +62,7 @@ The table gives the figures of the specification's rows from a whole `signoff ru
 | response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.059, 0.031, 0.101, 0.084 | not run | not run |
 | CV2 follower phase margin, N = 15 | at least 55 deg | 59.7 | 62.5 | 62.1 |
 | CV3 follower phase margin, N = 15 (printed, not a row) | none | 72.4 | 74.2 | 73.9 |
+| CV4 follower phase margin, N0 = 15 (printed, not a row) | none | 59.8 | 62.6 | 62.2 |
 | summer follower phase margin | at least 55 deg | 70.4 | 73.4 | 70.2 |
 | low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -70.0 | -64.1 | -72.7 |
 | supply current at (15, 8) | at most 60 uA | 55.8 uA | not a row | not a row |
@@ -69,7 +70,7 @@ The table gives the figures of the specification's rows from a whole `signoff ru
 | CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 1.80, 2.08, 1.39, 1.11% | not a row | not a row |
 | model f0 agreement | at most 3% | not built | not built | not built |
 
-The CV3 margins come from the loop bench after it gained CV3's fixture, in design runs of that bench at the three corners, which repeat CV2's, the summer's and the bias figures of the table exactly. The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
+The CV3 and CV4 margins come from the loop bench after it gained their fixtures, in design runs of that bench at the three corners, which repeat CV2's, the summer's and the bias figures of the table exactly. The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
 
 Further design runs outside CI, each made once with the project's decks, are given below.
 
