@@ -249,7 +249,9 @@ code steps instead of 15 for phase margin at fast.
        power-up.
      - Define start-up per code.
      - power at (15, 8) (row startup): 48, 73 and 25 us at tt, slow and
-       fast. The low codes are listed under rv9_startup_low_codes.
+       fast. At (1, 15) the supply current settles 291 to 300 us after the
+       ramp at every corner (design power runs), so the case holds and is
+       still open, listed under rv9_startup_low_codes.
 
 5 Review of the phase-lead resistor
 ==================================

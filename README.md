@@ -83,9 +83,10 @@ Further design runs outside CI, each made once with the project's decks, are giv
 | loop at the same three crossings | CV2 margin 64.9, 64.8 and 55.9 deg, summer 73.3, 75.6 and 65.0 deg |
 | bode at (15, 1), tt, slow, fast | Q 21.8, 27.8 and 51.4 against 15 |
 | operating point at (1, 8), slow, 30 mismatch seeds | summer offset 2.4 mV sigma, V2 up to 196 mV from VCM |
+| power at (1, 15), slow, tt, fast | settles 291, 300 and 291 us after the ramp |
 | transient at (8, 0), tt, after a 100 nA pulse | sustained oscillation near 79 kHz, 4.9 uA peak to peak on LP |
 
-The crossing with slow transistors and fast passives leaves almost no margin on the response error, and the (15, 1) and mismatch results are open items. What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
+The crossing with slow transistors and fast passives leaves almost no margin on the response error, and the (15, 1), mismatch and low-code start-up results are open items. What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
 
 ## 4 Use
 
