@@ -10,9 +10,9 @@ figures are then taken from a fit of k s / (s^2 + a s + b) / (1 + s/p) to
 the complex response between half the lower and twice the upper edge, so
 that the output conveyor's own pole p, which bends the upper edge at low Q,
 does not move f0. The fit has no zero: a lossy integrator before LP, which
-puts a zero into BP, biases it (a listed miss of the tests). The fit fails on a pole pair in the right half-plane.
-The |HP| = |LP| crossing misses errors in the damping path and is a
-diagnostic only.
+puts a zero into BP, biases it (a listed miss of the tests). The fit fails
+on a pole pair in the right half-plane. The |HP| = |LP| crossing misses
+errors in the damping path and is a diagnostic only.
 """
 
 import numpy as np
@@ -33,7 +33,7 @@ FIT_ROUNDS     = 4                     # reweighted least-squares passes
 FIT_POINTS     = 8                     # least points in the fit band
 FIT_POLE_DECADES = 3.5                 # output pole search above the band
 FIT_POLE_STEPS = 36
-FIT_STEP       = np.log(10) * 3.5 / 35 # one grid step of the search, nepers
+FIT_STEP       = np.log(10) * FIT_POLE_DECADES / (FIT_POLE_STEPS - 1)
 FIT_REFINE     = 30
 FIT_MISFIT     = 0.05                  # rms relative misfit allowed
 GOLDEN         = 0.6180339887498949
@@ -135,8 +135,8 @@ def _fit_at(s, h, pole_rad):
 
 def pole(freq, bp):
     """f0 and Q of the pole pair, fitted to the band-pass response."""
-    f0_edge, _ = edge_pole(freq, bp)
     low, high = band_edges(freq, bp)
+    f0_edge = np.sqrt(low * high)
     freq = np.asarray(freq, dtype=float)
     bp = np.asarray(bp, dtype=complex)
     band = (freq >= low / 2) & (freq <= high * 2)
