@@ -34,7 +34,7 @@ with its cover in this project.
      - serious
      - HP, BR and AP pass through the summer's current transfer. With the
        follower at 2 MHz at fast the worst output error reached 0.61.
-     - Follower bandwidth held at a fixed multiple of f0. A lead resistor
+     - Follower bandwidth held at a fixed multiple of f0. A phase-lead resistor
        in series with each integrating capacitor replaced the planned
        band-pass tap (section 5).
      - bode at every corner (row function, 0.115 to 0.139) and at the four
