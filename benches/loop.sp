@@ -49,6 +49,7 @@ XRlr  brc   vcm   0  rppd w=1u l=3.6u
 XRla  apc   vcm   0  rppd w=1u l=3.6u
 XRtc  x1c   vcm   0  rhigh w=0.5u l=8.107u
 Cwc1  xc    0     20f
+Cwc2  zc    0     40f
 
 * ----------------------------------------------------------------------------
 * CV4 fixture at N0 = 15: the summing node's Rt at z, AP load
@@ -57,7 +58,6 @@ Vy4   y4c   vcm   dc 0 ac 1
 XCV4  y4c z4c ap4c vdd vdd vdd vdd ct4 cq4 vcm vdd 0  dpr
 XRt4  z4c   vcm   0  rhigh w=0.5u l=8.107u
 XRl4c ap4c  vcm   0  rppd w=1u l=3.6u
-Cwc2  zc    0     40f
 
 * ----------------------------------------------------------------------------
 * summer fixture: Rt, source, C1 with the next Y, feedback Z ports

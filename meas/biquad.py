@@ -109,13 +109,6 @@ def band_edges(freq, bp):
     return low, high
 
 
-def edge_pole(freq, bp):
-    """f0 and Q from the band-pass -3 dB edges alone."""
-    low, high = band_edges(freq, bp)
-    f0 = np.sqrt(low * high)
-    return f0, f0 / (high - low)
-
-
 def _fit_at(s, h, pole_rad):
     """Least-squares a, b, k for a fixed output pole, and the misfit."""
     lag = 1 + s / pole_rad if np.isfinite(pole_rad) else np.ones_like(s)

@@ -125,24 +125,23 @@ def power_bench(directory):
     return [("idd_ua", idd * 1e6), ("settle_us", settle * 1e6)]
 
 
+FOLLOWERS = (                # figure key, raw file, X node, Y node
+    ("",        "loop_ccii.raw",   "v(xc)",  "v(yc)"),
+    ("_cv3",    "loop_cv3.raw",    "v(x3c)", "v(y3c)"),
+    ("_cv4",    "loop_cv4.raw",    "v(x4c)", "v(y4c)"),
+    ("_summer", "loop_summer.raw", "v(xs)",  "v(ys)"),
+)
+
+
 def loop_bench(directory):
-    ccii   = _plot(directory, "loop_ccii.raw", "ac")
-    cv3    = _plot(directory, "loop_cv3.raw", "ac")
-    cv4    = _plot(directory, "loop_cv4.raw", "ac")
-    summer = _plot(directory, "loop_summer.raw", "ac")
-    bias   = _plot(directory, "loop_bias.raw", "ac")
-    margins = {
-        "":        loop.follower_phase_margin(ccii.scale,
-                                              _ratio(ccii, "v(xc)", "v(yc)")),
-        "_cv3":    loop.follower_phase_margin(cv3.scale,
-                                              _ratio(cv3, "v(x3c)", "v(y3c)")),
-        "_cv4":    loop.follower_phase_margin(cv4.scale,
-                                              _ratio(cv4, "v(x4c)", "v(y4c)")),
-        "_summer": loop.follower_phase_margin(summer.scale,
-                                              _ratio(summer, "v(xs)", "v(ys)")),
-        "_bias":   loop.phase_margin(bias.scale,
-                                     -_ratio(bias, "v(bret)", "v(binj)")),
-    }
+    margins = {}
+    for key, name, x_node, y_node in FOLLOWERS:
+        plot = _plot(directory, name, "ac")
+        margins[key] = loop.follower_phase_margin(
+            plot.scale, _ratio(plot, x_node, y_node))
+    bias = _plot(directory, "loop_bias.raw", "ac")
+    margins["_bias"] = loop.phase_margin(
+        bias.scale, -_ratio(bias, "v(bret)", "v(binj)"))
     figures = [(f"pm{key}_deg", pm) for key, (pm, _) in margins.items()]
     figures += [(f"fu{key}_mhz", fu / 1e6) for key, (_, fu) in margins.items()]
     return figures

@@ -25,7 +25,11 @@ def read_figures(path):
         match = FIGURE.match(line.strip())
         if not match:
             raise MeasurementError(f"{path}: unparsed line '{line}'")
-        figures[match.group(1)] = float(match.group(2))
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(
+                f"{path}: '{match.group(2)}' is not a number") from None
     return figures
 
 
