@@ -35,12 +35,12 @@ XBC   icr nf3 nf2 nf1 nf0 vdd vdd vdd vdd ct1 ct2 ct3 ct4 cq1 cq2 cq3 cq4 vdd 0 
 XDc1  ct1 ct1 0 0 sg13_lv_nmos w=2u l=4u
 XDc5  cq1 cq1 0 0 sg13_lv_nmos w=2u l=8u
 Vyc   yc    vcm   dc 0 ac 1
-XCV2  yc xc zc bpc bpc nf3 nf2 nf1 nf0 gpc gnc ct2 cq2 vdd 0  ccii
+XCV2  yc xc xc zc bpc bpc nf3 nf2 nf1 nf0 gpc gnc ct2 cq2 vdd 0  ccii
 XRxc  xc    vcm   0  rhigh w=0.5u l=16.31u
 XC2c  c2c   vcm      cap_cmim w=115.5u l=115.5u
 XRzc  zc    c2c   0  rhigh w=1u l=1.58u
 Lzc   zc    vcm   1k
-XCV3  zc x3c lpc x1c x1c nf3 nf2 nf1 nf0 gp3c gn3c ct3 cq3 vdd 0  ccii
+XCV3  zc x3c x3c lpc x1c x1c nf3 nf2 nf1 nf0 gp3c gn3c ct3 cq3 vdd 0  ccii
 XRx3  x3c   vcm   0  rhigh w=0.5u l=16.31u
 XRlb  bpc   vcm   0  rppd w=1u l=3.6u
 XRll  lpc   vcm   0  rppd w=1u l=3.6u
@@ -66,16 +66,16 @@ Isr   0     isr   1u
 XBS   isr vdd vdd vdd vdd vdd 0 0 0 st1 st2 st3 st4 sq1 sq2 sq3 sq4 vdd 0  bias
 +     lsb_t1=1 lsb_t23=1 lsb_t4=1
 Vys   ys    vcm   dc 0 ac 1
-XS    ys xs s1 shp sbr sap st1 sq1 vdd 0  summer
+XS    ys xs xs s1 shp sbr sap st1 sq1 vdd 0  summer
 XRts  xs    vcm   0  rhigh w=0.5u l=8.107u
 XRss  xs    vcm   0  rhigh w=0.5u l=308.7u
 XCs1  c1s   vcm      cap_cmim w=115.5u l=115.5u
 XRzs  s1    c1s   0  rhigh w=1u l=1.58u
 Ls1   s1    vcm   1k
-XF2   s1 fx2 fz2 fz2 fz2 vdd vdd vdd vdd fgp2 fgn2 st2 sq2 vdd 0  ccii
+XF2   s1 fx2 fx2 fz2 fz2 fz2 vdd vdd vdd vdd fgp2 fgn2 st2 sq2 vdd 0  ccii
 XRx2  fx2   vcm   0  rhigh w=0.5u l=16.31u
 Vfz2  fz2   vcm   0
-XF3   vcm fx3 flp xs xs vdd vdd vdd vdd fgp3 fgn3 st3 sq3 vdd 0  ccii
+XF3   vcm fx3 fx3 flp xs xs vdd vdd vdd vdd fgp3 fgn3 st3 sq3 vdd 0  ccii
 XRx3s fx3   vcm   0  rhigh w=0.5u l=16.31u
 XF4   vcm xs fap vdd 0 0 0 st4 sq4 vcm vdd 0  dpr
 XRl1  shp   vcm   0  rppd w=1u l=3.6u
@@ -89,10 +89,10 @@ Cws   xs    0     60f
 * bias loop, opened between amplifier output and driver gate
 * ----------------------------------------------------------------------------
 Ibr   0     ibr   1u
-XBC2  ibr go g vdd 0  bias_core
+XBC2  ibr go g vcas vdd 0  bias_core
 Vprb  go    g     dc 0 ac 0
 Iprb  0     g     dc 0 ac 0
-XBM   g vdd vdd vdd vdd vdd 0 0 0 bt1 bt2 bt3 bt4 bq1 bq2 bq3 bq4 vdd 0  bias_mirrors
+XBM   g vcas vdd vdd vdd vdd vdd 0 0 0 bt1 bt2 bt3 bt4 bq1 bq2 bq3 bq4 vdd 0  bias_mirrors
 +     lsb_t1=1 lsb_t23=1 lsb_t4=1
 XDb1  bt1 bt1 0 0 sg13_lv_nmos w=2u l=4u
 XDb2  bt2 bt2 0 0 sg13_lv_nmos w=2u l=4u

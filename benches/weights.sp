@@ -20,7 +20,7 @@ Vxr   xr     vcm    0
 Vz1   z1     vcm    0
 Vzp   zp2    vcm    0
 Vzn   zn2    vcm    0
-XDUT  y x z1 zp2 zn2 b3 b2 b1 b0 gp gn itail iq vdd 0   ccii
+XDUT  y x x z1 zp2 zn2 b3 b2 b1 b0 gp gn itail iq vdd 0   ccii
 
 * ----------------------------------------------------------------------------
 * code pins through 1 kohm

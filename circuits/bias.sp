@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 * go is the amplifier output and g the gate of the Rb driver. The parent ties
 * them, so that a loop bench can open the loop between the two ports.
-.subckt bias_core iref go g vdd vss
+.subckt bias_core iref go g vcas vdd vss
 
 * IREF mirror and tail
 XMR    iref iref vss  vss  sg13_lv_nmos w=2u  l=8u  m=2   $ 1 uA sunk
@@ -35,9 +35,17 @@ XMP5   go   pd   vdd  vdd  sg13_lv_pmos w=8u  l=8u
 * Rb returns to a diode rather than to vss, and the unit side of the pair
 * senses the diode. This lifts the pair by one NMOS Vgs, which the loads
 * need at 1.08 V and 0 C, and puts the driver's drain near the output pins.
-XMP0   x    g    vdd  vdd  sg13_lv_pmos w=2u  l=4u  m=4   $ 4 mirror units, I0
+XMP0   d0   g    vdd  vdd  sg13_lv_pmos w=2u  l=4u  m=4   $ 4 mirror units, I0
+XMC0   x    vcas d0   vdd  sg13_lv_pmos w=2u  l=1u  m=4   $ shared cascode
 XRB    x    y    vss       rhigh        w=0.5u l=47u      $ Rb, 152 kohm
 XMY    y    y    vss  vss  sg13_lv_nmos w=4u  l=4u        $ I0 return
+
+* cascode gate
+* vcas sits one long-diode drop below vdd, about 0.15 V more than a cascode's
+* Vsg, so every mirror unit keeps that much Vsd at the same level and the DAC
+* drains can rise to within 0.25 V of vdd.
+XMCS   vcas iref vss  vss  sg13_lv_nmos w=2u  l=8u        $ 0.5 uA
+XMCD   vcas vcas vdd  vdd  sg13_lv_pmos w=0.5u l=8u       $ cascode gate diode
 
 * compensation
 * The mirrors alone put only about 3 pF on g, so this capacitor keeps g the
@@ -50,68 +58,78 @@ CWX    x    vss  5f
 CWY    y    vss  5f
 CWCS   cs   vss  3f
 CWGO   go   vss  5f
+CWVC   vcas vss  5f
 .ends bias_core
 
 * ----------------------------------------------------------------------------
 * mirror cell
 * ----------------------------------------------------------------------------
 * k is the cell current in mirror units. The switch stays in the drain so that
-* the gate load on g does not change with the code.
-.subckt bias_cell g en out vdd vss k=4
+* the gate load on g does not change with the code. An off cell runs into its
+* keeper, which holds c one Vsg above ground: the off switch then sees almost
+* no Vds, and its leakage at fast and 70 C no longer adds 3% to a tail at code
+* 1. The keeper costs the off cells' current.
+.subckt bias_cell g vcas en out vdd vss k=4
 XMP    d    g    vdd  vdd  sg13_lv_pmos w={k*2e-6} l=4u    $ k mirror units
-XMS    d    en   out  vss  sg13_lv_nmos w=0.5u l=4u        $ long, leaks at 70 C
+XMC    c    vcas d    vdd  sg13_lv_pmos w={k*2e-6} l=1u    $ cascode, shared gate
+XMS    c    en   out  vss  sg13_lv_nmos w=0.3u l=0.5u      $ drain switch, small gate
+XMK    vss  en   c    vdd  sg13_lv_pmos w=0.3u l=0.5u      $ keeper, small gate
 .ends bias_cell
 
 * ----------------------------------------------------------------------------
 * 4-bit tail DAC
 * ----------------------------------------------------------------------------
-.subckt bias_dac g b3 b2 b1 b0 out vdd vss k=4
-X0     g    b0   out  vdd  vss  bias_cell k={k}            $ bit 0
-X1A    g    b1   out  vdd  vss  bias_cell k={k}            $ bit 1
-X1B    g    b1   out  vdd  vss  bias_cell k={k}
-X2A    g    b2   out  vdd  vss  bias_cell k={k}            $ bit 2
-X2B    g    b2   out  vdd  vss  bias_cell k={k}
-X2C    g    b2   out  vdd  vss  bias_cell k={k}
-X2D    g    b2   out  vdd  vss  bias_cell k={k}
-X3A    g    b3   out  vdd  vss  bias_cell k={k}            $ bit 3
-X3B    g    b3   out  vdd  vss  bias_cell k={k}
-X3C    g    b3   out  vdd  vss  bias_cell k={k}
-X3D    g    b3   out  vdd  vss  bias_cell k={k}
-X3E    g    b3   out  vdd  vss  bias_cell k={k}
-X3F    g    b3   out  vdd  vss  bias_cell k={k}
-X3G    g    b3   out  vdd  vss  bias_cell k={k}
-X3H    g    b3   out  vdd  vss  bias_cell k={k}
+.subckt bias_dac g vcas b3 b2 b1 b0 out vdd vss k=4
+X0     g    vcas b0   out  vdd  vss  bias_cell k={k}       $ bit 0
+X1A    g    vcas b1   out  vdd  vss  bias_cell k={k}       $ bit 1
+X1B    g    vcas b1   out  vdd  vss  bias_cell k={k}
+X2A    g    vcas b2   out  vdd  vss  bias_cell k={k}       $ bit 2
+X2B    g    vcas b2   out  vdd  vss  bias_cell k={k}
+X2C    g    vcas b2   out  vdd  vss  bias_cell k={k}
+X2D    g    vcas b2   out  vdd  vss  bias_cell k={k}
+X3A    g    vcas b3   out  vdd  vss  bias_cell k={k}       $ bit 3
+X3B    g    vcas b3   out  vdd  vss  bias_cell k={k}
+X3C    g    vcas b3   out  vdd  vss  bias_cell k={k}
+X3D    g    vcas b3   out  vdd  vss  bias_cell k={k}
+X3E    g    vcas b3   out  vdd  vss  bias_cell k={k}
+X3F    g    vcas b3   out  vdd  vss  bias_cell k={k}
+X3G    g    vcas b3   out  vdd  vss  bias_cell k={k}
+X3H    g    vcas b3   out  vdd  vss  bias_cell k={k}
 .ends bias_dac
 
 * ----------------------------------------------------------------------------
 * mirrors on the driver gate
 * ----------------------------------------------------------------------------
-* One mirror unit is a quarter of I0, 0.12 uA at tt. The lsb parameters count
-* units per code step of each tail.
-.subckt bias_mirrors g nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
-+ lsb_t1=1 lsb_t23=1 lsb_t4=1
+* One mirror unit (k = 1) is a quarter of I0, 0.12 uA at tt. The lsb
+* parameters count units per code step of each tail.
+.subckt bias_mirrors g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
++ lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.5
 
 * tails of CV2 and CV3 follow N
-XDT2   g nf3 nf2 nf1 nf0 t2 vdd vss bias_dac k={lsb_t23}  $ CV2
-XDT3   g nf3 nf2 nf1 nf0 t3 vdd vss bias_dac k={lsb_t23}  $ CV3
+XDT2   g vcas nf3 nf2 nf1 nf0 t2 vdd vss bias_dac k={lsb_t23}     $ CV2
+XDT3   g vcas nf3 nf2 nf1 nf0 t3 vdd vss bias_dac k={lsb_t23}     $ CV3
 
-* tail of CV4 follows N0
-XDT4   g nd3 nd2 nd1 nd0 t4 vdd vss bias_dac k={lsb_t4}   $ CV4
+* tail of CV4 follows (N + N0)/2
+* CV4 serves the main loop at f0 and the damping loop at f0 N0/N, so its
+* tail is the sum of half-weight DACs on both codes.
+XDT4F  g vcas nf3 nf2 nf1 nf0 t4 vdd vss bias_dac k={lsb_t4/2}    $ half on N
+XDT4D  g vcas nd3 nd2 nd1 nd0 t4 vdd vss bias_dac k={lsb_t4/2}    $ half on N0
 
 * The summer's tail does not follow N, because the summer sits in the damping
 * loop too, whose band edge reaches 8 f0 at N = 1 and N0 = 8. It is a DAC
 * held at code 10, since one wide cell does not scale with W. Code 10 trades
 * the summer's margin at fast against its lag at N = 15.
-XT1    g vdd vss vdd vss t1 vdd vss bias_dac k={lsb_t1}   $ summer, 10 units
+XT1    g vcas vdd vss vdd vss t1 vdd vss bias_dac k={lsb_t1}      $ summer, 10 steps
 
 * class-AB bias, about 0.07 uA each
-XQ1    g    vdd  q1   vdd  vss  bias_cell k=0.5833
-XQ2    g    vdd  q2   vdd  vss  bias_cell k=0.5833
-XQ3    g    vdd  q3   vdd  vss  bias_cell k=0.5833
-XQ4    g    vdd  q4   vdd  vss  bias_cell k=0.5833
+XQ1    g    vcas vdd  q1   vdd  vss  bias_cell k=0.5833
+XQ2    g    vcas vdd  q2   vdd  vss  bias_cell k=0.5833
+XQ3    g    vcas vdd  q3   vdd  vss  bias_cell k=0.5833
+XQ4    g    vcas vdd  q4   vdd  vss  bias_cell k=0.5833
 
 * wire loads, estimated, dropped by the drawn cell
 CWG    g    vss  100f                                      $ gate bus
+CWC    vcas vss  100f                                      $ cascode bus
 CWT1   t1   vss  20f
 CWT2   t2   vss  20f
 CWT3   t3   vss  20f
@@ -126,8 +144,8 @@ CWQ4   q4   vss  20f
 * bias
 * ----------------------------------------------------------------------------
 .subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
-+ lsb_t1=1 lsb_t23=1 lsb_t4=1
-XCORE  iref g    g    vdd  vss  bias_core
-XMIR   g nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
++ lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.5
+XCORE  iref g    g    vcas vdd  vss  bias_core
+XMIR   g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
 +      bias_mirrors lsb_t1={lsb_t1} lsb_t23={lsb_t23} lsb_t4={lsb_t4}
 .ends bias

@@ -2,9 +2,12 @@
 * biquad.sp  lontar-biquad current-mode filter tile
 * ============================================================================
 * Two-integrator loop of four conveyors. f0 = N/(15 R C), Q = (N/N0)(Rd/R).
-* Currents count out of a Z port or into in.
+* Currents count out of a Z port or into in. biquad_open brings each
+* follower's X node and feedback gate out apart, so that the loop bench can
+* break one loop at a time in the whole tile. biquad joins them.
 
-.subckt biquad in lp bp hp br ap nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 vcm iref vdd vss
+.subckt biquad_open in lp bp hp br ap nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 vcm iref
++ xf1 x2 xf2 x3 xf3 x4 xf4 vdd vss
 
 * ----------------------------------------------------------------------------
 * bias
@@ -16,7 +19,7 @@ XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss  bias
 * CV1, summing conveyor
 * ----------------------------------------------------------------------------
 * h = -(i_in + i_lp + i_d) leaves each of the four copies.
-XCV1 vcm in v1 hp br ap t1 q1 vdd vss  summer
+XCV1 vcm in xf1 v1 hp br ap t1 q1 vdd vss  summer
 XRt  in vcm vss  rhigh w=0.5u l=8.107u               $ Rt = R/2, 26.6 kohm
 XC1  c1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
 * Rz's phase lead cancels the summer's lag, whose fu is fixed, at every code, and
@@ -26,7 +29,7 @@ XRz1 v1 c1 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm, zero near fu1
 * ----------------------------------------------------------------------------
 * CV2, first integrator driver
 * ----------------------------------------------------------------------------
-XCV2 v1 x2 v2 bp bp nf3 nf2 nf1 nf0 gp2 gn2 t2 q2 vdd vss  ccii
+XCV2 v1 x2 xf2 v2 bp bp nf3 nf2 nf1 nf0 gp2 gn2 t2 q2 vdd vss  ccii
 XR2  x2 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 XC2  c2 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V2
 XRz2 v2 c2 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm
@@ -34,7 +37,7 @@ XRz2 v2 c2 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm
 * ----------------------------------------------------------------------------
 * CV3, second integrator driver
 * ----------------------------------------------------------------------------
-XCV3 v2 x3 lp in in nf3 nf2 nf1 nf0 gp3 gn3 t3 q3 vdd vss  ccii
+XCV3 v2 x3 xf3 lp in in nf3 nf2 nf1 nf0 gp3 gn3 t3 q3 vdd vss  ccii
 XR3  x3 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 
 * BR and AP copies of i_lp
@@ -43,7 +46,7 @@ XCP3 gp3 gn3 br ap ap nf3 nf2 nf1 nf0 vdd vss  csn
 * ----------------------------------------------------------------------------
 * CV4, damping
 * ----------------------------------------------------------------------------
-XCV4 v1 in ap nd3 nd2 nd1 nd0 t4 q4 vcm vdd vss  dpr
+XCV4 v1 x4 xf4 in ap nd3 nd2 nd1 nd0 t4 q4 vcm vdd vss  dpr_open
 
 * ----------------------------------------------------------------------------
 * wire load estimate
@@ -59,4 +62,12 @@ Cw8  hp  vss 20f
 Cw9  br  vss 30f
 Cw10 ap  vss 40f
 
+.ends biquad_open
+
+* ----------------------------------------------------------------------------
+* tile, every follower loop closed
+* ----------------------------------------------------------------------------
+.subckt biquad in lp bp hp br ap nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 vcm iref vdd vss
+XO   in lp bp hp br ap nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 vcm iref
++    in x2 x2 x3 x3 x4 x4 vdd vss  biquad_open
 .ends biquad

@@ -1,7 +1,7 @@
 * ============================================================================
 * ccii_core.sp  conveyor core: Y-to-X follower and class-AB X stage
 * ============================================================================
-.subckt ccii_core y x gp gn itail iq vdd vss
+.subckt ccii_core y x xf gp gn itail iq vdd vss
 
 * ----------------------------------------------------------------------------
 * tail, four times the itail pin
@@ -12,7 +12,7 @@ XMT1  tail   itail  vss    vss  sg13_lv_nmos  w=2u    l=4u    m=4   $ tail, 4x p
 * ----------------------------------------------------------------------------
 * input pair and mirror load
 * ----------------------------------------------------------------------------
-XM1   d1     x      tail   vss  sg13_lv_nmos  w=10u   l=1u          $ feedback side
+XM1   d1     xf     tail   vss  sg13_lv_nmos  w=10u   l=1u          $ feedback side
 XM2   gp     y      tail   vss  sg13_lv_nmos  w=10u   l=1u          $ output side
 XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load diode
 XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load, drives gp

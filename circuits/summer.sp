@@ -5,7 +5,7 @@
 * three ccii units on a quarter to a half of their area, so the current
 * densities, translinear loops and cascode legs are those of the ccii.
 * Y is tied to VCM in the tile. Current i into X makes each Z port sink i.
-.subckt summer y x z1 z2 z3 z4 itail iq vdd vss
+.subckt summer y x xf z1 z2 z3 z4 itail iq vdd vss
 
 * ----------------------------------------------------------------------------
 * tail, four times the itail pin
@@ -20,7 +20,7 @@ XMT1  tail   itail  vss    vss  sg13_lv_nmos  w=2u    l=4u    m=4   $ tail, 4x p
 * whatever the level of gp. Without this the pair's DIBL turns the 0.17 V
 * between d1 and gp into 13 mV of offset, and Rt multiplies it 30 times
 * onto V2 at N = 1.
-XM1   c1     x      tail   vss  sg13_lv_nmos  w=10u   l=0.5u        $ feedback side
+XM1   c1     xf     tail   vss  sg13_lv_nmos  w=10u   l=0.5u        $ feedback side
 XM2   c2     y      tail   vss  sg13_lv_nmos  w=10u   l=0.5u        $ output side
 XM1C  d1     d1     c1     vss  sg13_lv_nmos  w=20u   l=1u          $ pair cascode, diode
 XM2C  gp     d1     c2     vss  sg13_lv_nmos  w=20u   l=1u          $ pair cascode
