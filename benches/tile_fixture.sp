@@ -1,62 +1,6 @@
 * ============================================================================
-* tile_fixture.sp  bench pins, source and loads around the tile
+* tile_fixture.sp  the closed tile in its bench pins and loads
 * ============================================================================
-* Needs the parameters n, n0 and vdd and a supply node vdd.
+.include benches/tile_pins.sp
 
-.include circuits/biquad.sp
-.include circuits/dpr.sp
-
-* ----------------------------------------------------------------------------
-* bench pins
-* ----------------------------------------------------------------------------
-Bcm   vcm  0  v = v(vdd)/2
-Iref  0  iref  1u
-
-* ----------------------------------------------------------------------------
-* code pins through 1 kohm
-* ----------------------------------------------------------------------------
-.param nb3 = {floor(n/8)}     nb2 = {floor(n/4)-2*floor(n/8)}
-.param nb1 = {floor(n/2)-2*floor(n/4)}   nb0 = {n-2*floor(n/2)}
-.param db3 = {floor(n0/8)}    db2 = {floor(n0/4)-2*floor(n0/8)}
-.param db1 = {floor(n0/2)-2*floor(n0/4)} db0 = {n0-2*floor(n0/2)}
-Vnf3 cnf3 0 {vdd*nb3}
-Vnf2 cnf2 0 {vdd*nb2}
-Vnf1 cnf1 0 {vdd*nb1}
-Vnf0 cnf0 0 {vdd*nb0}
-Vnd3 cnd3 0 {vdd*db3}
-Vnd2 cnd2 0 {vdd*db2}
-Vnd1 cnd1 0 {vdd*db1}
-Vnd0 cnd0 0 {vdd*db0}
-XRf3 cnf3 nf3 0 rppd w=1u l=3.6u
-XRf2 cnf2 nf2 0 rppd w=1u l=3.6u
-XRf1 cnf1 nf1 0 rppd w=1u l=3.6u
-XRf0 cnf0 nf0 0 rppd w=1u l=3.6u
-XRd3 cnd3 nd3 0 rppd w=1u l=3.6u
-XRd2 cnd2 nd2 0 rppd w=1u l=3.6u
-XRd1 cnd1 nd1 0 rppd w=1u l=3.6u
-XRd0 cnd0 nd0 0 rppd w=1u l=3.6u
-
-* ----------------------------------------------------------------------------
-* tile
-* ----------------------------------------------------------------------------
 XT in lp bp hp br ap nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 vcm iref vdd 0  biquad
-
-* ----------------------------------------------------------------------------
-* input: current source node src with 1 Mohm to vcm
-* ----------------------------------------------------------------------------
-XRs  src vcm 0  rhigh w=0.5u l=308.7u
-Vin  src in  0
-
-* ----------------------------------------------------------------------------
-* next-stage loads, 1 kohm to vcm, read by 0 V sources
-* ----------------------------------------------------------------------------
-Vlp lp lpl 0
-Vbp bp bpl 0
-Vhp hp hpl 0
-Vbr br brl 0
-Vap ap apl 0
-XRlp lpl vcm 0 rppd w=1u l=3.6u
-XRbp bpl vcm 0 rppd w=1u l=3.6u
-XRhp hpl vcm 0 rppd w=1u l=3.6u
-XRbr brl vcm 0 rppd w=1u l=3.6u
-XRap apl vcm 0 rppd w=1u l=3.6u
