@@ -3,21 +3,23 @@
 # ---------------------------------------------------------------------------
 """Biquad figures from swept complex responses H = I(out) / I(in).
 
-f0 and Q come from the band-pass output. Its -3 dB edges give a first
-estimate: f0 is their geometric mean and Q is f0 over their difference,
-which is the pole pair exactly for a pure band-pass of either sign. The
-figures are then taken from a fit of k s / (s^2 + a s + b) / (1 + s/p) to
-the complex response between half the lower and twice the upper edge, so
-that the output conveyor's own pole p, which bends the upper edge at low Q,
-does not move f0. The fit has no zero: a lossy integrator before LP, which
-puts a zero into BP, biases it (a listed miss of the tests). The fit fails
-on a pole pair in the right half-plane. The |HP| = |LP| crossing misses
-errors in the damping path and is a diagnostic only.
+f0 and Q are those of the dominant pole pair, taken from one rational fit
+of LP, BP and HP that shares its denominator and leaves each numerator its
+own zeros (meas.rational). The fit runs from a tenth of BP's lower -3 dB
+edge to ten times its upper edge, with the order raised until the misfit
+stops falling steeply, and the pair is taken at the lowest order that the
+next order repeats. Doublets and minor poles are set aside before the pair
+is chosen, and where no pair stands apart from the other poles the fit
+fails instead of naming one. It also fails on a pair in the right
+half-plane. Each gain is the output's magnitude over the ideal magnitude
+at the same frequency, so the frequency chosen does not bias it. The
+|HP| = |LP| crossing misses errors in the damping path and is a
+diagnostic only.
 """
 
 import numpy as np
 
-from meas import MeasurementError
+from meas import MeasurementError, rational
 from meas.interpolate import (check_grid, check_values, resample, root_in,
                               sign_changes, value_at)
 
@@ -29,20 +31,25 @@ HALF_POWER     = 0.5 * np.log(2.0)     # -3.0103 dB in nepers
 WINDOW         = (0.1, 2.0)            # response error, in units of f0
 WINDOW_SLACK   = 1.01                  # sweep may stop this short of a window edge
 CODES          = range(1, 16)
-FIT_ROUNDS     = 4                     # reweighted least-squares passes
-FIT_POINTS     = 8                     # least points in the fit band
-FIT_POLE_DECADES = 3.5                 # output pole search above the band
-FIT_POLE_STEPS = 36
-FIT_STEP       = np.log(10) * FIT_POLE_DECADES / (FIT_POLE_STEPS - 1)
-FIT_REFINE     = 30
-FIT_MISFIT     = 0.05                  # rms relative misfit allowed
-GOLDEN         = 0.6180339887498949
-GAIN_POINTS = {                        # output: frequency in units of f0
-    "lp": 0.05,
-    "bp": 1.0,
-    "hp": 5.0,
-    "br": 0.05,
-    "ap": 0.05,
+FIT_OUTPUTS    = ("lp", "bp", "hp")    # fitted with one denominator
+FIT_BAND       = 10.0                  # fit band beyond the -3 dB edges
+FIT_POINTS     = 20                    # least points in the fit band
+FIT_ORDERS     = range(2, 13)
+FIT_FLOOR      = 1e-3                  # misfit below which no drop is steep
+FIT_STEEP      = 5.0                   # misfit ratio of a steep drop
+FIT_REPEAT_F0  = 3e-3                  # next order repeats f0 within this
+FIT_REPEAT_Q   = 1e-2                  # and Q within this
+DOUBLET        = 0.02                  # weight below this in every output
+SIZEABLE       = 0.25                  # share, of the largest, to compete
+SPREAD         = 2.0                   # other modes lie this far above
+GAIN_POINTS = {                        # key: output, frequency over f0
+    "lp":    ("lp", 0.05),
+    "bp":    ("bp", 1.0),
+    "hp":    ("hp", 20.0),
+    "br_lo": ("br", 0.05),
+    "br_hi": ("br", 20.0),
+    "ap_lo": ("ap", 0.05),
+    "ap_hi": ("ap", 20.0),
 }
 
 
@@ -109,66 +116,190 @@ def band_edges(freq, bp):
     return low, high
 
 
-def _fit_at(s, h, pole_rad):
-    """Least-squares a, b, k for a fixed output pole, and the misfit."""
-    lag = 1 + s / pole_rad if np.isfinite(pole_rad) else np.ones_like(s)
-    g = h * lag
-    weight = 1 / np.abs(g * s)
-    for _ in range(FIT_ROUNDS):
-        rows = np.column_stack([g * s, g, -s]) * weight[:, None]
-        target = -(g * s * s) * weight
-        matrix = np.vstack([rows.real, rows.imag])
-        vector = np.concatenate([target.real, target.imag])
-        (a, b, k), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
-        weight = 1 / np.abs(s * s + a * s + b)
-    model = k * s / ((s * s + a * s + b) * lag)
-    misfit = float(np.sqrt(np.mean(np.abs(model / h - 1) ** 2)))
-    return a, b, misfit
+class Mode:
+    """One real pole or one complex pair of a fit, with its weights."""
+
+    def __init__(self, poles, weights, scale):
+        self.poles   = np.asarray(poles) * scale      # rad/s
+        self.weights = weights                        # output: |term| / peak
+        self.role    = "other"
+
+    @property
+    def is_pair(self):
+        return self.poles.size == 2
+
+    @property
+    def freq(self):
+        """|p| in Hz."""
+        return float(np.abs(self.poles[0]) / (2 * np.pi))
+
+    @property
+    def q(self):
+        """Q of a complex pair, 0 for a real pole."""
+        if not self.is_pair:
+            return 0.0
+        return float(np.abs(self.poles[0]) / (-2 * self.poles[0].real))
+
+    @property
+    def weight(self):
+        """Largest weight over the outputs, the doublet test."""
+        return max(self.weights.values())
+
+    @property
+    def share(self):
+        """Sum of the weights over the outputs."""
+        return sum(self.weights.values())
 
 
-def pole(freq, bp):
-    """f0 and Q of the pole pair, fitted to the band-pass response."""
-    low, high = band_edges(freq, bp)
-    f0_edge = np.sqrt(low * high)
+class PoleFit:
+    """The dominant pair and the fit it was taken from."""
+
+    def __init__(self, f0, q, order, modes, misfits):
+        self.f0      = f0          # Hz
+        self.q       = q
+        self.order   = order
+        self.modes   = modes       # in-band modes of the chosen order
+        self.misfits = misfits     # order: rms misfit per unit of peak
+
+
+def _modes(s, poles, residues, peaks, scale):
+    """Group poles into real poles and pairs and weigh each per output."""
+    modes = []
+    n = 0
+    while n < poles.size:
+        size = 1 if poles[n].imag == 0 else 2
+        terms = sum(residues[:, m][:, None] / (s[None, :] - poles[m])
+                    for m in range(n, n + size))
+        weights = {name: float(np.max(np.abs(terms[k])) / peaks[k])
+                   for k, name in enumerate(FIT_OUTPUTS)}
+        modes.append(Mode(poles[n:n + size], weights, scale))
+        n += size
+    return modes
+
+
+def _pair(modes, low, high):
+    """Pick the dominant pair from one order's modes, or say why not.
+
+    Modes outside the fit band are far poles and modes whose weight is
+    below DOUBLET in every output are doublets, both set aside. Of the
+    rest, modes whose share (weight summed over LP, BP and HP) is below
+    SIZEABLE of the largest share are minor. The pair is the lowest
+    remaining complex pair or the two lowest remaining real poles, and it
+    stands apart when every other remaining mode lies at least SPREAD
+    above its upper pole.
+    """
+    for mode in modes:
+        if not low <= mode.freq <= high:
+            mode.role = "far"
+        elif mode.weight < DOUBLET:
+            mode.role = "doublet"
+    left = [m for m in modes if m.role == "other"]
+    if not left:
+        return None, "no pole in the band"
+    top = max(m.share for m in left)
+    for mode in left:
+        if mode.share < SIZEABLE * top:
+            mode.role = "minor"
+    left = sorted((m for m in left if m.role == "other"),
+                  key=lambda m: m.freq)
+    if left[0].is_pair:
+        chosen, rest = left[:1], left[1:]
+    elif len(left) >= 2 and not left[1].is_pair:
+        chosen, rest = left[:2], left[2:]
+    else:
+        return None, ("no pair stands apart: the lowest real pole has no "
+                      "real partner")
+    upper = max(m.freq for m in chosen)
+    if rest and rest[0].freq < SPREAD * upper:
+        return None, (f"no pair stands apart: a pole at "
+                      f"{rest[0].freq:.4g} Hz lies within {SPREAD:g} times "
+                      f"the pair's upper pole at {upper:.4g} Hz")
+    for mode in chosen:
+        mode.role = "pair"
+    poles = np.concatenate([m.poles for m in chosen])
+    w0 = float(np.sqrt(np.abs(np.prod(poles))))
+    damping = float(-np.sum(poles).real)
+    if damping <= 0 or np.prod(poles).real <= 0:
+        return None, (f"pole pair in the right half-plane "
+                      f"(sum {np.sum(poles).real:.4g} rad/s), the loop is "
+                      f"unstable")
+    return (w0 / (2 * np.pi), w0 / damping), None
+
+
+def _repeats(a, b):
+    return (abs(a[0] / b[0] - 1) <= FIT_REPEAT_F0
+            and abs(a[1] / b[1] - 1) <= FIT_REPEAT_Q)
+
+
+def fit_poles(freq, responses):
+    """Dominant pole pair from one shared-denominator fit of LP, BP, HP.
+
+    The order rises from 2 to the last of FIT_ORDERS. A drop of the misfit
+    by more than FIT_STEEP from an order whose misfit is above FIT_FLOOR
+    counts as steep, and orders up to the last steep drop are passed over.
+    The pair is taken from the lowest order after that whose pair the next
+    order repeats.
+    """
+    for name in FIT_OUTPUTS:
+        if name not in responses:
+            raise MeasurementError(f"pole fit: no '{name}' response")
+    low, high = band_edges(freq, responses["bp"])
     freq = np.asarray(freq, dtype=float)
-    bp = np.asarray(bp, dtype=complex)
-    band = (freq >= low / 2) & (freq <= high * 2)
+    f_low, f_high = low / FIT_BAND, high * FIT_BAND
+    band = (freq >= f_low) & (freq <= f_high)
     if np.count_nonzero(band) < FIT_POINTS:
         raise MeasurementError(
-            f"band-pass fit: only {np.count_nonzero(band)} points between "
-            f"{low / 2:.6g} and {high * 2:.6g} Hz")
-    s = 2j * np.pi * freq[band]
-    h = bp[band]
-    scale = 2 * np.pi * f0_edge
-    # The output pole is searched above the fit band only, where it cannot
-    # stand in for the upper pole of a low-Q pair.
-    lowest = np.log10(2 * high / f0_edge)
-    candidates = [np.inf] + list(scale * np.logspace(
-        lowest, lowest + FIT_POLE_DECADES, FIT_POLE_STEPS))
-    fits = [(_fit_at(s / scale, h, p / scale), p) for p in candidates]
-    (a, b, misfit), best = min(fits, key=lambda item: item[0][2])
-    # golden-section refinement of the pole between its grid neighbours
-    if np.isfinite(best):
-        lo, hi = np.log(best) - FIT_STEP, np.log(best) + FIT_STEP
-        for _ in range(FIT_REFINE):
-            m1 = hi - GOLDEN * (hi - lo)
-            m2 = lo + GOLDEN * (hi - lo)
-            f1 = _fit_at(s / scale, h, np.exp(m1) / scale)[2]
-            f2 = _fit_at(s / scale, h, np.exp(m2) / scale)[2]
-            if f1 < f2:
-                hi = m2
-            else:
-                lo = m1
-        a, b, misfit = _fit_at(s / scale, h, np.exp(0.5 * (lo + hi)) / scale)
-    if b <= 0 or a <= 0:
-        raise MeasurementError(
-            f"band-pass fit: pole pair in the right half-plane "
-            f"(a = {a:.4g}, b = {b:.4g}), the loop is unstable")
-    if misfit > FIT_MISFIT:
-        raise MeasurementError(
-            f"band-pass fit misses the response by {misfit:.3g} rms")
-    w0 = np.sqrt(b)
-    return float(w0 * f0_edge), float(w0 / a)
+            f"pole fit: only {np.count_nonzero(band)} points between "
+            f"{f_low:.6g} and {f_high:.6g} Hz")
+    centre = np.sqrt(low * high)
+    scale = 2 * np.pi * centre
+    s = 1j * freq[band] / centre
+    data, peaks = [], []
+    for name in FIT_OUTPUTS:
+        h = check_values(responses[name], freq.size, name).astype(complex)
+        peak = float(np.max(np.abs(h[band])))
+        if peak == 0:
+            raise MeasurementError(f"pole fit: '{name}' is zero in the band")
+        data.append(h[band] / peak)
+        peaks.append(1.0)
+    data = np.array(data)
+    fits, misfits = {}, {}
+    for order in FIT_ORDERS:
+        poles, residues, _, misfit = rational.fit(
+            s, data, order, (f_low / centre, f_high / centre))
+        modes = _modes(s, poles, residues, peaks, scale)
+        fits[order] = (modes, *_pair(modes, f_low, f_high))
+        misfits[order] = misfit
+    orders = list(FIT_ORDERS)
+    start = orders[0]
+    for a, b in zip(orders, orders[1:]):
+        if misfits[a] > FIT_FLOOR and misfits[b] < misfits[a] / FIT_STEEP:
+            start = b
+    reasons = []
+    for a, b in zip(orders, orders[1:]):
+        if a < start:
+            continue
+        modes, pair, reason = fits[a]
+        if pair is None:
+            reasons.append(f"order {a}: {reason}")
+            continue
+        if fits[b][1] is not None and _repeats(pair, fits[b][1]):
+            return PoleFit(pair[0], pair[1], a,
+                           [m for m in modes if m.role != "far"], misfits)
+        reasons.append(f"order {a}: f0 {pair[0]:.5g} Hz, Q {pair[1]:.4g} "
+                       f"not repeated by order {b}")
+    unstable = [r for r in reasons if "right half-plane" in r]
+    if unstable:
+        raise MeasurementError(f"pole fit: {unstable[0]}")
+    raise MeasurementError(
+        "pole fit settles on no pair from order "
+        f"{start}: " + "; ".join(reasons))
+
+
+def pole(freq, responses):
+    """f0 and Q of the dominant pole pair of LP, BP and HP."""
+    result = fit_poles(freq, responses)
+    return result.f0, result.q
 
 
 def crossing(freq, hp, lp):
@@ -185,21 +316,37 @@ def crossing(freq, hp, lp):
 # ---------------------------------------------------------------------------
 # gains and response error
 # ---------------------------------------------------------------------------
-def gains(freq, responses, f0):
-    """Pass-band magnitudes: LP, BR and AP at f0/20, BP at f0, HP at 5 f0."""
+def gains(freq, responses, f0, q):
+    """Pass-band gains, each |H| over the ideal |H| at the same frequency.
+
+    Keys are the GAIN_POINTS names: lp, bp, hp, br_lo, br_hi, ap_lo, ap_hi.
+    """
     freq, x = _log_grid(freq, "gains")
     result = {}
-    for name, ratio in GAIN_POINTS.items():
+    for key, (name, ratio) in GAIN_POINTS.items():
         if name not in responses:
             raise MeasurementError(f"gains: no '{name}' response")
-        y = _log_magnitude(responses[name], freq.size, name)
+        h = check_values(responses[name], freq.size, name)
         at = f0 * ratio
         if not freq[0] <= at <= freq[-1]:
             raise MeasurementError(
                 f"gain of {name} at {at:.6g} Hz is outside the sweep "
                 f"{freq[0]:.6g} to {freq[-1]:.6g} Hz")
-        result[name] = float(np.exp(value_at(x, y, np.log(at))))
+        # The ratio on the grid is smooth where the response is near the
+        # ideal, even at a sharp peak, so it is interpolated instead of |H|.
+        ratio_on_grid = np.abs(h) / np.abs(ideal(freq, f0, q)[name])
+        result[key] = float(value_at(x, ratio_on_grid, np.log(at)))
     return result
+
+
+def gain_errors(gain):
+    """|gain - 1| of each output, the worse of its two points where it has
+    two."""
+    errors = {}
+    for key, value in gain.items():
+        name = GAIN_POINTS[key][0]
+        errors[name] = max(errors.get(name, 0.0), abs(value - 1))
+    return {name: errors[name] for name in OUTPUTS}
 
 
 def response_errors(freq, responses, f0, q, window=WINDOW):

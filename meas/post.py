@@ -8,8 +8,10 @@
 Figures go to stdout as 'name = value'. Any fault in the input, any
 measurement that cannot be made and any figure outside its sanity range
 stops the step with a message on stderr and a non-zero exit, before a
-single figure is printed. The thd bench alone prints its figures first and
-then fails when the input amplitude is off its nominal.
+single figure is printed. Two benches print some figures first and then
+fail: thd when the input amplitude is off its nominal, and codes, which
+prints the fitted poles of the codes that it could fit when another code's
+fit fails.
 """
 
 import os
@@ -25,6 +27,7 @@ from meas import MeasurementError, biquad, loop, power, rawfile, thd
 # bench settings
 # ---------------------------------------------------------------------------
 RAMP_END        = 10e-6    # s, supply ramp of the power bench
+FIT_SHOWN       = (1, 2, 3, 15)   # codes whose fitted poles are printed
 INPUT_PEAK      = 100.0    # nA, thd stimulus
 INPUT_TOLERANCE = 0.02     # relative to INPUT_PEAK
 FIGURE_FORMAT   = ".6g"
@@ -34,7 +37,13 @@ SANITY = (                   # figure pattern, lowest, highest
     (r"f0_(n\d+_)?khz",          1e-2,   1e5),
     (r"f0_cross_khz",            1e-2,   1e5),
     (r"q",                       1e-2,   1e2),
-    (r"gain_(lp|bp|hp|br|ap)",   1e-9,   1e3),
+    (r"gain_(lp|bp|hp|br_lo|br_hi|ap_lo|ap_hi)", 0.0, 1e3),
+    (r"gain_error_(lp|bp|hp|br|ap)", 0.0, 1e3),
+    (r"fit_n\d\d_order",          2,      20),
+    (r"fit_n\d\d_p\d+_khz",        1e-5,   1e6),
+    (r"fit_n\d\d_p\d+_q",          0.0,    1e4),
+    (r"fit_n\d\d_p\d+_res_(lp|bp|hp)", 0.0, 1e6),
+    (r"fit_n\d\d_p\d+_pair",       0,      1),
     (r"response_error",          0.0,    1e3),
     (r"error_(lp|bp|hp|br|ap)",  0.0,    1e3),
     (r"ratio_(worst|n\d\d)",     1e-2,   1e2),
@@ -48,7 +57,11 @@ SANITY = (                   # figure pattern, lowest, highest
 
 
 class BenchFailure(MeasurementError):
-    """A bench whose figures were measured and printed, but that fails."""
+    """A bench that fails after measuring figures, which are still printed."""
+
+    def __init__(self, message, figures=()):
+        super().__init__(message)
+        self.figures = list(figures)
 
 
 # ---------------------------------------------------------------------------
@@ -77,31 +90,60 @@ def bode(directory):
     freq = plot.scale
     responses = {name: _ratio(plot, f"i(v{name})", "i(vin)")
                  for name in biquad.OUTPUTS}
-    f0, q = biquad.pole(freq, responses["bp"])
+    f0, q = biquad.pole(freq, responses)
     cross = biquad.crossing(freq, responses["hp"], responses["lp"])
-    gains = biquad.gains(freq, responses, f0)
+    gains = biquad.gains(freq, responses, f0, q)
+    gain_errors = biquad.gain_errors(gains)
     errors = biquad.response_errors(freq, responses, f0, q)
     figures = [("f0_khz", f0 / 1e3), ("q", q), ("f0_cross_khz", cross / 1e3)]
-    figures += [(f"gain_{name}", gains[name]) for name in biquad.OUTPUTS]
+    figures += [(f"gain_{key}", gains[key]) for key in biquad.GAIN_POINTS]
+    figures += [(f"gain_error_{name}", gain_errors[name])
+                for name in biquad.OUTPUTS]
     figures += [("response_error", max(errors.values()))]
     figures += [(f"error_{name}", errors[name]) for name in biquad.OUTPUTS]
     return figures
 
 
+def fit_figures(n, fit):
+    """Order, and each in-band pole's |p|, Q, weights and pair flag."""
+    key = f"fit_n{n:02d}"
+    figures = [(f"{key}_order", fit.order)]
+    modes = sorted(fit.modes, key=lambda m: m.freq)
+    for index, mode in enumerate(modes, 1):
+        name = f"{key}_p{index}"
+        figures += [(f"{name}_khz", mode.freq / 1e3), (f"{name}_q", mode.q)]
+        figures += [(f"{name}_res_{out}", mode.weights[out])
+                    for out in biquad.FIT_OUTPUTS]
+        figures += [(f"{name}_pair", int(mode.role == "pair"))]
+    return figures
+
+
 def codes(directory):
-    f0 = {}
+    """f0 at every code; a code whose fit fails is reported by the check.
+
+    The poles of the codes in FIT_SHOWN are printed even when another code
+    fails, so that a failed run still shows them.
+    """
+    f0, shown, failures = {}, [], []
     for n in biquad.CODES:
         plot = _plot(directory, f"codes_{n:02d}.raw", "ac")
-        bp = _ratio(plot, "i(vbp)", "i(vin)")
+        responses = {name: _ratio(plot, f"i(v{name})", "i(vin)")
+                     for name in biquad.FIT_OUTPUTS}
         try:
-            f0[n], _ = biquad.pole(plot.scale, bp)
+            fit = biquad.fit_poles(plot.scale, responses)
         except MeasurementError as error:
-            raise MeasurementError(f"{plot.path}: {error}")
+            failures.append(f"{plot.path}: {error}")
+            continue
+        f0[n] = fit.f0
+        if n in FIT_SHOWN:
+            shown += fit_figures(n, fit)
+    if failures:
+        raise BenchFailure("; ".join(failures), shown)
     worst, ratios = biquad.ratio_worst(f0)
     figures = [("f0_n1_khz", f0[1] / 1e3), ("ratio_worst", worst)]
     figures += [(f"ratio_n{n:02d}", ratios[n]) for n in sorted(ratios)]
     figures += [(f"f0_n{n:02d}_khz", f0[n] / 1e3) for n in sorted(ratios)]
-    return figures
+    return figures + shown
 
 
 def thd_bench(directory):
@@ -178,7 +220,11 @@ def run(bench, directory):
         raise MeasurementError(
             f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
     measure, _ = BENCHES[bench]
-    figures = measure(Path(directory))
+    try:
+        figures = measure(Path(directory))
+    except BenchFailure as failure:
+        check_sanity(failure.figures)
+        raise
     check_sanity(figures)
     return figures
 
@@ -194,6 +240,12 @@ def main(argv):
         return 1
     try:
         figures = run(bench, directory)
+    except BenchFailure as failure:
+        for name, value in failure.figures:
+            print(f"{name} = {value:{FIGURE_FORMAT}}")
+        sys.stdout.flush()
+        print(f"post {bench}: {failure}", file=sys.stderr)
+        return 1
     except MeasurementError as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,8 @@ import pytest
 from scipy import signal
 
 from meas import MeasurementError
-from meas.biquad import (crossing, gains, pole, ratio_worst, response_error,
-                         response_errors)
+from meas.biquad import (GAIN_POINTS, crossing, fit_poles, gain_errors, gains,
+                         pole, ratio_worst, response_error, response_errors)
 
 # ---------------------------------------------------------------------------
 # analytic biquads
@@ -68,9 +68,9 @@ def pole_frequency(denominator):
 def test_pole_of_ideal(f0, grid, q, sign):
     freq = tight_grid(f0) if grid == "tight" else deck_grid()
     h = responses(freq, f0, q, sign)
-    f0_measured, q_measured = pole(freq, h["bp"])
-    assert f0_measured == pytest.approx(f0, rel=5e-3)
-    assert q_measured == pytest.approx(q, rel=5e-3)
+    f0_measured, q_measured = pole(freq, h)
+    assert f0_measured == pytest.approx(f0, rel=1e-4)
+    assert q_measured == pytest.approx(q, rel=1e-4)
     assert crossing(freq, h["hp"], h["lp"]) == pytest.approx(f0, rel=5e-3)
     error = response_error(freq, h, f0_measured, q_measured)
     if sign == -1:
@@ -79,18 +79,65 @@ def test_pole_of_ideal(f0, grid, q, sign):
         assert error > 2 * LIMIT
 
 
-@pytest.mark.parametrize("q", Q_VALUES)
+@pytest.mark.parametrize("q", [0.1, 1.0, 15.0])
 def test_gains_of_ideal(q):
+    """Every gain of an ideal biquad is 1, whatever its Q."""
     freq = deck_grid()
     h = responses(freq, F0, q)
-    points = {"lp": F0 / 20, "bp": F0, "hp": 5 * F0, "br": F0 / 20,
-              "ap": F0 / 20}
-    expected = {name: abs(responses(np.array([at]), F0, q)[name][0])
-                for name, at in points.items()}
-    measured = gains(freq, h, pole(freq, h["bp"])[0])
-    for name in points:
-        assert measured[name] == pytest.approx(expected[name], rel=1e-3)
-    assert measured["bp"] == pytest.approx(q, rel=1e-3)
+    f0, q_measured = pole(freq, h)
+    measured = gains(freq, h, f0, q_measured)
+    assert sorted(measured) == sorted(GAIN_POINTS)
+    for key in GAIN_POINTS:
+        assert measured[key] == pytest.approx(1.0, abs=1e-4)
+    assert max(gain_errors(measured).values()) < 1e-4
+
+
+@pytest.mark.parametrize("q", [0.1, 15.0])
+def test_gains_against_magnitudes_at_their_points(q):
+    """The ratio is |H| over the ideal |H|, not |H| alone: a 10% HP error."""
+    freq = deck_grid()
+    h = responses(freq, F0, q)
+    h["hp"] = 1.1 * h["hp"]
+    h["ap"] = h["ap"] * np.where(freq > F0, 0.9, 1.0)
+    measured = gains(freq, h, F0, q)
+    assert measured["hp"] == pytest.approx(1.1, abs=1e-4)
+    assert measured["ap_lo"] == pytest.approx(1.0, abs=1e-4)
+    assert measured["ap_hi"] == pytest.approx(0.9, abs=1e-4)
+    errors = gain_errors(measured)
+    assert errors["hp"] == pytest.approx(0.1, abs=1e-4)
+    assert errors["ap"] == pytest.approx(0.1, abs=1e-4)
+    assert errors["lp"] < 1e-4
+
+
+@pytest.mark.parametrize("output, low, high", [
+    ("br", 0.8, 1.0), ("br", 1.0, 0.8), ("ap", 0.85, 1.1), ("ap", 1.1, 0.85),
+])
+def test_gain_error_takes_the_worse_point(output, low, high):
+    freq = deck_grid()
+    h = responses(freq, F0, 1.0)
+    h[output] = h[output] * np.where(freq > F0, high, low)
+    errors = gain_errors(gains(freq, h, F0, 1.0))
+    expected = max(abs(low - 1), abs(high - 1))
+    assert errors[output] == pytest.approx(expected, abs=1e-4)
+
+
+GAIN_ROW = 0.10          # own rows: each output's gain error
+
+
+@pytest.mark.parametrize("case", ["dead-hp-q0.1", "lp-20-percent-low"])
+def test_gain_rows_catch_what_the_function_row_misses(case):
+    """A dead HP at Q = 0.1 and an LP 20% low pass response_error."""
+    freq = deck_grid()
+    q = 0.1 if case.startswith("dead") else 1.0
+    h = responses(freq, F0, q)
+    output = "hp" if case.startswith("dead") else "lp"
+    h[output] = (1e-3 if output == "hp" else 0.8) * h[output]
+    f0, q_measured = pole(freq, h)
+    assert response_error(freq, h, f0, q_measured) < LIMIT
+    errors = gain_errors(gains(freq, h, f0, q_measured))
+    assert errors[output] > GAIN_ROW
+    others = [e for name, e in errors.items() if name != output]
+    assert max(others) < 0.1 * GAIN_ROW
 
 
 # ---------------------------------------------------------------------------
@@ -121,9 +168,7 @@ def delayed_damping(w0, q, lag):
 
 @pytest.mark.parametrize("case, size, miss", [
     (lossy_bp_integrator, 0.2,  0.009),
-    pytest.param(lossy_lp_integrator, 0.05, 0.02, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the band-pass fit has no zero, and "
-        "a lossy integrator before LP puts one into BP, so f0 reads 1.6% low")),
+    (lossy_lp_integrator, 0.05, 0.02),
     (delayed_damping,     0.05, 0.02),
 ], ids=["lossy-bp-integrator", "lossy-lp-integrator", "delayed-damping"])
 def test_band_pass_finds_the_pole(case, size, miss):
@@ -132,8 +177,8 @@ def test_band_pass_finds_the_pole(case, size, miss):
     a, extra = case(w0, 1.0, size)
     h = responses(freq, F0, 1.0, denominator=a, extra=extra)
     expected = pole_frequency(a)
-    f0_measured, _ = pole(freq, h["bp"])
-    assert f0_measured == pytest.approx(expected, rel=5e-3)
+    f0_measured, _ = pole(freq, h)
+    assert f0_measured == pytest.approx(expected, rel=1e-4)
     assert abs(crossing(freq, h["hp"], h["lp"]) / expected - 1) > miss
 
 
@@ -142,7 +187,7 @@ def test_band_pass_finds_the_pole(case, size, miss):
 # ---------------------------------------------------------------------------
 def measured_error(h, window=(0.1, 2.0)):
     freq = deck_grid()
-    f0, q = pole(freq, h["bp"])
+    f0, q = pole(freq, h)
     return response_error(freq, h, f0, q, window)
 
 
@@ -224,7 +269,7 @@ def test_hp_extra_pole():
     assert standard == pytest.approx(hp_pole_error(2.0), rel=1e-3)
     assert wide == pytest.approx(hp_pole_error(10.0), rel=1e-3)
     assert wide == pytest.approx(0.55, rel=0.1)
-    errors = response_errors(freq, h, *pole(freq, h["bp"]))
+    errors = response_errors(freq, h, *pole(freq, h))
     assert max(errors, key=errors.get) == "hp"
 
 
@@ -266,17 +311,17 @@ def test_band_edge_outside_the_sweep_raises():
     freq = 0.7 * F0 * np.logspace(0, 2, 101)
     h = responses(freq, F0, 1.0)
     with pytest.raises(MeasurementError, match="lower -3 dB edge"):
-        pole(freq, h["bp"])
+        pole(freq, h)
     freq = F0 / 100 * np.logspace(0, 2.1, 106)
     h = responses(freq, F0, 1.0)
     with pytest.raises(MeasurementError, match="upper -3 dB edge"):
-        pole(freq, h["bp"])
+        pole(freq, h)
 
 
 def test_peak_at_the_sweep_edge_raises():
     freq = F0 * np.logspace(0.5, 2, 76)
     with pytest.raises(MeasurementError, match="peaks at the sweep's edge"):
-        pole(freq, responses(freq, F0, 1.0)["bp"])
+        pole(freq, responses(freq, F0, 1.0))
 
 
 def test_no_crossing_raises():
@@ -292,7 +337,7 @@ def test_window_outside_the_sweep_raises():
     with pytest.raises(MeasurementError, match="not inside the sweep"):
         response_error(freq, h, F0, 1.0, (0.05, 2.0))
     with pytest.raises(MeasurementError, match="outside the sweep"):
-        gains(freq, h, F0)
+        gains(freq, h, F0, 1.0)
 
 
 # ---------------------------------------------------------------------------
@@ -300,17 +345,134 @@ def test_window_outside_the_sweep_raises():
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("q", [0.125, 1.0])
 @pytest.mark.parametrize("ratio", [37.0, 20.0])
-def test_band_pass_fit_ignores_an_output_pole(q, ratio):
+def test_fit_ignores_an_output_pole(q, ratio):
     freq = deck_grid()
-    h = responses(freq, F0, q)["bp"] / (1 + 1j * freq / (ratio * F0))
+    h = responses(freq, F0, q)
+    h["bp"] = h["bp"] / (1 + 1j * freq / (ratio * F0))
     f0_measured, q_measured = pole(freq, h)
-    assert f0_measured == pytest.approx(F0, rel=3e-3)
-    assert q_measured == pytest.approx(q, rel=1e-2)
+    assert f0_measured == pytest.approx(F0, rel=1e-4)
+    assert q_measured == pytest.approx(q, rel=1e-4)
 
 
-def test_band_pass_fit_fails_on_an_unstable_pair():
+def test_fit_fails_on_an_unstable_pair():
     freq = deck_grid()
-    s = 1j * freq / F0
-    h = -s / (s * s - s / 40 + 1)
+    w0 = 2 * np.pi * F0
+    h = responses(freq, F0, 1.0, denominator=[1, -w0 / 40, w0 ** 2])
+    with pytest.raises(MeasurementError, match="right half-plane"):
+        pole(freq, h)
+
+
+# ---------------------------------------------------------------------------
+# shared-denominator fit: zeros, near and far poles, doublets
+# ---------------------------------------------------------------------------
+def zpk_responses(freq, poles, zeros):
+    """-H of LP, BP, HP from poles and each output's zeros, in Hz.
+
+    A complex pole or zero is given once as (f, q) and stands for its pair.
+    Gains are set so that each output's magnitude peaks near 1.
+    """
+    def roots(items):
+        out = []
+        for item in items:
+            if isinstance(item, tuple):
+                f, q = item
+                w = 2 * np.pi * f
+                out += list(np.roots([1, w / q, w * w]))
+            else:
+                out.append(-2 * np.pi * item)
+        return np.array(out, dtype=complex)
+    p = roots(poles)
+    result = {}
+    for name, z in zeros.items():
+        b, a = signal.zpk2tf(roots(z), p, 1.0)
+        _, h = signal.freqs(np.real(b), np.real(a), worN=2 * np.pi * freq)
+        result[name] = -h / np.max(np.abs(h))
+    return result
+
+
+def pair_poles(f0, q):
+    """The pair as given to zpk_responses: (f0, q), or two real poles."""
+    if q > 0.5:
+        return [(f0, q)]
+    root = np.sqrt(1 / (4 * q * q) - 1)
+    return [f0 * (1 / (2 * q) - root), f0 * (1 / (2 * q) + root)]
+
+
+def upper_edge(f0, q):
+    return f0 * (np.sqrt(1 + 1 / (4 * q * q)) + 1 / (2 * q))
+
+
+@pytest.mark.parametrize("q", [0.1, 1.0, 15.0])
+def test_fit_with_zero_near_pole_and_far_pair(q):
+    """Zero at 3 MHz, a third pole at 2.5 upper edges, a pair at 60 f0."""
+    freq = deck_grid()
+    third = 2.5 * upper_edge(F0, q)
+    poles = pair_poles(F0, q) + [third, (60 * F0, 0.8)]
+    zeros = {"lp": [3e6], "bp": [0.0, 3e6], "hp": [0.0, 0.0, 3e6]}
+    h = zpk_responses(freq, poles, zeros)
+    f0_measured, q_measured = pole(freq, h)
+    assert f0_measured == pytest.approx(F0, rel=2e-3)
+    assert q_measured == pytest.approx(q, rel=2e-3)
+
+
+def test_fit_sets_a_doublet_aside_and_keeps_a_third_pole():
+    """The tile at N = 1: pair at 1.27 and 76 kHz, a pole near 37 kHz."""
+    freq = deck_grid()
+    poles = [1.27e3, 76e3, 37e3, 5e3, (400e3, 0.6)]
+    near = [37e3 * 0.97, 5e3 * 1.005]       # zeros by the third and doublet
+    zeros = {"lp": near, "bp": [0.0] + near, "hp": [0.0, 0.0] + near}
+    h = zpk_responses(freq, poles, zeros)
+    found = fit_poles(freq, h)
+    assert found.f0 == pytest.approx(np.sqrt(1.27e3 * 76e3), rel=1e-4)
+    assert found.q == pytest.approx(np.sqrt(1.27e3 * 76e3) / 77.27e3,
+                                    rel=1e-4)
+    roles = {round(m.freq, -1): m.role for m in found.modes}
+    assert roles[1270.0] == roles[76000.0] == "pair"
+    assert roles[5000.0] == "doublet"
+    assert roles[37000.0] == "minor"
+    third = [m for m in found.modes if m.role == "minor"][0]
+    assert third.freq == pytest.approx(37e3, rel=1e-4)
+    assert 0.02 < max(third.weights.values()) < 0.2
+    # the two lowest poles that are not doublets would read f0 30% low
+    assert np.sqrt(1.27e3 * 37e3) < 0.7 * found.f0
+    # the lowest order that holds all six poles, repeated by the next; the
+    # misfit still falls steeply from order 5, whose pair is 1% off
+    assert found.order == 6
+    assert found.misfits[6] < found.misfits[5] / 1e6
+
+
+def test_fit_at_low_q_passes_over_low_orders():
+    """Q = 0.125 with conveyor poles at 40 f0: orders 3 and 4 mislead."""
+    freq = deck_grid()
+    f0, q = 9.8e3, 0.125
+    poles = pair_poles(f0, q) + [40 * f0, (40 * f0, 0.7)]
+    zeros = {"lp": [], "bp": [0.0], "hp": [0.0, 0.0]}
+    h = zpk_responses(freq, poles, zeros)
+    found = fit_poles(freq, h)
+    assert found.order >= 5
+    assert found.f0 == pytest.approx(f0, rel=1e-4)
+    assert found.q == pytest.approx(q, rel=1e-4)
+
+
+def test_fit_fails_where_no_pair_stands_apart():
+    """Two resonances of equal weight, a third of the way apart."""
+    freq = deck_grid()
+    h = responses(freq, F0, 3.0)
+    other = responses(freq, 1.33 * F0, 3.0)
+    h = {name: h[name] + other[name] for name in h}
+    with pytest.raises(MeasurementError, match="no pair stands apart"):
+        pole(freq, h)
+
+
+@pytest.mark.parametrize("fault", ["missing", "short", "nan"])
+def test_fit_fails_on_missing_or_garbled_output(fault):
+    freq = deck_grid()
+    h = responses(freq, F0, 1.0)
+    if fault == "missing":
+        del h["hp"]
+    elif fault == "short":
+        h["lp"] = h["lp"][:-1]
+    else:
+        h["hp"][100] = np.nan
     with pytest.raises(MeasurementError):
         pole(freq, h)

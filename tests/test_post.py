@@ -29,8 +29,10 @@ def biquad(freq, f0, q):
             for name, b in numerators.items()}
 
 
-def write_bode(directory, f0=F0, q=1.0, scale=1.0, freq=FREQ):
+def write_bode(directory, f0=F0, q=1.0, scale=1.0, freq=FREQ, scales=None):
     h = biquad(freq, f0, q)
+    for name, factor in (scales or {}).items():
+        h[name] = factor * h[name]
     names = ["frequency", "i(vin)"] + [f"v{name}#branch" if name == "hp"
                                        else f"i(v{name})" for name in OUTPUTS]
     columns = [freq + 0j, np.full(freq.size, INPUT)]
@@ -111,16 +113,32 @@ def test_bode(tmp_path):
     result = run_post("bode", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == ["f0_khz", "q", "f0_cross_khz", "gain_lp",
-                           "gain_bp", "gain_hp", "gain_br", "gain_ap",
-                           "response_error", "error_lp", "error_bp",
-                           "error_hp", "error_br", "error_ap"]
+    gains = ["lp", "bp", "hp", "br_lo", "br_hi", "ap_lo", "ap_hi"]
+    assert list(found) == (["f0_khz", "q", "f0_cross_khz"]
+                           + [f"gain_{key}" for key in gains]
+                           + [f"gain_error_{name}" for name in OUTPUTS]
+                           + ["response_error"]
+                           + [f"error_{name}" for name in OUTPUTS])
     assert found["f0_khz"] == pytest.approx(9.64, rel=1e-4)
     assert found["f0_cross_khz"] == pytest.approx(9.64, rel=1e-4)
-    assert found["q"] == pytest.approx(1.0, rel=1e-3)
-    assert found["gain_bp"] == pytest.approx(1.0, rel=1e-3)
-    assert found["gain_ap"] == pytest.approx(1.0, rel=1e-3)
+    assert found["q"] == pytest.approx(1.0, rel=1e-4)
+    for key in gains:
+        assert found[f"gain_{key}"] == pytest.approx(1.0, abs=1e-4)
     assert found["response_error"] < 1e-3
+
+
+def test_bode_br_copy_low_fails_its_gain_row(tmp_path):
+    """BR 20% low: response_error passes, BR's gain error reads 0.2."""
+    write_bode(tmp_path, scales={"br": 0.8})
+    result = run_post("bode", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["response_error"] < 0.25
+    assert found["gain_error_br"] == pytest.approx(0.2, abs=1e-4)
+    assert found["gain_br_lo"] == pytest.approx(0.8, abs=1e-4)
+    assert found["gain_br_hi"] == pytest.approx(0.8, abs=1e-4)
+    assert max(found[f"gain_error_{name}"] for name in OUTPUTS
+               if name != "br") < 1e-4
 
 
 def test_bode_from_ngspice(tmp_path):
@@ -165,11 +183,41 @@ def test_codes(tmp_path):
     expected = (["f0_n1_khz", "ratio_worst"]
                 + [f"ratio_n{n:02d}" for n in range(2, 16)]
                 + [f"f0_n{n:02d}_khz" for n in range(2, 16)])
-    assert list(found) == expected
+    assert list(found)[:len(expected)] == expected
+    poles = ["khz", "q", "res_lp", "res_bp", "res_hp", "pair"]
+    assert list(found)[len(expected):] == [
+        name for n in (1, 2, 3, 15)
+        for name in [f"fit_n{n:02d}_order"]
+        + [f"fit_n{n:02d}_p1_{item}" for item in poles]]
+    for n in (1, 2, 3, 15):
+        assert found[f"fit_n{n:02d}_p1_khz"] == pytest.approx(
+            n * 9.64 * {4: 0.975, 13: 1.02}.get(n, 1.0), rel=1e-4)
+        assert found[f"fit_n{n:02d}_p1_q"] == pytest.approx(1.0, rel=1e-4)
+        assert found[f"fit_n{n:02d}_p1_pair"] == 1
     assert found["f0_n1_khz"] == pytest.approx(9.64, rel=1e-4)
     assert found["ratio_worst"] == pytest.approx(0.975, rel=1e-4)
     assert found["ratio_n13"] == pytest.approx(1.02, rel=1e-4)
     assert found["f0_n15_khz"] == pytest.approx(15 * 9.64, rel=1e-4)
+
+
+def test_codes_fit_failure_prints_poles_then_fails(tmp_path):
+    """A code with two equal resonances fails; the shown poles print."""
+    write_codes(tmp_path, {})
+    freq = FREQ
+    h = biquad(freq, 7 * F0, 3.0)
+    other = biquad(freq, 1.33 * 7 * F0, 3.0)
+    names = ["frequency", "i(vin)", "i(vbp)", "i(vlp)", "i(vhp)"]
+    columns = [freq + 0j, np.full(freq.size, INPUT)]
+    columns += [(h[name] + other[name]) * INPUT for name in ("bp", "lp", "hp")]
+    write_raw(tmp_path / "codes_07.raw",
+              [raw_plot("AC Analysis", names, columns)])
+    result = run_post("codes", tmp_path)
+    assert result.returncode != 0
+    assert "codes_07.raw" in result.stderr
+    assert "no pair stands apart" in result.stderr
+    found = figures(result.stdout)
+    assert "ratio_worst" not in found and "f0_n1_khz" not in found
+    assert found["fit_n15_p1_khz"] == pytest.approx(15 * 9.64, rel=1e-4)
 
 
 def test_codes_missing_file_fails(tmp_path):
