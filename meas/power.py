@@ -6,7 +6,10 @@
 idd is the time-weighted mean magnitude over the last 10% of the run. The
 settling time runs from the end of the ramp to the last time the current
 leaves a band of 1% about idd. It must fall before the averaging window, or
-the final value would itself be unsettled.
+the final value would itself be unsettled, and the current must not drift
+by more than a quarter of the band over that window (the slope of a
+straight line fitted to it, times its length), or a current that is still
+creeping towards its final value would pass as settled.
 """
 
 import numpy as np
@@ -19,6 +22,7 @@ from meas.interpolate import check_grid, check_values
 # ---------------------------------------------------------------------------
 TAIL_SHARE = 0.10     # share of the run averaged for idd
 BAND       = 0.01     # settling band, relative to idd
+DRIFT      = 0.25     # largest drift over the window, relative to the band
 
 
 # ---------------------------------------------------------------------------
@@ -30,6 +34,22 @@ def _mean(time, values, start):
     t = np.concatenate(([start], time[keep]))
     v = np.concatenate(([np.interp(start, time, values)], values[keep]))
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def _check_drift(time, current, start, final):
+    """Fail when a straight line fitted from start drifts over a quarter
+    of the band by the run's end."""
+    keep = time >= start
+    t, v = time[keep], np.abs(current[keep])
+    if t.size < 3:
+        raise MeasurementError(
+            f"only {t.size} points in the averaging window from {start:.6g} s")
+    drift = np.polyfit(t - t[0], v, 1)[0] * (t[-1] - start)
+    if abs(drift) > DRIFT * BAND * final:
+        raise MeasurementError(
+            f"supply current drifts {100 * drift / final:+.3g}% over the "
+            f"last {100 * TAIL_SHARE:g}% of the run, more than "
+            f"{100 * DRIFT * BAND:g}%: run longer")
 
 
 def supply(time, current, ramp_end):
@@ -56,11 +76,12 @@ def supply(time, current, ramp_end):
     v = np.concatenate(([np.interp(ramp_end, time, current)], current[keep]))
     excess = np.abs(v - final) - BAND * final
     outside = np.nonzero(excess > 0)[0]
+    if outside.size and outside[-1] == t.size - 1:
+        raise MeasurementError("supply current is outside 1% at the run's end")
+    _check_drift(time, current, tail_start, final)
     if outside.size == 0:
         return final, 0.0
     last = outside[-1]
-    if last == t.size - 1:
-        raise MeasurementError("supply current is outside 1% at the run's end")
     settled = t[last] + (t[last + 1] - t[last]) * excess[last] / (
         excess[last] - excess[last + 1])
     if settled > tail_start:

@@ -54,6 +54,25 @@ def test_late_glitch_raises():
         supply(t, i, RAMP)
 
 
+@pytest.mark.parametrize("sign", [1, -1], ids=["rising", "falling"])
+def test_drifting_record_raises(sign):
+    """Inside the band at the end, but still creeping 0.3% a tenth."""
+    t = np.linspace(0, 300e-6, 3001)
+    i = np.where(t <= RAMP, IDLE * t / RAMP,
+                 IDLE * (1 + sign * 0.03 * (t / t[-1] - 1)))
+    with pytest.raises(MeasurementError, match="drifts.*run longer"):
+        supply(t, i, RAMP)
+
+
+def test_slow_drift_within_a_quarter_band_passes():
+    t = np.linspace(0, 300e-6, 3001)
+    i = np.where(t <= RAMP, IDLE * t / RAMP,
+                 IDLE * (1 + 0.015 * (t / t[-1] - 1)))
+    idd, settle = supply(t, i, RAMP)
+    assert idd == pytest.approx(IDLE * (1 - 0.015 * 0.05), rel=1e-6)
+    assert settle > 0
+
+
 def test_reversed_sign_raises():
     t, i = start_up()
     with pytest.raises(MeasurementError, match="sign"):
