@@ -275,25 +275,35 @@ def fit_poles(freq, responses):
     for a, b in zip(orders, orders[1:]):
         if misfits[a] > FIT_FLOOR and misfits[b] < misfits[a] / FIT_STEEP:
             start = b
-    reasons = []
+    reasons, apart, unrepeated = [], [], []
     for a, b in zip(orders, orders[1:]):
         if a < start:
             continue
         modes, pair, reason = fits[a]
         if pair is None:
             reasons.append(f"order {a}: {reason}")
+            if reason.startswith("no pair stands apart"):
+                apart.append(a)
             continue
         if fits[b][1] is not None and _repeats(pair, fits[b][1]):
             return PoleFit(pair[0], pair[1], a,
                            [m for m in modes if m.role != "far"], misfits)
+        unrepeated.append(a)
         reasons.append(f"order {a}: f0 {pair[0]:.5g} Hz, Q {pair[1]:.4g} "
                        f"not repeated by order {b}")
     unstable = [r for r in reasons if "right half-plane" in r]
     if unstable:
         raise MeasurementError(f"pole fit: {unstable[0]}")
+    summary = []
+    if apart:
+        summary.append("no pair stands apart from the other poles at "
+                       f"orders {', '.join(map(str, apart))}")
+    if unrepeated:
+        summary.append("the next order does not repeat the pair at orders "
+                       f"{', '.join(map(str, unrepeated))}")
     raise MeasurementError(
-        "pole fit settles on no pair from order "
-        f"{start}: " + "; ".join(reasons))
+        f"pole fit names no pair from order {start} on: "
+        + ", and ".join(summary) + " (" + "; ".join(reasons) + ")")
 
 
 def pole(freq, responses):

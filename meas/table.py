@@ -44,6 +44,12 @@ def code_table(figures):
     return rows
 
 
+def print_table(rows):
+    print(f"{'N':>3}  {'f0 / kHz':>10}  {'f0(N)/(N f0(1))':>16}")
+    for n, f0, ratio in rows:
+        print(f"{n:>3}  {f0:>10.3f}  {ratio:>16.4f}")
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m meas.table POST_LOG", file=sys.stderr)
@@ -53,9 +59,7 @@ def main(argv):
     except MeasurementError as error:
         print(f"table: {error}", file=sys.stderr)
         return 1
-    print(f"{'N':>3}  {'f0 / kHz':>10}  {'f0(N)/(N f0(1))':>16}")
-    for n, f0, ratio in rows:
-        print(f"{n:>3}  {f0:>10.3f}  {ratio:>16.4f}")
+    print_table(rows)
     return 0
 
 
