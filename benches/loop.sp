@@ -1,10 +1,13 @@
 * ============================================================================
 * loop.sp  follower and bias loop margins
 * ============================================================================
-* A follower's loop gain comes from its closed-loop response, A = H/(1 - H)
-* with H = V(X)/V(Y), which holds for a unity-feedback follower. Each
-* follower sits in a fixture with its loads in the tile, and a 1 kH choke
-* holds the DC level of each integrating node.
+* Each loop is broken where its return reaches a gate: a follower at its
+* feedback gate xf, the bias loop at its driver gate. A 0 V source runs from
+* the driving node to the gate and a current source feeds the gate, and two
+* AC runs, one probe on at a time and one loop at a time, give Tian's
+* return ratio in the post step. Each follower sits in a fixture with its
+* loads in the tile, and a 1 kH choke holds the DC level of each
+* integrating node.
 
 Vdd   vdd  0  {vdd}
 Bcm   vcm  0  v = v(vdd)/2
@@ -34,13 +37,17 @@ XBC   icr nf3 nf2 nf1 nf0 vdd vdd vdd vdd ct1 ct2 ct3 ct4 cq1 cq2 cq3 cq4 vdd 0 
 +     lsb_t1=1 lsb_t23=1 lsb_t4=1
 XDc1  ct1 ct1 0 0 sg13_lv_nmos w=2u l=4u
 XDc5  cq1 cq1 0 0 sg13_lv_nmos w=2u l=8u
-Vyc   yc    vcm   dc 0 ac 1
-XCV2  yc xc xc zc bpc bpc nf3 nf2 nf1 nf0 gpc gnc ct2 cq2 vdd 0  ccii
+Vyc   yc    vcm   0
+XCV2  yc xc xcf zc bpc bpc nf3 nf2 nf1 nf0 gpc gnc ct2 cq2 vdd 0  ccii
+Vp2   xc    xcf   dc 0 ac 0
+Ip2   0     xcf   dc 0 ac 0
 XRxc  xc    vcm   0  rhigh w=0.5u l=16.31u
 XC2c  c2c   vcm      cap_cmim w=115.5u l=115.5u
 XRzc  zc    c2c   0  rhigh w=1u l=1.58u
 Lzc   zc    vcm   1k
-XCV3  zc x3c x3c lpc x1c x1c nf3 nf2 nf1 nf0 gp3c gn3c ct3 cq3 vdd 0  ccii
+XCV3  zc x3c x3f lpc x1c x1c nf3 nf2 nf1 nf0 gp3c gn3c ct3 cq3 vdd 0  ccii
+Vp3   x3c   x3f   dc 0 ac 0
+Ip3   0     x3f   dc 0 ac 0
 XRx3  x3c   vcm   0  rhigh w=0.5u l=16.31u
 XRlb  bpc   vcm   0  rppd w=1u l=3.6u
 XRll  lpc   vcm   0  rppd w=1u l=3.6u
@@ -50,23 +57,30 @@ XRla  apc   vcm   0  rppd w=1u l=3.6u
 XRtc  x1c   vcm   0  rhigh w=0.5u l=8.107u
 Cwc1  xc    0     20f
 Cwc2  zc    0     40f
+Cwc3  x3c   0     20f
 
 * ----------------------------------------------------------------------------
-* CV4 fixture at N0 = 15: the summing node's Rt at z, AP load
+* CV4 fixture at N0 = 15: the summing node's Rt at z, AP load; dpr_open is
+* the damping conveyor with x and xf apart
 * ----------------------------------------------------------------------------
-Vy4   y4c   vcm   dc 0 ac 1
-XCV4  y4c z4c ap4c vdd vdd vdd vdd ct4 cq4 vcm vdd 0  dpr
+Vy4   y4c   vcm   0
+XCV4  y4c x4c x4f z4c ap4c vdd vdd vdd vdd ct4 cq4 vcm vdd 0  dpr_open
+Vp4   x4c   x4f   dc 0 ac 0
+Ip4   0     x4f   dc 0 ac 0
 XRt4  z4c   vcm   0  rhigh w=0.5u l=8.107u
 XRl4c ap4c  vcm   0  rppd w=1u l=3.6u
 
 * ----------------------------------------------------------------------------
-* summer fixture: Rt, source, C1 with the next Y, feedback Z ports
+* summer fixture at N = N0 = 15, its worst code: Rt, source, C1 with the
+* next Y, feedback Z ports of CV3 and CV4
 * ----------------------------------------------------------------------------
 Isr   0     isr   1u
-XBS   isr vdd vdd vdd vdd vdd 0 0 0 st1 st2 st3 st4 sq1 sq2 sq3 sq4 vdd 0  bias
+XBS   isr vdd vdd vdd vdd vdd vdd vdd vdd st1 st2 st3 st4 sq1 sq2 sq3 sq4 vdd 0  bias
 +     lsb_t1=1 lsb_t23=1 lsb_t4=1
-Vys   ys    vcm   dc 0 ac 1
-XS    ys xs xs s1 shp sbr sap st1 sq1 vdd 0  summer
+Vys   ys    vcm   0
+XS    ys xs xsf s1 shp sbr sap st1 sq1 vdd 0  summer
+Vps   xs    xsf   dc 0 ac 0
+Ips   0     xsf   dc 0 ac 0
 XRts  xs    vcm   0  rhigh w=0.5u l=8.107u
 XRss  xs    vcm   0  rhigh w=0.5u l=308.7u
 XCs1  c1s   vcm      cap_cmim w=115.5u l=115.5u
@@ -77,7 +91,7 @@ XRx2  fx2   vcm   0  rhigh w=0.5u l=16.31u
 Vfz2  fz2   vcm   0
 XF3   vcm fx3 fx3 flp xs xs vdd vdd vdd vdd fgp3 fgn3 st3 sq3 vdd 0  ccii
 XRx3s fx3   vcm   0  rhigh w=0.5u l=16.31u
-XF4   vcm xs fap vdd 0 0 0 st4 sq4 vcm vdd 0  dpr
+XF4   vcm xs fap vdd vdd vdd vdd st4 sq4 vcm vdd 0  dpr
 XRl1  shp   vcm   0  rppd w=1u l=3.6u
 XRl2  sbr   vcm   0  rppd w=1u l=3.6u
 XRl3  sap   vcm   0  rppd w=1u l=3.6u
@@ -90,8 +104,8 @@ Cws   xs    0     60f
 * ----------------------------------------------------------------------------
 Ibr   0     ibr   1u
 XBC2  ibr go g vcas vdd 0  bias_core
-Vprb  go    g     dc 0 ac 0
-Iprb  0     g     dc 0 ac 0
+Vpb   go    g     dc 0 ac 0
+Ipb   0     g     dc 0 ac 0
 XBM   g vcas vdd vdd vdd vdd vdd 0 0 0 bt1 bt2 bt3 bt4 bq1 bq2 bq3 bq4 vdd 0  bias_mirrors
 +     lsb_t1=1 lsb_t23=1 lsb_t4=1
 XDb1  bt1 bt1 0 0 sg13_lv_nmos w=2u l=4u
@@ -105,35 +119,87 @@ XDq4  bq4 bq4 0 0 sg13_lv_nmos w=2u l=8u
 
 .option method=gear reltol=1e-4
 .control
-* pass 1: series voltage probe on
-alter @vprb[acmag] = 1
-ac dec 50 1k 100meg
-let yc = v(yc)
-let xc = v(xc)
-let y3c = v(zc)
-let x3c = v(x3c)
-let y4c = v(y4c)
-let x4c = v(xcv4.x)
-let ys = v(ys)
-let xs = v(xs)
-write loop_ccii.raw yc xc
-write loop_cv3.raw y3c x3c
-write loop_cv4.raw y4c x4c
-write loop_summer.raw ys xs
-let i1 = -i(vprb)
-let v1 = v(go)
-set pass1 = $curplot
+* Per loop: pass 1 with the series voltage probe on, pass 2 with the shunt
+* current probe on. v is the driving node's voltage and i the current from
+* the gate side into the driving node through the 0 V source.
 
-* pass 2: shunt current probe on
-alter @vprb[acmag] = 0
-alter @iprb[acmag] = 1
+* CV2
+alter @vp2[acmag] = 1
 ac dec 50 1k 100meg
-let i2 = -i(vprb)
+let v1 = v(xc)
+let i1 = -i(vp2)
+set pass1 = $curplot
+alter @vp2[acmag] = 0
+alter @ip2[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = {$pass1}.v1
+let i1 = {$pass1}.i1
+let v2 = v(xc)
+let i2 = -i(vp2)
+write loop_ccii.raw v1 i1 v2 i2
+alter @ip2[acmag] = 0
+
+* CV3
+alter @vp3[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = v(x3c)
+let i1 = -i(vp3)
+set pass1 = $curplot
+alter @vp3[acmag] = 0
+alter @ip3[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = {$pass1}.v1
+let i1 = {$pass1}.i1
+let v2 = v(x3c)
+let i2 = -i(vp3)
+write loop_cv3.raw v1 i1 v2 i2
+alter @ip3[acmag] = 0
+
+* CV4
+alter @vp4[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = v(x4c)
+let i1 = -i(vp4)
+set pass1 = $curplot
+alter @vp4[acmag] = 0
+alter @ip4[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = {$pass1}.v1
+let i1 = {$pass1}.i1
+let v2 = v(x4c)
+let i2 = -i(vp4)
+write loop_cv4.raw v1 i1 v2 i2
+alter @ip4[acmag] = 0
+
+* summer
+alter @vps[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = v(xs)
+let i1 = -i(vps)
+set pass1 = $curplot
+alter @vps[acmag] = 0
+alter @ips[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = {$pass1}.v1
+let i1 = {$pass1}.i1
+let v2 = v(xs)
+let i2 = -i(vps)
+write loop_summer.raw v1 i1 v2 i2
+alter @ips[acmag] = 0
+
+* bias V-to-I loop
+alter @vpb[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = v(go)
+let i1 = -i(vpb)
+set pass1 = $curplot
+alter @vpb[acmag] = 0
+alter @ipb[acmag] = 1
+ac dec 50 1k 100meg
+let v1 = {$pass1}.v1
+let i1 = {$pass1}.i1
 let v2 = v(go)
-* Tian's two-probe formula
-let tl = 1/(2*({$pass1}.i1*v2 - {$pass1}.v1*i2) + {$pass1}.v1 + i2) - 1
-let binj = 0*tl + 1
-let bret = -tl
-write loop_bias.raw binj bret
+let i2 = -i(vpb)
+write loop_bias.raw v1 i1 v2 i2
 .endc
 .end

@@ -3,11 +3,19 @@
 # ---------------------------------------------------------------------------
 """Phase margin of a negative-feedback loop gain T, closed loop T/(1 + T).
 
-PM = 180 + phase(T) at the first fall of |T| through 1, with the phase
-unwrapped from the sweep's start and both interpolated in log frequency.
-A unity-gain follower gives its loop gain from the closed-loop response
-H = V(out) / V(in) as T = H / (1 - H). A response that starts at or above
-1 is first divided by its magnitude at the sweep start.
+T is the return ratio of a loop broken at a gate by Tian's two probes: a
+0 V source from the driving node to the gate and a current source into the
+gate, one switched on in each of two AC runs. With v the driving node's
+voltage and i the current from the gate side into the driving node through
+the 0 V source, run 1 (voltage probe) giving v1, i1 and run 2 (current
+probe) giving v2, i2,
+
+    T = 1 / (2 (i1 v2 - v1 i2) + v1 + i2) - 1,
+
+which holds with the loading of both sides and with reverse transmission
+through the gate. PM = 180 + phase(T) at the first fall of |T| through 1,
+with the phase unwrapped from the sweep's start and both interpolated in
+log frequency.
 """
 
 import numpy as np
@@ -53,20 +61,14 @@ def phase_margin(freq, loop_gain):
     return float(margin), float(np.exp(at))
 
 
-def follower_loop_gain(closed_loop):
-    """Loop gain T = H / (1 - H) of a unity-gain follower."""
-    closed_loop = np.asarray(closed_loop, dtype=complex)
-    # A static gain just above 1, from the input pair's finite common-mode
-    # rejection, would turn T negative at low frequency. Divide it out.
-    if abs(closed_loop[0]) >= 1:
-        closed_loop = closed_loop / (abs(closed_loop[0]) * (1 + 1e-9))
-    error = 1 - closed_loop
-    if np.any(error == 0):
-        raise MeasurementError("follower response is exactly 1: T is infinite")
-    return closed_loop / error
-
-
-def follower_phase_margin(freq, closed_loop):
-    """Phase margin and unity-gain frequency of a unity-gain follower."""
-    closed_loop = check_values(closed_loop, np.size(freq), "follower")
-    return phase_margin(freq, follower_loop_gain(closed_loop))
+def tian_loop_gain(v1, i1, v2, i2):
+    """Return ratio T from the records of Tian's two probe runs."""
+    records = [np.asarray(r, dtype=complex) for r in (v1, i1, v2, i2)]
+    size = records[0].size
+    for name, record in zip(("v1", "i1", "v2", "i2"), records):
+        check_values(record, size, f"probe record {name}")
+    v1, i1, v2, i2 = records
+    d = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    if np.any(d == 0):
+        raise MeasurementError("probe records give an infinite loop gain")
+    return 1 / d - 1

@@ -167,23 +167,24 @@ def power_bench(directory):
     return [("idd_ua", idd * 1e6), ("settle_us", settle * 1e6)]
 
 
-FOLLOWERS = (                # figure key, raw file, X node, Y node
-    ("",        "loop_ccii.raw",   "v(xc)",  "v(yc)"),
-    ("_cv3",    "loop_cv3.raw",    "v(x3c)", "v(y3c)"),
-    ("_cv4",    "loop_cv4.raw",    "v(x4c)", "v(y4c)"),
-    ("_summer", "loop_summer.raw", "v(xs)",  "v(ys)"),
+# ngspice writes the let vectors of the loop bench as v(v1), i(i1), ...
+PROBE_RECORDS = ("v(v1)", "i(i1)", "v(v2)", "i(i2)")
+LOOPS = (                    # figure key, raw file of Tian's probe runs
+    ("",        "loop_ccii.raw"),
+    ("_cv3",    "loop_cv3.raw"),
+    ("_cv4",    "loop_cv4.raw"),
+    ("_summer", "loop_summer.raw"),
+    ("_bias",   "loop_bias.raw"),
 )
 
 
 def loop_bench(directory):
     margins = {}
-    for key, name, x_node, y_node in FOLLOWERS:
+    for key, name in LOOPS:
         plot = _plot(directory, name, "ac")
-        margins[key] = loop.follower_phase_margin(
-            plot.scale, _ratio(plot, x_node, y_node))
-    bias = _plot(directory, "loop_bias.raw", "ac")
-    margins["_bias"] = loop.phase_margin(
-        bias.scale, -_ratio(bias, "v(bret)", "v(binj)"))
+        loop_gain = loop.tian_loop_gain(*(plot.vector(record)
+                                          for record in PROBE_RECORDS))
+        margins[key] = loop.phase_margin(plot.scale, loop_gain)
     figures = [(f"pm{key}_deg", pm) for key, (pm, _) in margins.items()]
     figures += [(f"fu{key}_mhz", fu / 1e6) for key, (_, fu) in margins.items()]
     return figures

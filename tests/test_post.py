@@ -9,6 +9,7 @@ import pytest
 from scipy import signal
 
 from conftest import ROOT, figures, raw_plot, run_ngspice, run_post, write_raw
+from test_loop import probe_records, two_pole_loop
 
 # ---------------------------------------------------------------------------
 # synthetic benches
@@ -78,25 +79,22 @@ def loop_gain(gain, poles):
     return signal.freqs([gain], a, worN=2 * np.pi * FREQ)[1]
 
 
-LOOPS = {                      # file, nodes, loop gain
-    "":        ("loop_ccii.raw",   ("v(yc)", "v(xc)"),     (1000, [1e3, 1e6])),
-    "_cv3":    ("loop_cv3.raw",    ("v(y3c)", "v(x3c)"),   (800, [1.5e3, 2e6])),
-    "_cv4":    ("loop_cv4.raw",    ("v(y4c)", "v(x4c)"),   (600, [1e3, 2.5e6])),
-    "_summer": ("loop_summer.raw", ("v(ys)", "v(xs)"),     (500, [2e3, 3e6])),
-    "_bias":   ("loop_bias.raw",   ("v(binj)", "v(bret)"), (100, [1e2, 4e4])),
+LOOPS = {                      # file, loop gain
+    "":        ("loop_ccii.raw",   (1000, [1e3, 1e6])),
+    "_cv3":    ("loop_cv3.raw",    (800, [1.5e3, 2e6])),
+    "_cv4":    ("loop_cv4.raw",    (600, [1e3, 2.5e6])),
+    "_summer": ("loop_summer.raw", (500, [2e3, 3e6])),
+    "_bias":   ("loop_bias.raw",   (100, [1e2, 4e4])),
 }
+RECORDS = ["v(v1)", "i(i1)", "v(v2)", "i(i2)"]
 
 
 def write_loops(directory):
-    for key, (name, (a, b), (gain, poles)) in LOOPS.items():
-        t = loop_gain(gain, poles)
-        drive = np.full(FREQ.size, 0.7 + 0.1j)
-        if key == "_bias":
-            response = -t * drive
-        else:
-            response = t / (1 + t) * drive
+    """Both probe runs of Tian's method on each analytic loop."""
+    for key, (name, (gain, poles)) in LOOPS.items():
+        records = probe_records(FREQ, *two_pole_loop(gain, poles))
         write_raw(directory / name, [raw_plot(
-            "AC Analysis", ["frequency", a, b], [FREQ + 0j, drive, response])])
+            "AC Analysis", ["frequency"] + RECORDS, [FREQ + 0j] + records)])
 
 
 def assert_fails(result, message):
@@ -293,7 +291,7 @@ def test_loop(tmp_path):
                            "pm_summer_deg", "pm_bias_deg", "fu_mhz",
                            "fu_cv3_mhz", "fu_cv4_mhz", "fu_summer_mhz",
                            "fu_bias_mhz"]
-    for key, (_, _, (gain, poles)) in LOOPS.items():
+    for key, (_, (gain, poles)) in LOOPS.items():
         pm, fu = exact_margin(gain, poles)
         assert found[f"pm{key}_deg"] == pytest.approx(pm, abs=0.05)
         assert found[f"fu{key}_mhz"] == pytest.approx(fu / 1e6, rel=1e-3)
@@ -306,6 +304,29 @@ def test_loop_missing_file_fails(tmp_path, name):
     write_loops(tmp_path)
     (tmp_path / name).unlink()
     assert_fails(run_post("loop", tmp_path), f"{name}: file is missing")
+
+
+@pytest.mark.parametrize("record", RECORDS)
+def test_loop_missing_probe_record_fails(tmp_path, record):
+    write_loops(tmp_path)
+    path = tmp_path / "loop_cv4.raw"
+    name = record[2:-1].encode()
+    path.write_bytes(path.read_bytes().replace(b"\t" + record.encode(),
+                                               b"\t" + record[0].encode()
+                                               + b"(x" + name + b")"))
+    assert_fails(run_post("loop", tmp_path), f"no vector '{record}'")
+
+
+def test_loop_records_of_the_wrong_loop_sign_fail(tmp_path):
+    """Runs swapped between the two probes turn T into positive feedback
+    or a loop that never crosses 1; either way the step fails."""
+    write_loops(tmp_path)
+    gain, poles = LOOPS["_cv3"][1]
+    v1, i1, v2, i2 = probe_records(FREQ, *two_pole_loop(gain, poles))
+    write_raw(tmp_path / "loop_cv3.raw", [raw_plot(
+        "AC Analysis", ["frequency"] + RECORDS, [FREQ + 0j, v2, i2, v1, i1])])
+    result = run_post("loop", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 # ---------------------------------------------------------------------------
