@@ -162,15 +162,19 @@ class PoleFit:
         self.misfits = misfits     # order: rms misfit per unit of peak
 
 
-def _modes(s, poles, residues, peaks, scale):
-    """Group poles into real poles and pairs and weigh each per output."""
+def _modes(s, poles, residues, scale):
+    """Group poles into real poles and pairs and weigh each per output.
+
+    A weight is the largest magnitude of the mode's partial-fraction term
+    over the fit band, per unit of the output's peak there (the data are
+    scaled to their peaks before the fit)."""
     modes = []
     n = 0
     while n < poles.size:
         size = 1 if poles[n].imag == 0 else 2
         terms = sum(residues[:, m][:, None] / (s[None, :] - poles[m])
                     for m in range(n, n + size))
-        weights = {name: float(np.max(np.abs(terms[k])) / peaks[k])
+        weights = {name: float(np.max(np.abs(terms[k])))
                    for k, name in enumerate(FIT_OUTPUTS)}
         modes.append(Mode(poles[n:n + size], weights, scale))
         n += size
@@ -254,20 +258,19 @@ def fit_poles(freq, responses):
     centre = np.sqrt(low * high)
     scale = 2 * np.pi * centre
     s = 1j * freq[band] / centre
-    data, peaks = [], []
+    data = []
     for name in FIT_OUTPUTS:
         h = check_values(responses[name], freq.size, name).astype(complex)
         peak = float(np.max(np.abs(h[band])))
         if peak == 0:
             raise MeasurementError(f"pole fit: '{name}' is zero in the band")
         data.append(h[band] / peak)
-        peaks.append(1.0)
     data = np.array(data)
     fits, misfits = {}, {}
     for order in FIT_ORDERS:
         poles, residues, _, misfit = rational.fit(
             s, data, order, (f_low / centre, f_high / centre))
-        modes = _modes(s, poles, residues, peaks, scale)
+        modes = _modes(s, poles, residues, scale)
         fits[order] = (modes, *_pair(modes, f_low, f_high))
         misfits[order] = misfit
     orders = list(FIT_ORDERS)
