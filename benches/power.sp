@@ -6,9 +6,11 @@
 Vdd   vdd  0  pwl(0 0 10u {vdd})
 Iin   vcm  src  dc 0
 
+* The post step averages the last tenth of the run and fails while the
+* current still drifts there, so 600 us holds a settling time up to 540 us.
 .option method=gear reltol=1e-4
 .control
-tran 0.1u 400u 0 0.5u
+tran 0.1u 600u 0 0.5u
 write power.raw i(vdd)
 .endc
 .end
