@@ -9,6 +9,7 @@ import pytest
 from scipy import signal
 
 from conftest import ROOT, figures, raw_plot, run_ngspice, run_post, write_raw
+from test_loop import probe_records, two_pole_loop
 
 # ---------------------------------------------------------------------------
 # synthetic benches
@@ -29,8 +30,10 @@ def biquad(freq, f0, q):
             for name, b in numerators.items()}
 
 
-def write_bode(directory, f0=F0, q=1.0, scale=1.0, freq=FREQ):
+def write_bode(directory, f0=F0, q=1.0, scale=1.0, freq=FREQ, scales=None):
     h = biquad(freq, f0, q)
+    for name, factor in (scales or {}).items():
+        h[name] = factor * h[name]
     names = ["frequency", "i(vin)"] + [f"v{name}#branch" if name == "hp"
                                        else f"i(v{name})" for name in OUTPUTS]
     columns = [freq + 0j, np.full(freq.size, INPUT)]
@@ -76,25 +79,22 @@ def loop_gain(gain, poles):
     return signal.freqs([gain], a, worN=2 * np.pi * FREQ)[1]
 
 
-LOOPS = {                      # file, nodes, loop gain
-    "":        ("loop_ccii.raw",   ("v(yc)", "v(xc)"),     (1000, [1e3, 1e6])),
-    "_cv3":    ("loop_cv3.raw",    ("v(y3c)", "v(x3c)"),   (800, [1.5e3, 2e6])),
-    "_cv4":    ("loop_cv4.raw",    ("v(y4c)", "v(x4c)"),   (600, [1e3, 2.5e6])),
-    "_summer": ("loop_summer.raw", ("v(ys)", "v(xs)"),     (500, [2e3, 3e6])),
-    "_bias":   ("loop_bias.raw",   ("v(binj)", "v(bret)"), (100, [1e2, 4e4])),
+LOOPS = {                      # file, loop gain
+    "":        ("loop_ccii.raw",   (1000, [1e3, 1e6])),
+    "_cv3":    ("loop_cv3.raw",    (800, [1.5e3, 2e6])),
+    "_cv4":    ("loop_cv4.raw",    (600, [1e3, 2.5e6])),
+    "_summer": ("loop_summer.raw", (500, [2e3, 3e6])),
+    "_bias":   ("loop_bias.raw",   (100, [1e2, 4e4])),
 }
+RECORDS = ["v(v1)", "i(i1)", "v(v2)", "i(i2)"]
 
 
 def write_loops(directory):
-    for key, (name, (a, b), (gain, poles)) in LOOPS.items():
-        t = loop_gain(gain, poles)
-        drive = np.full(FREQ.size, 0.7 + 0.1j)
-        if key == "_bias":
-            response = -t * drive
-        else:
-            response = t / (1 + t) * drive
+    """Both probe runs of Tian's method on each analytic loop."""
+    for key, (name, (gain, poles)) in LOOPS.items():
+        records = probe_records(FREQ, *two_pole_loop(gain, poles))
         write_raw(directory / name, [raw_plot(
-            "AC Analysis", ["frequency", a, b], [FREQ + 0j, drive, response])])
+            "AC Analysis", ["frequency"] + RECORDS, [FREQ + 0j] + records)])
 
 
 def assert_fails(result, message):
@@ -111,16 +111,32 @@ def test_bode(tmp_path):
     result = run_post("bode", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == ["f0_khz", "q", "f0_cross_khz", "gain_lp",
-                           "gain_bp", "gain_hp", "gain_br", "gain_ap",
-                           "response_error", "error_lp", "error_bp",
-                           "error_hp", "error_br", "error_ap"]
+    gains = ["lp", "bp", "hp", "br_lo", "br_hi", "ap_lo", "ap_hi"]
+    assert list(found) == (["f0_khz", "q", "f0_cross_khz"]
+                           + [f"gain_{key}" for key in gains]
+                           + [f"gain_error_{name}" for name in OUTPUTS]
+                           + ["response_error"]
+                           + [f"error_{name}" for name in OUTPUTS])
     assert found["f0_khz"] == pytest.approx(9.64, rel=1e-4)
     assert found["f0_cross_khz"] == pytest.approx(9.64, rel=1e-4)
-    assert found["q"] == pytest.approx(1.0, rel=1e-3)
-    assert found["gain_bp"] == pytest.approx(1.0, rel=1e-3)
-    assert found["gain_ap"] == pytest.approx(1.0, rel=1e-3)
+    assert found["q"] == pytest.approx(1.0, rel=1e-4)
+    for key in gains:
+        assert found[f"gain_{key}"] == pytest.approx(1.0, abs=1e-4)
     assert found["response_error"] < 1e-3
+
+
+def test_bode_br_copy_low_fails_its_gain_row(tmp_path):
+    """BR 20% low: response_error passes, BR's gain error reads 0.2."""
+    write_bode(tmp_path, scales={"br": 0.8})
+    result = run_post("bode", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["response_error"] < 0.25
+    assert found["gain_error_br"] == pytest.approx(0.2, abs=1e-4)
+    assert found["gain_br_lo"] == pytest.approx(0.8, abs=1e-4)
+    assert found["gain_br_hi"] == pytest.approx(0.8, abs=1e-4)
+    assert max(found[f"gain_error_{name}"] for name in OUTPUTS
+               if name != "br") < 1e-4
 
 
 def test_bode_from_ngspice(tmp_path):
@@ -165,11 +181,41 @@ def test_codes(tmp_path):
     expected = (["f0_n1_khz", "ratio_worst"]
                 + [f"ratio_n{n:02d}" for n in range(2, 16)]
                 + [f"f0_n{n:02d}_khz" for n in range(2, 16)])
-    assert list(found) == expected
+    assert list(found)[:len(expected)] == expected
+    poles = ["khz", "q", "res_lp", "res_bp", "res_hp", "pair"]
+    assert list(found)[len(expected):] == [
+        name for n in (1, 2, 3, 15)
+        for name in [f"fit_n{n:02d}_order"]
+        + [f"fit_n{n:02d}_p1_{item}" for item in poles]]
+    for n in (1, 2, 3, 15):
+        assert found[f"fit_n{n:02d}_p1_khz"] == pytest.approx(
+            n * 9.64 * {4: 0.975, 13: 1.02}.get(n, 1.0), rel=1e-4)
+        assert found[f"fit_n{n:02d}_p1_q"] == pytest.approx(1.0, rel=1e-4)
+        assert found[f"fit_n{n:02d}_p1_pair"] == 1
     assert found["f0_n1_khz"] == pytest.approx(9.64, rel=1e-4)
     assert found["ratio_worst"] == pytest.approx(0.975, rel=1e-4)
     assert found["ratio_n13"] == pytest.approx(1.02, rel=1e-4)
     assert found["f0_n15_khz"] == pytest.approx(15 * 9.64, rel=1e-4)
+
+
+def test_codes_fit_failure_prints_poles_then_fails(tmp_path):
+    """A code with two equal resonances fails; the shown poles print."""
+    write_codes(tmp_path, {})
+    freq = FREQ
+    h = biquad(freq, 7 * F0, 3.0)
+    other = biquad(freq, 1.33 * 7 * F0, 3.0)
+    names = ["frequency", "i(vin)", "i(vbp)", "i(vlp)", "i(vhp)"]
+    columns = [freq + 0j, np.full(freq.size, INPUT)]
+    columns += [(h[name] + other[name]) * INPUT for name in ("bp", "lp", "hp")]
+    write_raw(tmp_path / "codes_07.raw",
+              [raw_plot("AC Analysis", names, columns)])
+    result = run_post("codes", tmp_path)
+    assert result.returncode != 0
+    assert "codes_07.raw" in result.stderr
+    assert "no pair stands apart" in result.stderr
+    found = figures(result.stdout)
+    assert "ratio_worst" not in found and "f0_n1_khz" not in found
+    assert found["fit_n15_p1_khz"] == pytest.approx(15 * 9.64, rel=1e-4)
 
 
 def test_codes_missing_file_fails(tmp_path):
@@ -245,7 +291,7 @@ def test_loop(tmp_path):
                            "pm_summer_deg", "pm_bias_deg", "fu_mhz",
                            "fu_cv3_mhz", "fu_cv4_mhz", "fu_summer_mhz",
                            "fu_bias_mhz"]
-    for key, (_, _, (gain, poles)) in LOOPS.items():
+    for key, (_, (gain, poles)) in LOOPS.items():
         pm, fu = exact_margin(gain, poles)
         assert found[f"pm{key}_deg"] == pytest.approx(pm, abs=0.05)
         assert found[f"fu{key}_mhz"] == pytest.approx(fu / 1e6, rel=1e-3)
@@ -258,6 +304,29 @@ def test_loop_missing_file_fails(tmp_path, name):
     write_loops(tmp_path)
     (tmp_path / name).unlink()
     assert_fails(run_post("loop", tmp_path), f"{name}: file is missing")
+
+
+@pytest.mark.parametrize("record", RECORDS)
+def test_loop_missing_probe_record_fails(tmp_path, record):
+    write_loops(tmp_path)
+    path = tmp_path / "loop_cv4.raw"
+    name = record[2:-1].encode()
+    path.write_bytes(path.read_bytes().replace(b"\t" + record.encode(),
+                                               b"\t" + record[0].encode()
+                                               + b"(x" + name + b")"))
+    assert_fails(run_post("loop", tmp_path), f"no vector '{record}'")
+
+
+def test_loop_records_of_the_wrong_loop_sign_fail(tmp_path):
+    """Runs swapped between the two probes turn T into positive feedback
+    or a loop that never crosses 1; either way the step fails."""
+    write_loops(tmp_path)
+    gain, poles = LOOPS["_cv3"][1]
+    v1, i1, v2, i2 = probe_records(FREQ, *two_pole_loop(gain, poles))
+    write_raw(tmp_path / "loop_cv3.raw", [raw_plot(
+        "AC Analysis", ["frequency"] + RECORDS, [FREQ + 0j, v2, i2, v1, i1])])
+    result = run_post("loop", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 # ---------------------------------------------------------------------------
