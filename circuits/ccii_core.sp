@@ -4,10 +4,17 @@
 .subckt ccii_core y x xf gp gn itail iq vdd vss
 
 * ----------------------------------------------------------------------------
-* tail, four times the itail pin
+* tail, eight times the itail pin
 * ----------------------------------------------------------------------------
-XMT0  itail  itail  vss    vss  sg13_lv_nmos  w=2u    l=4u          $ pin diode
-XMT1  tail   itail  vss    vss  sg13_lv_nmos  w=2u    l=4u    m=4   $ tail, 4x pin
+* Self-cascoded mirror. The wide cascodes hold both mirror drains at the
+* same level whatever the tail node does, because this kit's long NMOS
+* still moves 3 to 7% per 0.1 V of drain voltage in weak inversion. A drain
+* replica of the tail node on the diode side would need the pin above the
+* tail node, 0.54 V at fast, which the DAC cannot reach at slow.
+XMT0  mt0    itail  vss    vss  sg13_lv_nmos  w=1u    l=8u          $ pin mirror
+XMT0C itail  itail  mt0    vss  sg13_lv_nmos  w=16u   l=8u          $ pin cascode
+XMT1  mt1    itail  vss    vss  sg13_lv_nmos  w=1u    l=8u    m=8   $ tail, 8x pin
+XMT1C tail   itail  mt1    vss  sg13_lv_nmos  w=16u   l=8u    m=8   $ tail cascode
 
 * ----------------------------------------------------------------------------
 * input pair and mirror load

@@ -8,10 +8,13 @@
 .subckt summer y x xf z1 z2 z3 z4 itail iq vdd vss
 
 * ----------------------------------------------------------------------------
-* tail, four times the itail pin
+* tail, eight times the itail pin
 * ----------------------------------------------------------------------------
-XMT0  itail  itail  vss    vss  sg13_lv_nmos  w=2u    l=4u          $ pin diode
-XMT1  tail   itail  vss    vss  sg13_lv_nmos  w=2u    l=4u    m=4   $ tail, 4x pin
+* The ccii's self-cascoded mirror.
+XMT0  mt0    itail  vss    vss  sg13_lv_nmos  w=1u    l=8u          $ pin mirror
+XMT0C itail  itail  mt0    vss  sg13_lv_nmos  w=16u   l=8u          $ pin cascode
+XMT1  mt1    itail  vss    vss  sg13_lv_nmos  w=1u    l=8u    m=8   $ tail, 8x pin
+XMT1C tail   itail  mt1    vss  sg13_lv_nmos  w=16u   l=8u    m=8   $ tail cascode
 
 * ----------------------------------------------------------------------------
 * input pair and mirror load
