@@ -34,7 +34,6 @@ XRd0  cd0    nd0    0  rppd w=1u l=3.6u
 * bias under test
 * ----------------------------------------------------------------------------
 XB    iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd 0  bias
-+     lsb_t1=1 lsb_t23=1 lsb_t4=1
 
 * ----------------------------------------------------------------------------
 * loads: CV2's and CV4's conveyors, tail pins read by 0 V sources

@@ -34,7 +34,6 @@ XRf0  cnf0 nf0 0  rppd w=1u l=3.6u
 * ----------------------------------------------------------------------------
 Icr   0     icr   1u
 XBC   icr nf3 nf2 nf1 nf0 vdd vdd vdd vdd ct1 ct2 ct3 ct4 cq1 cq2 cq3 cq4 vdd 0  bias
-+     lsb_t1=1 lsb_t23=1 lsb_t4=1
 XDc1  ct1 ct1 0 0 sg13_lv_nmos w=2u l=4u
 XDc5  cq1 cq1 0 0 sg13_lv_nmos w=2u l=8u
 Vyc   yc    vcm   0
@@ -76,7 +75,6 @@ XRl4c ap4c  vcm   0  rppd w=1u l=3.6u
 * ----------------------------------------------------------------------------
 Isr   0     isr   1u
 XBS   isr vdd vdd vdd vdd vdd vdd vdd vdd st1 st2 st3 st4 sq1 sq2 sq3 sq4 vdd 0  bias
-+     lsb_t1=1 lsb_t23=1 lsb_t4=1
 Vys   ys    vcm   0
 XS    ys xs xsf s1 shp sbr sap st1 sq1 vdd 0  summer
 Vps   xs    xsf   dc 0 ac 0
@@ -107,7 +105,6 @@ XBC2  ibr go g vcas vdd 0  bias_core
 Vpb   go    g     dc 0 ac 0
 Ipb   0     g     dc 0 ac 0
 XBM   g vcas vdd vdd vdd vdd vdd 0 0 0 bt1 bt2 bt3 bt4 bq1 bq2 bq3 bq4 vdd 0  bias_mirrors
-+     lsb_t1=1 lsb_t23=1 lsb_t4=1
 XDb1  bt1 bt1 0 0 sg13_lv_nmos w=2u l=4u
 XDb2  bt2 bt2 0 0 sg13_lv_nmos w=2u l=4u
 XDb3  bt3 bt3 0 0 sg13_lv_nmos w=2u l=4u
