@@ -106,15 +106,4 @@ XNX14 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
 XNX15 snx    gn     vss    vss  sg13_lv_nmos  w=4u    l=14u
 XNXC  x      vcn    snx    vss  sg13_lv_nmos  w=2u    l=4u    m=15  $ cascode
 
-* ----------------------------------------------------------------------------
-* estimated wire loads, dropped in the drawn cell
-* ----------------------------------------------------------------------------
-CWX   x      vss    10f
-CWGP  gp     vss    10f
-CWGN  gn     vss    10f
-CWSP  spx    vss    5f
-CWSN  snx    vss    5f
-CWVC  vcn    vss    3f
-CWVP  vcp    vss    3f
-
 .ends ccii_core

@@ -187,13 +187,4 @@ XNC2B3  dn23   vcn    sn23   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=8
 XSN2B3  zn2    b3     dn23   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=8
 XKN2B3  dn23   b3     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 
-* ----------------------------------------------------------------------------
-* estimated wire loads, dropped in the drawn cell
-* ----------------------------------------------------------------------------
-CWVC    vcn    vss    3f
-CWVP    vcp    vss    3f
-CWZ1    z1     vss    10f
-CWZP    zp2    vss    5f
-CWZN    zn2    vss    5f
-
 .ends csn
