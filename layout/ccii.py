@@ -632,6 +632,8 @@ def place_and_route(lay, rows, ports):
         for ty, xs in tracks:
             xa = min(xs + ([tx[0]] if tx else []))
             xb = max(xs + ([tx[0]] if tx else []))
+            if xb - xa < 0.2:     # Metal2 area of a lone via
+                xa, xb = (xa + xb) / 2 - 0.1, (xa + xb) / 2 + 0.1
             lay.box("m2", xa - 0.25, ty - WTRK / 2, xb + 0.25, ty + WTRK / 2)
             if tx:
                 lay.box("via2", tx[0] - 0.095, ty - 0.095, tx[0] + 0.095, ty + 0.095)
