@@ -59,13 +59,12 @@ PAIRS = {
 PLACE = [
     ("N", ["xcore.xmt*", "xcore.xmq*", "xcore.xnr*", "xcore.xnar",
            "xcore.xmna"]),
-    ("pair", "follower"),
     ("N", ["*.xnl", "*.xdb*", "*.xnld", "*.xnlm", "*.xcn"]),
     ("array", "narray"),
-    ("N", ["xcore.xnxc*", "xcsn.xnc*"]),
-    ("N", ["xcsn.xsn*", "xcsn.xsp*"]),
-    ("P", ["xcore.xpxc*", "xcsn.xpc*"]),
-    ("P", ["xcsn.xk*"]),
+    ("N", ["xcsn.xnc*"]),
+    ("N", ["xcore.xnxc*", "xcsn.xsn*", "xcsn.xsp*"]),
+    ("pair", "follower"),
+    ("P", ["xcore.xpxc*", "xcsn.xpc*", "xcsn.xk*"]),
     ("array", "parray"),
     ("P", ["xcore.xm3", "xcore.xm4", "xcore.xmpa", "xcore.xpar",
            "xcore.xpr*", "xcore.xps*"]),
@@ -176,11 +175,17 @@ def flatten(subs, name, prefix, netmap, env, out):
         elif model in KIT:
             vals = {k: number(v, env) for k, v in params.items()}
             m = int(round(vals.pop("m", 1)))
-            for k in range(m):
-                tag = full if m == 1 else "%s#%d" % (full, k + 1)
-                out.append(dict(name=tag, model=model, nets=mapped,
-                                w=vals.get("w"), l=vals.get("l"),
-                                ng=int(round(vals.get("ng", 1)))))
+            ng = int(round(vals.get("ng", 1)))
+            if model == "cap_cmim":
+                for k in range(m):
+                    tag = full if m == 1 else "%s#%d" % (full, k + 1)
+                    out.append(dict(name=tag, model=model, nets=mapped,
+                                    w=vals.get("w"), l=vals.get("l"), ng=1))
+            else:
+                # m copies of a MOS are drawn as one device of m times the
+                # fingers, which shares its diffusions
+                out.append(dict(name=full, model=model, nets=mapped,
+                                w=vals.get("w") * m, l=vals.get("l"), ng=ng * m))
         else:
             raise SystemExit("ccii.py: unknown model %s of %s" % (model, full))
 
