@@ -11,6 +11,10 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/biquad.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORES        ?= 2
+EXTRACTED    := build/extract
+
 .PHONY: all bode codes test codes-map layout extract model-check datasheet clean
 
 all: $(PYTHON)
@@ -41,9 +45,34 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # ----------------------------------------------------------------------------
+# drawn core
+# ----------------------------------------------------------------------------
+# The script reads the schematic, so it runs every time.
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ccii.py
+
+# DRC, LVS and area, then the benches of the extracted core: weights with 30
+# mismatch samples at tt, and the follower loop at N = 15 at every corner.
+# Every run is made and printed; a failed run or a missed row fails at the end.
+extract: layout $(PYTHON)
+	rm -rf $(EXTRACTED) && mkdir -p $(EXTRACTED)
+	@status=0; \
+	run() { name=$$1; shift; \
+	  echo "== $$name: $$*"; \
+	  "$$@" > $(EXTRACTED)/$$name.log 2>&1 || { status=1; echo "   FAILED"; }; \
+	  grep -E "^(figures|FAIL|PASS|SIGNOFF|weights|loop|row)" $(EXTRACTED)/$$name.log | sed 's/^/   /'; }; \
+	run drc_lvs signoff run signoff/ccii.toml -j $(CORES) --only drc,lvs,pex --out $(EXTRACTED)/drc_lvs; \
+	run weights signoff sim $(CONFIG) weights -j $(CORES) --corner tt --samples 30 --out $(EXTRACTED)/weights; \
+	for c in tt slow fast; do \
+	  run loop_$$c signoff sim signoff/ccii.toml loop -j $(CORES) --corner $$c --at n=15 --out $(EXTRACTED)/loop_$$c; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # not built yet
 # ----------------------------------------------------------------------------
-codes-map layout extract model-check datasheet:
+codes-map model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

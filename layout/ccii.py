@@ -301,10 +301,11 @@ def cap_element(lay, dev, nets):
     w, l = dev["w"] * 1e6, dev["l"] * 1e6
     cell = lay.pcell("cmim", {"w": um(dev["w"]), "l": um(dev["l"])})
     top, bot = nets[0], nets[1]
-    el = Element("C", dev["name"], w + 1.2 + 3.0, l + 0.6)
-    # local frame: Metal5 plate from 0 to w+1.2, TopMetal1 exit at the right
+    el = Element("C", dev["name"], w + 4.3, l + 0.6)
+    # local frame: Metal5 plate from 0 to w+1.2, TopMetal1 exit at the right,
+    # 1.64 um (TM1.b) clear of the top plate
     xb = 1.0
-    xt = w + 1.2 + 1.5
+    xt = w + 3.2
     el.stack.append((bot, xb, 0.0))
     el.stack.append((top, xt, -1.4))
 
@@ -683,8 +684,8 @@ def stack_down(lay, x, y):
     """Metal5 down to the Metal2 track at (x, y)."""
     for v, m in (("via4", "m4"), ("via3", "m3"), ("via2", None)):
         lay.box(v, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if m:
-            lay.box(m, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        if m:     # 0.38 um square for the Metal3 and Metal4 minimum area
+            lay.box(m, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
 
 # ============================================================================
