@@ -79,6 +79,7 @@ MAXW     = 185.0     # widest row before a row is split
 GAP      = 1.0       # between devices in a row
 TAPGAP   = 1.0       # between a tap and a device
 TAPEVERY = 28.0      # widest run of devices between taps
+MAXDEV   = 34.0      # widest device between two taps
 PITCH    = 0.56      # Metal2 track and Metal3 trunk pitch
 WTRK     = 0.28      # track and trunk width
 CLEAR    = 0.70      # from a row's devices to its first track
@@ -341,13 +342,35 @@ def element(lay, dev):
 
 
 def tap_columns(n):
-    """Symmetric gaps after these columns, so that no run exceeds three."""
-    gaps, k = set(), 1
-    while k < n / 2.0 - 1:
-        gaps.add(k)
-        gaps.add(n - 2 - k)
-        k += 2
+    """Gaps for taps after these columns: runs of at most two units, the
+    same from either side, one lone unit in the middle of an odd count."""
+    side = n // 2
+    runs = ([1] if side % 2 else []) + [2] * (side // 2)
+    runs = runs + ([1] if n % 2 else []) + runs[::-1]
+    gaps, col = set(), 0
+    for r in runs[:-1]:
+        col += r
+        gaps.add(col - 1)
     return gaps
+
+
+def elements(lay, dev):
+    """A device no wider than MAXDEV, or its fingers cut into such parts, so
+    that every N+ point lies within 20 um of a tap beside it."""
+    if dev["model"] == "cap_cmim" or dev["ng"] == 1:
+        return [element(lay, dev)]
+    most = max(1, int((MAXDEV - 0.3) // (dev["l"] * 1e6 + 0.38)))
+    parts = []
+    left, k = dev["ng"], 0
+    while left > 0:
+        n = min(most, left)
+        k += 1
+        parts.append(dict(dev, name="%s~%d" % (dev["name"], k),
+                          w=dev["w"] * n / dev["ng"], ng=n))
+        left -= n
+    if len(parts) == 1:
+        parts = [dev]
+    return [element(lay, d) for d in parts]
 
 
 def centroid_grid(spec, devs):
@@ -462,14 +485,16 @@ def build_rows(lay, devices):
                         continue
                     names.append(n)
             if names:
-                rows.append((what, [element(lay, byname[n]) for n in names], False))
+                rows.append((what, [e for n in names for e in elements(lay, byname[n])],
+                             False))
     # spare rows for anything no entry names
     for kind, model in (("N", "sg13_lv_nmos"), ("P", "sg13_lv_pmos"), ("C", "cap_cmim")):
         spare = sorted(n for n in left if byname[n]["model"] == model)
         if spare:
             sys.stderr.write("ccii.py: no placement entry for %s, put in a spare %s row\n"
                              % (" ".join(spare), kind))
-            rows.append((kind, [element(lay, byname[n]) for n in spare], False))
+            rows.append((kind, [e for n in spare for e in elements(lay, byname[n])],
+                         False))
     # split wide rows and add taps
     out = []
     for kind, line, fixed in rows:
