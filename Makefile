@@ -15,7 +15,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORES        ?= 2
 EXTRACTED    := build/extract
 
-.PHONY: all bode codes test codes-map layout extract model-check datasheet clean
+.PHONY: all bode codes test codes-map layout layout-png rules extract model-check datasheet clean
 
 all: $(PYTHON)
 
@@ -52,6 +52,14 @@ test: $(PYTHON)
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ccii.py
+
+# The layout picture in doc/, a generated file committed with its script.
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py
+
+# The project's own check of LU.b and the wide-metal spacing rule.
+rules: layout $(PYTHON)
+	$(PYTHON) layout/rules.py build/gds/ccii.gds
 
 # DRC, LVS and area, then the benches of the extracted core: weights with 30
 # mismatch samples at tt, and the follower loop at N = 15 at every corner.

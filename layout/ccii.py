@@ -359,7 +359,11 @@ def elements(lay, dev):
     that every N+ point lies within 20 um of a tap beside it."""
     if dev["model"] == "cap_cmim" or dev["ng"] == 1:
         return [element(lay, dev)]
-    most = max(1, int((MAXDEV - 0.3) // (dev["l"] * 1e6 + 0.38)))
+    # Taps sit at the foot of a row, so a tall device must be narrower for
+    # its top corners to stay within 20 um of the taps at its two ends.
+    tall = dev["w"] / dev["ng"] * 1e6 + 1.0
+    wide = min(MAXDEV, 2 * math.sqrt(max(0.0, 19.0 ** 2 - tall ** 2)))
+    most = max(1, int((wide - 0.3) // (dev["l"] * 1e6 + 0.38)))
     parts = []
     left, k = dev["ng"], 0
     while left > 0:
