@@ -9,14 +9,18 @@
 * ----------------------------------------------------------------------------
 * P half: NMOS unity mirror
 * ----------------------------------------------------------------------------
-XMN1 zp   zp  vss vss sg13_lv_nmos w=4u l=8u     $ diode, weak inversion to 1 uA
-XMN2 out  zp  vss vss sg13_lv_nmos w=4u l=8u     $ sinks the P-half copy
+XMN1  mn1  zp   vss  vss  sg13_lv_nmos  w=4u   l=8u    $ diode side
+XMN1C zp   zp   mn1  vss  sg13_lv_nmos  w=32u  l=8u    $ diode side cascode
+XMN2  mn2  zp   vss  vss  sg13_lv_nmos  w=4u   l=8u    $ output side
+XMN2C out  zp   mn2  vss  sg13_lv_nmos  w=32u  l=8u    $ output side cascode
 
 * ----------------------------------------------------------------------------
 * N half: PMOS unity mirror
 * ----------------------------------------------------------------------------
-XMP1 zn   zn  vdd vdd sg13_lv_pmos w=4u l=6u     $ diode
-XMP2 out  zn  vdd vdd sg13_lv_pmos w=4u l=6u     $ sources the N-half copy
+XMP1  mp1  zn   vdd  vdd  sg13_lv_pmos  w=4u   l=6u    $ diode side
+XMP1C zn   zn   mp1  vdd  sg13_lv_pmos  w=32u  l=6u    $ diode side cascode
+XMP2  mp2  zn   vdd  vdd  sg13_lv_pmos  w=4u   l=6u    $ output side
+XMP2C out  zn   mp2  vdd  sg13_lv_pmos  w=32u  l=6u    $ output side cascode
 
 * ----------------------------------------------------------------------------
 * wire load estimate

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import MeasurementError, biquad, loop, power, rawfile, thd
+from meas import MeasurementError, biquad, ccii, loop, power, rawfile, thd
 
 # ---------------------------------------------------------------------------
 # bench settings
@@ -53,7 +53,7 @@ SANITY = (                   # figure pattern, lowest, highest
     (r"settle_us",               0.0,    1e6),
     (r"pm(_\w+)?_deg",           -180,   180),
     (r"fu(_\w+)?_mhz",           1e-9,   1e4),
-)
+) + ccii.SANITY
 
 
 class BenchFailure(MeasurementError):
@@ -196,6 +196,7 @@ BENCHES = {
     "thd":   (thd_bench,   thd_check),
     "power": (power_bench, None),
     "loop":  (loop_bench,  None),
+    "ccii":  (ccii.bench,  None),
 }
 
 
