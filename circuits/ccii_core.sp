@@ -44,6 +44,12 @@ XNR   nr     nr     vss    vss  sg13_lv_nmos  w=4u    l=14u   m=3   $ N replica,
 XMNA  gp     vbn    gn     vss  sg13_lv_nmos  w=1u    l=2u          $ floating N
 XMPA  gn     vbp    gp     vdd  sg13_lv_pmos  w=2u    l=2u          $ floating P
 
+* The floating pair drives gn from gp only below about 33 kHz, which left a
+* pole on gn between the filter's two real poles at low N. The capacitor
+* couples gn to gp above that, so the pole pairs with its zero. It is MIM
+* because gp - gn is too small to hold a MOS capacitor in inversion.
+XCAB  gn     gp                 cap_cmim      w=57.75u l=57.75u     $ 5 pF
+
 * ----------------------------------------------------------------------------
 * N cascode bias, tracks the N units
 * ----------------------------------------------------------------------------

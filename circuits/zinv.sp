@@ -3,6 +3,11 @@
 * ============================================================================
 * zp takes the P-half current that the conveyor sources, zn the N-half
 * current that it sinks. out delivers the difference with inverted sign.
+*
+* Both mirrors are self-cascoded, as the tail mirrors are. The diode sits near
+* 0.3 V and out at VCM, and this kit's long NMOS moves 3 to 7% per 0.1 V of
+* drain voltage in weak inversion, so a plain mirror copied 10% high. The wide
+* upper devices hold both lower drains at the same level.
 
 .subckt zinv zp zn out vdd vss
 
@@ -25,8 +30,12 @@ XMP2C out  zn   mp2  vdd  sg13_lv_pmos  w=32u  l=6u    $ output side cascode
 * ----------------------------------------------------------------------------
 * wire load estimate
 * ----------------------------------------------------------------------------
-Cw1 zp  vss 5f
-Cw2 zn  vss 5f
-Cw3 out vss 5f
+Cw1   zp   vss  5f
+Cw2   zn   vss  5f
+Cw3   out  vss  5f
+Cw4   mn1  vss  2f
+Cw5   mn2  vss  2f
+Cw6   mp1  vss  2f
+Cw7   mp2  vss  2f
 
 .ends zinv
