@@ -19,10 +19,12 @@ XMT1C tail   itail  mt1    vss  sg13_lv_nmos  w=16u   l=8u    m=8   $ tail casco
 * ----------------------------------------------------------------------------
 * input pair and mirror load
 * ----------------------------------------------------------------------------
+* Short, wide loads in weak inversion: the mirror pole on d1 cost 2 deg of
+* margin at 4u/2u, and the load on gp stays out of triode at fast, N = 15.
 XM1   d1     xf     tail   vss  sg13_lv_nmos  w=10u   l=1u          $ feedback side
 XM2   gp     y      tail   vss  sg13_lv_nmos  w=10u   l=1u          $ output side
-XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load diode
-XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load, drives gp
+XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load diode
+XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load, drives gp
 
 * ----------------------------------------------------------------------------
 * floating class-AB control

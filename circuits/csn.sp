@@ -127,31 +127,33 @@ XN2B3H  sn23   gn     vss    vss  sg13_lv_nmos  w={wnu}    l={lnu}
 * An off bit keeps its units running: the P half drains into its keeper and
 * the N half is fed by its dump. The gate load then does not move with the
 * code, and each off switch sees Vgs near -VCM instead of 0, which keeps its
-* leakage at pA level at fast and 70 C.
+* leakage at pA level at fast and 70 C. Each P keeper has one copy per unit
+* of its bit, so an off bit's cascode drain sits at the same level for every
+* bit.
 XPC1B0  dp10   vcp    sp10   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=1
 XSP1B0  dp10   b0     z1     vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=1
-XKP1B0  vss    b0     dp10   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP1B0  vss    b0     dp10   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=1
 XNC1B0  dn10   vcn    sn10   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=1
 XSN1B0  z1     b0     dn10   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=1
 XKN1B0  dn10   b0     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 
 XPC1B1  dp11   vcp    sp11   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=2
 XSP1B1  dp11   b1     z1     vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=2
-XKP1B1  vss    b1     dp11   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP1B1  vss    b1     dp11   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=2
 XNC1B1  dn11   vcn    sn11   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=2
 XSN1B1  z1     b1     dn11   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=2
 XKN1B1  dn11   b1     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 
 XPC1B2  dp12   vcp    sp12   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=4
 XSP1B2  dp12   b2     z1     vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=4
-XKP1B2  vss    b2     dp12   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP1B2  vss    b2     dp12   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=4
 XNC1B2  dn12   vcn    sn12   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=4
 XSN1B2  z1     b2     dn12   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=4
 XKN1B2  dn12   b2     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 
 XPC1B3  dp13   vcp    sp13   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=8
 XSP1B3  dp13   b3     z1     vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=8
-XKP1B3  vss    b3     dp13   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP1B3  vss    b3     dp13   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=8
 XNC1B3  dn13   vcn    sn13   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=8
 XSN1B3  z1     b3     dn13   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=8
 XKN1B3  dn13   b3     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
@@ -161,28 +163,28 @@ XKN1B3  dn13   b3     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 * ----------------------------------------------------------------------------
 XPC2B0  dp20   vcp    sp20   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=1
 XSP2B0  dp20   b0     zp2    vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=1
-XKP2B0  vss    b0     dp20   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP2B0  vss    b0     dp20   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=1
 XNC2B0  dn20   vcn    sn20   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=1
 XSN2B0  zn2    b0     dn20   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=1
 XKN2B0  dn20   b0     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 
 XPC2B1  dp21   vcp    sp21   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=2
 XSP2B1  dp21   b1     zp2    vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=2
-XKP2B1  vss    b1     dp21   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP2B1  vss    b1     dp21   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=2
 XNC2B1  dn21   vcn    sn21   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=2
 XSN2B1  zn2    b1     dn21   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=2
 XKN2B1  dn21   b1     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 
 XPC2B2  dp22   vcp    sp22   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=4
 XSP2B2  dp22   b2     zp2    vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=4
-XKP2B2  vss    b2     dp22   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP2B2  vss    b2     dp22   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=4
 XNC2B2  dn22   vcn    sn22   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=4
 XSN2B2  zn2    b2     dn22   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=4
 XKN2B2  dn22   b2     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
 
 XPC2B3  dp23   vcp    sp23   vdd  sg13_lv_pmos  w={wcp}   l={lcp}   m=8
 XSP2B3  dp23   b3     zp2    vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=8
-XKP2B3  vss    b3     dp23   vdd  sg13_lv_pmos  w={wkp}   l={lkp}
+XKP2B3  vss    b3     dp23   vdd  sg13_lv_pmos  w={wkp}   l={lkp}   m=8
 XNC2B3  dn23   vcn    sn23   vss  sg13_lv_nmos  w={wcn}   l={lcn}   m=8
 XSN2B3  zn2    b3     dn23   vss  sg13_lv_nmos  w={wsw}   l={lsw}   m=8
 XKN2B3  dn23   b3     vdd    vdd  sg13_lv_pmos  w={wkn}   l={lkn}
