@@ -19,10 +19,12 @@ XMT1C tail   itail  mt1    vss  sg13_lv_nmos  w=16u   l=8u    m=8   $ tail casco
 * ----------------------------------------------------------------------------
 * input pair and mirror load
 * ----------------------------------------------------------------------------
+* Short, wide loads in weak inversion: the mirror pole on d1 cost 2 deg of
+* margin at 4u/2u, and the load on gp stays out of triode at fast, N = 15.
 XM1   d1     xf     tail   vss  sg13_lv_nmos  w=10u   l=1u          $ feedback side
 XM2   gp     y      tail   vss  sg13_lv_nmos  w=10u   l=1u          $ output side
-XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load diode
-XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=2u          $ load, drives gp
+XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load diode
+XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load, drives gp
 
 * ----------------------------------------------------------------------------
 * floating class-AB control
@@ -43,6 +45,12 @@ XNR   nr     nr     vss    vss  sg13_lv_nmos  w=4u    l=14u   m=3   $ N replica,
 
 XMNA  gp     vbn    gn     vss  sg13_lv_nmos  w=1u    l=2u          $ floating N
 XMPA  gn     vbp    gp     vdd  sg13_lv_pmos  w=2u    l=2u          $ floating P
+
+* The floating pair drives gn from gp only below about 33 kHz, which left a
+* pole on gn between the filter's two real poles at low N. The capacitor
+* couples gn to gp above that, so the pole pairs with its zero. It is MIM
+* because gp - gn is too small to hold a MOS capacitor in inversion.
+XCAB  gn     gp                 cap_cmim      w=57.75u l=57.75u     $ 5 pF
 
 * ----------------------------------------------------------------------------
 * N cascode bias, tracks the N units
