@@ -12,5 +12,9 @@ Iin   vcm  src  dc 0
 .control
 tran 0.1u 600u 0 0.5u
 write power.raw i(vdd)
+
+* low-pass DC current at zero input, out of the lp pin
+let lp_end = i(vlp)[length(i(vlp))-1] * 1e9
+echo "lp_dc_na = $&lp_end"
 .endc
 .end

@@ -11,23 +11,24 @@
 * bench pins
 * ----------------------------------------------------------------------------
 Bcm   vcm  0  v = v(vdd)/2
-Iref  0  iref  1u
+Iref  vdd  iref  1u    $ drawn from the supply, so counted in it
 
 * ----------------------------------------------------------------------------
 * code pins through 1 kohm
 * ----------------------------------------------------------------------------
+* The code levels follow the supply, so that they rise with its ramp.
 .param nb3 = {floor(n/8)}     nb2 = {floor(n/4)-2*floor(n/8)}
 .param nb1 = {floor(n/2)-2*floor(n/4)}   nb0 = {n-2*floor(n/2)}
 .param db3 = {floor(n0/8)}    db2 = {floor(n0/4)-2*floor(n0/8)}
 .param db1 = {floor(n0/2)-2*floor(n0/4)} db0 = {n0-2*floor(n0/2)}
-Vnf3 cnf3 0 {vdd*nb3}
-Vnf2 cnf2 0 {vdd*nb2}
-Vnf1 cnf1 0 {vdd*nb1}
-Vnf0 cnf0 0 {vdd*nb0}
-Vnd3 cnd3 0 {vdd*db3}
-Vnd2 cnd2 0 {vdd*db2}
-Vnd1 cnd1 0 {vdd*db1}
-Vnd0 cnd0 0 {vdd*db0}
+Bnf3 cnf3 0 v = {nb3}*v(vdd)
+Bnf2 cnf2 0 v = {nb2}*v(vdd)
+Bnf1 cnf1 0 v = {nb1}*v(vdd)
+Bnf0 cnf0 0 v = {nb0}*v(vdd)
+Bnd3 cnd3 0 v = {db3}*v(vdd)
+Bnd2 cnd2 0 v = {db2}*v(vdd)
+Bnd1 cnd1 0 v = {db1}*v(vdd)
+Bnd0 cnd0 0 v = {db0}*v(vdd)
 XRf3 cnf3 nf3 0 rppd w=1u l=3.6u
 XRf2 cnf2 nf2 0 rppd w=1u l=3.6u
 XRf1 cnf1 nf1 0 rppd w=1u l=3.6u

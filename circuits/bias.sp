@@ -21,7 +21,15 @@ XMPT   cs   pb   vdd  vdd  sg13_lv_pmos w=4u  l=4u        $ tail 0.5 uA
 
 * ratioed pair, weak inversion, body on the common source
 XMA    n2   y    cs   cs   sg13_lv_pmos w=8u  l=2u        $ 1 unit
-XMB    n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u  m=8   $ 8 units, ln(8)
+* The eight units are separate instances, so that each has its own draw.
+XMB1   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u        $ 8 units, ln(8)
+XMB2   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u
+XMB3   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u
+XMB4   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u
+XMB5   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u
+XMB6   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u
+XMB7   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u
+XMB8   n1   x    cs   cs   sg13_lv_pmos w=8u  l=2u
 
 * symmetrical OTA loads, long for gain
 XMN1   n1   n1   vss  vss  sg13_lv_nmos w=8u  l=8u

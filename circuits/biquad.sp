@@ -61,6 +61,8 @@ Cw7  bp  vss 20f
 Cw8  hp  vss 20f
 Cw9  br  vss 30f
 Cw10 ap  vss 40f
+Cw11 gp3 vss 5f                                      $ gates to the BR and AP copies
+Cw12 gn3 vss 5f
 
 .ends biquad_open
 
