@@ -23,12 +23,15 @@ XMT1C tail   itail  mt1    vss  sg13_lv_nmos  w=16u   l=8u    m=8   $ tail casco
 * whatever the level of gp. Without this the pair's DIBL turns the 0.17 V
 * between d1 and gp into 13 mV of offset, and Rt multiplies it 30 times
 * onto V2 at N = 1.
-XM1   c1     xf     tail   vss  sg13_lv_nmos  w=10u   l=0.5u        $ feedback side
-XM2   c2     y      tail   vss  sg13_lv_nmos  w=10u   l=0.5u        $ output side
-XM1C  d1     d1     c1     vss  sg13_lv_nmos  w=20u   l=1u          $ pair cascode, diode
-XM2C  gp     d1     c2     vss  sg13_lv_nmos  w=20u   l=1u          $ pair cascode
-XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=1u          $ load diode, low Vsg
-XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=1u          $ load, drives gp
+* The pair is about as large as the 0.5 pF budget of X1 allows, since the
+* feedback gate sits on X1. Its Vt is lower at this length, so the
+* cascodes are wide to keep about 0.1 V across the pair at slow.
+XM1   c1     xf     tail   vss  sg13_lv_nmos  w=30u   l=1.5u        $ feedback side
+XM2   c2     y      tail   vss  sg13_lv_nmos  w=30u   l=1.5u        $ output side
+XM1C  d1     d1     c1     vss  sg13_lv_nmos  w=40u   l=1u          $ pair cascode, diode
+XM2C  gp     d1     c2     vss  sg13_lv_nmos  w=40u   l=1u          $ pair cascode
+XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=16u   l=2u          $ load diode, low Vsg
+XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=16u   l=2u          $ load, drives gp
 
 * ----------------------------------------------------------------------------
 * floating class-AB control
