@@ -24,7 +24,7 @@ XRt  in vcm vss  rhigh w=0.5u l=8.107u               $ Rt = R/2, 26.6 kohm
 XC1  c1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
 * Rz's phase lead cancels the summer's lag, whose fu is fixed, at every code, and
 * most of the excess damping of the loop, so no band-pass tap is needed.
-XRz1 v1 c1 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm, zero near fu1
+XRz1 v1 c1 vss   rhigh w=1u l=1.66u                  $ 2.6 kohm, zero near fu1
 
 * ----------------------------------------------------------------------------
 * CV2, first integrator driver
@@ -32,7 +32,7 @@ XRz1 v1 c1 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm, zero near fu1
 XCV2 v1 x2 xf2 v2 bp bp nf3 nf2 nf1 nf0 gp2 gn2 t2 q2 vdd vss  ccii
 XR2  x2 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 XC2  c2 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V2
-XRz2 v2 c2 vss   rhigh w=1u l=1.58u                  $ 2.5 kohm
+XRz2 v2 c2 vss   rhigh w=1u l=1.66u                  $ 2.6 kohm
 
 * ----------------------------------------------------------------------------
 * CV3, second integrator driver

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 .subckt dpr_open y x xf z ap b3 b2 b1 b0 itail iq vcm vdd vss
 XCV  y x xf z zp zn b3 b2 b1 b0 gp gn itail iq vdd vss  ccii
-XRd  x vcm vss  rhigh w=0.5u l=16.31u                $ Rd = R, 53.1 kohm
+XRd  x vcm vss  rhigh w=0.5u l=15.95u                $ Rd, 52.0 kohm, 2.2% below R
 XINV zp zn ap vdd vss  zinv
 
 * wire load estimate
