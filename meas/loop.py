@@ -13,9 +13,20 @@ probe) giving v2, i2,
     T = 1 / (2 (i1 v2 - v1 i2) + v1 + i2) - 1,
 
 which holds with the loading of both sides and with reverse transmission
-through the gate. PM = 180 + phase(T) at the first fall of |T| through 1,
-with the phase unwrapped from the sweep's start and both interpolated in
-log frequency.
+through the gate.
+
+Inside the whole tile the filter's own loop holds a follower's |T| below 1
+up to about f0, so |T| may rise through 1 there and fall through 1 again
+near the follower's fu. The margin is therefore read at the last fall of
+|T| through 1, as 180 + phase(T), with the phase unwrapped and taken
+modulo 360 so that it lies within 180 deg of zero where |T| peaks. Both are
+interpolated in log frequency.
+
+Probes placed the wrong way round (x and xf swapped) read -T / (1 + 2 T),
+which stays near 1/2 where the true |T| is large. A record is refused when
+|T| never reaches PEAK_LEAST between its last rise and fall through 1, when
+its phase at that peak is not near zero, and when the margin falls outside
+0 to 180 deg.
 """
 
 import numpy as np
@@ -27,7 +38,9 @@ from meas.interpolate import (check_grid, check_values, root_in, sign_changes,
 # ---------------------------------------------------------------------------
 # settings
 # ---------------------------------------------------------------------------
-START_PHASE_LIMIT = 135.0   # deg, beyond this T starts as positive feedback
+PEAK_LEAST  = 10.0     # least peak of |T| in a follower loop
+PEAK_PHASE  = 135.0    # deg, beyond this T peaks as positive feedback
+MARGIN_SPAN = (0.0, 180.0)   # deg, outside this the loop or its record is bad
 
 
 # ---------------------------------------------------------------------------
@@ -44,20 +57,43 @@ def phase_margin(freq, loop_gain):
         raise MeasurementError("loop gain is zero at some points")
     x = np.log(freq)
     y = np.log(magnitude)
-    if y[0] <= 0:
+    if np.all(y <= 0):
         raise MeasurementError(
-            f"|T| is {magnitude[0]:.4g} at the sweep start, not above 1")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if abs(phase[0]) > START_PHASE_LIMIT:
-        raise MeasurementError(
-            f"T starts at {phase[0]:.1f} deg: positive feedback, check "
-            f"the loop's sign")
-    falling = sign_changes(y)
+            f"|T| is not above 1 anywhere in the sweep (largest "
+            f"{magnitude.max():.4g})")
+
+    # last fall through 1, and the band above 1 that it ends
+    changes = sign_changes(y)
+    falling = changes[y[changes] > 0]
     if falling.size == 0:
         raise MeasurementError(
             f"|T| never falls through 1 in the sweep to {freq[-1]:.6g} Hz")
-    at = root_in(x, y, falling[0])
+    last = falling[-1]
+    rising = changes[(y[changes] <= 0) & (changes < last)]
+    first = rising[-1] + 1 if rising.size else 0
+    peak = first + int(np.argmax(y[first:last + 1]))
+    if magnitude[peak] < PEAK_LEAST:
+        raise MeasurementError(
+            f"|T| peaks at {magnitude[peak]:.3g} below {PEAK_LEAST:g} between "
+            f"{freq[first]:.4g} and {freq[last + 1]:.4g} Hz: no follower "
+            f"loop, or its probes are swapped")
+
+    # phase referred to its value at the peak
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * np.round(phase[peak] / 360.0)
+    if abs(phase[peak]) > PEAK_PHASE:
+        raise MeasurementError(
+            f"T is at {phase[peak]:.1f} deg where |T| peaks "
+            f"({freq[peak]:.4g} Hz): positive feedback, or swapped probes")
+
+    at = root_in(x, y, last)
     margin = 180.0 + value_at(x, phase, at)
+    low, high = MARGIN_SPAN
+    if not low <= margin <= high:
+        raise MeasurementError(
+            f"phase margin {margin:.2f} deg at {np.exp(at):.4g} Hz is "
+            f"outside {low:g} to {high:g} deg: unstable loop, or swapped "
+            f"probes")
     return float(margin), float(np.exp(at))
 
 

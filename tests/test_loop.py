@@ -42,9 +42,10 @@ CASES = {
     "two-pole-wide":  (300, [2e2, 3e6]),
     "three-pole":     (1e4, [1e2, 1e5, 3e5]),
 }
+STABLE = ("two-pole", "two-pole-wide")
 
 
-@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("case", STABLE)
 def test_margin_from_loop_gain(case):
     gain, poles = CASES[case]
     pm, fu = phase_margin(FREQ, loop_gain(gain, poles))
@@ -53,9 +54,10 @@ def test_margin_from_loop_gain(case):
     assert fu == pytest.approx(fu_exact, rel=1e-3)
 
 
-def test_three_pole_margin_is_negative():
-    pm, _ = phase_margin(FREQ, loop_gain(*CASES["three-pole"]))
-    assert pm == pytest.approx(-20.73, abs=0.05)
+def test_negative_margin_is_refused():
+    """The three-pole loop's margin of -20.73 deg is outside 0 to 180."""
+    with pytest.raises(MeasurementError, match=r"margin -20\.7\d deg"):
+        phase_margin(FREQ, loop_gain(*CASES["three-pole"]))
 
 
 def test_no_crossing_raises():
@@ -64,7 +66,7 @@ def test_no_crossing_raises():
 
 
 def test_gain_below_one_raises():
-    with pytest.raises(MeasurementError, match="not above 1"):
+    with pytest.raises(MeasurementError, match="not above 1 anywhere"):
         phase_margin(FREQ, loop_gain(0.5, [1e3]))
 
 
@@ -146,6 +148,18 @@ def test_tian_loop_in_ngspice(tmp_path):
     assert fu == pytest.approx(fu_exact, rel=1e-2)
 
 
+def test_tile_like_loop_in_ngspice(tmp_path):
+    """|T| below 1 at the sweep start, above it, then falling through it."""
+    run_ngspice("tian_tile_loop.sp", tmp_path)
+    plot = rawfile.read_plot(tmp_path / "loop_tian_tile.raw", "ac")
+    t = tian_loop_gain(*(plot.vector(n) for n in PROBE_RECORDS))
+    assert abs(t[0]) < 1
+    pm, fu = phase_margin(plot.scale, t)
+    pm_exact, fu_exact = exact_last_margin(*tile_like(*TILE_PROBE))
+    assert pm == pytest.approx(pm_exact, abs=1.0)
+    assert fu == pytest.approx(fu_exact, rel=1e-2)
+
+
 @pytest.mark.parametrize("fault", ["nan", "short"])
 def test_garbled_probe_record_raises(fault):
     gain, poles = CASES["two-pole"]
@@ -156,3 +170,189 @@ def test_garbled_probe_record_raises(fault):
         records[3] = records[3][:-1]
     with pytest.raises(MeasurementError, match="probe record"):
         tian_loop_gain(*records)
+
+
+# ---------------------------------------------------------------------------
+# loops inside the tile
+# ---------------------------------------------------------------------------
+# The filter's own loop holds a follower's |T| below 1 at low frequency, so
+# |T| rises through 1 and falls through it again near fu.
+def rational_gain(b, a, freq):
+    _, t = signal.freqs(b, a, worN=2 * np.pi * np.asarray(freq))
+    return t
+
+
+def tile_like(gain, high_pass, poles):
+    """gain (s/wh) / ((1 + s/wh) prod(1 + s/p)), frequencies in Hz."""
+    wh = 2 * np.pi * high_pass
+    a = np.polymul([1 / wh, 1], loop_denominator(poles))
+    return [gain / wh, 0], a
+
+
+def with_dip(gain, poles, dip, depth_q=(100, 0.2)):
+    """A loop above 1 at the sweep start, cut below 1 near dip."""
+    wn = 2 * np.pi * dip
+    q_zero, q_pole = depth_q
+    b = gain * np.array([1, wn / q_zero, wn ** 2])
+    a = np.polymul([1, wn / q_pole, wn ** 2], loop_denominator(poles))
+    return b, a
+
+
+def loop_denominator(poles):
+    a = [1.0]
+    for p in poles:
+        a = np.polymul(a, [1 / (2 * np.pi * p), 1])
+    return a
+
+
+def exact_last_margin(b, a):
+    """Margin at the last fall of |T| through 1, solved from the poles."""
+    def log_magnitude(log_f):
+        return np.log(abs(rational_gain(b, a, [np.exp(log_f)])[0]))
+    fine = np.logspace(1, 8, 7001)
+    y = np.log(np.abs(rational_gain(b, a, fine)))
+    falls = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    k = falls[-1]
+    fu = np.exp(optimize.brentq(log_magnitude, np.log(fine[k]),
+                                np.log(fine[k + 1]), xtol=1e-14))
+    t = rational_gain(b, a, [fu])[0]
+    return 180 + np.degrees(np.angle(t)), fu
+
+
+TILE_CASES = {
+    "rises-near-f0":  tile_like(100, 1e4, [1e5, 2e7]),
+    "rises-late":     tile_like(30, 1e5, [3e5, 1e7]),
+    "dip-below-one":  with_dip(1000, [1e4, 2e7], 1e5),
+}
+
+
+@pytest.mark.parametrize("case", TILE_CASES)
+def test_margin_at_the_last_fall(case):
+    b, a = TILE_CASES[case]
+    t = rational_gain(b, a, FREQ)
+    assert abs(t[0]) < 1 or case == "dip-below-one"
+    pm, fu = phase_margin(FREQ, t)
+    pm_exact, fu_exact = exact_last_margin(b, a)
+    assert 0 < pm_exact < 180
+    assert pm == pytest.approx(pm_exact, abs=0.05)
+    assert fu == pytest.approx(fu_exact, rel=1e-3)
+
+
+def test_dip_case_crosses_one_three_times():
+    """The dip case rises through 1 between two falls, the first not fu."""
+    b, a = TILE_CASES["dip-below-one"]
+    y = np.log(np.abs(rational_gain(b, a, FREQ)))
+    changes = np.nonzero(np.signbit(y[:-1]) != np.signbit(y[1:]))[0]
+    assert changes.size == 3
+    _, fu = phase_margin(FREQ, rational_gain(b, a, FREQ))
+    assert fu > 10 * FREQ[changes[1]]
+
+
+def tile_probe_loop(gain, high_pass, poles, gate_share=0.5):
+    """Tile-like loop of known T for the probe solver: the high pass and
+    the first pole in the transconductance, the last pole at x."""
+    s = 2j * np.pi * FREQ
+    r = 1e4
+    c = 1 / (2 * np.pi * poles[1] * r)
+    high = (s / (2 * np.pi * high_pass)) / (1 + s / (2 * np.pi * high_pass))
+    forward = gain / r * high / (1 + s / (2 * np.pi * poles[0]))
+    driver = 1 / r + s * c * (1 - gate_share)
+    gate = s * c * gate_share
+    return forward, driver, gate
+
+
+def placed_probe_records(freq, forward, driver, gate, plus, fed, read):
+    """v1, i1, v2, i2 with the probes placed at will: the 0 V source from
+    node plus to the other, the current source into node fed, v read at
+    node read and i = -i(V). Nodes: 0 is x, 1 is xf."""
+    minus = 1 - plus
+    rows = []
+    for volts, amps in ((1.0, 0.0), (0.0, 1.0)):
+        v, i = [], []
+        for k in range(freq.size):
+            # unknowns: v(x), v(xf), current plus -> minus in the source
+            matrix = np.zeros((3, 3), dtype=complex)
+            matrix[0, :2] = driver[k], forward[k]
+            matrix[1, 1] = gate[k]
+            matrix[plus, 2] += 1
+            matrix[minus, 2] -= 1
+            matrix[2, plus], matrix[2, minus] = 1, -1
+            rhs = np.zeros(3, dtype=complex)
+            rhs[fed] += amps
+            rhs[2] = volts
+            solution = np.linalg.solve(matrix, rhs)
+            v.append(solution[read])
+            i.append(-solution[2])
+        rows += [np.array(v), np.array(i)]
+    return rows
+
+
+TILE_PROBE = (100, 1e4, [1e5, 2e7])
+
+
+def test_tian_records_of_a_tile_like_loop():
+    gain, high_pass, poles = TILE_PROBE
+    records = probe_records(FREQ, *tile_probe_loop(gain, high_pass, poles))
+    t = tian_loop_gain(*records)
+    b, a = tile_like(gain, high_pass, poles)
+    assert np.allclose(t, rational_gain(b, a, FREQ), rtol=1e-9)
+    pm, fu = phase_margin(FREQ, t)
+    pm_exact, fu_exact = exact_last_margin(b, a)
+    assert pm == pytest.approx(pm_exact, abs=0.05)
+    assert fu == pytest.approx(fu_exact, rel=1e-3)
+
+
+def reference_loop(case):
+    """Probe solver inputs and the analytic b, a of a named loop."""
+    if case == "two-pole":
+        gain, poles = CASES["two-pole"]
+        return two_pole_loop(gain, poles), ([gain], loop_denominator(poles))
+    gain, high_pass, poles = TILE_PROBE
+    return (tile_probe_loop(gain, high_pass, poles),
+            tile_like(gain, high_pass, poles))
+
+
+@pytest.mark.parametrize("case", ["two-pole", "tile-like"])
+def test_bench_placement_reads_the_loop(case):
+    """0 V source from x to xf, current into xf, v read at x."""
+    loop, (b, a) = reference_loop(case)
+    t = tian_loop_gain(*placed_probe_records(FREQ, *loop, 0, 1, 0))
+    assert np.allclose(t, rational_gain(b, a, FREQ), rtol=1e-9)
+
+
+@pytest.mark.parametrize("case", ["two-pole", "tile-like"])
+def test_x_and_xf_exchanged_at_both_probes_read_the_same_loop(case):
+    """Tian's ratio does not change when x and xf trade places in every
+    probe line, so such a slip is harmless."""
+    loop, (b, a) = reference_loop(case)
+    t = tian_loop_gain(*placed_probe_records(FREQ, *loop, 1, 0, 1))
+    assert np.allclose(t, rational_gain(b, a, FREQ), rtol=1e-9)
+
+
+@pytest.mark.parametrize("case", ["two-pole", "tile-like"])
+def test_reversed_loop_is_refused(case):
+    """A reversed probe reads T' = -T / (1 + 2 T): |T'| stays near 1/2."""
+    _, (b, a) = reference_loop(case)
+    t = rational_gain(b, a, FREQ)
+    with pytest.raises(MeasurementError, match="swapped|not above 1"):
+        phase_margin(FREQ, -t / (1 + 2 * t))
+
+
+@pytest.mark.parametrize("case", ["two-pole", "tile-like"])
+def test_current_probe_on_the_driving_node_is_refused(case):
+    """Current into x and v read at xf give -(T + 2), which never falls
+    through 1."""
+    loop, (b, a) = reference_loop(case)
+    t = rational_gain(b, a, FREQ)
+    misplaced = tian_loop_gain(*placed_probe_records(FREQ, *loop, 0, 0, 1))
+    assert np.allclose(misplaced, -(t + 2), rtol=1e-9)
+    with pytest.raises(MeasurementError, match="never falls"):
+        phase_margin(FREQ, misplaced)
+
+
+def test_reversed_loop_with_a_high_peak_is_refused():
+    """A reversed loop scaled above PEAK_LEAST still fails."""
+    gain, poles = CASES["two-pole"]
+    t = loop_gain(gain, poles)
+    with pytest.raises(MeasurementError, match="swapped"):
+        phase_margin(FREQ, 100 * (-t / (1 + 2 * t)))
