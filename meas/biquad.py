@@ -154,12 +154,25 @@ class Mode:
 class PoleFit:
     """The dominant pair and the fit it was taken from."""
 
-    def __init__(self, f0, q, order, modes, misfits):
+    def __init__(self, f0, q, order, modes, misfits, pairs=None, start=None):
         self.f0      = f0          # Hz
         self.q       = q
         self.order   = order
         self.modes   = modes       # in-band modes of the chosen order
         self.misfits = misfits     # order: rms misfit per unit of peak
+        self.pairs   = pairs or {}     # order: (f0, Q), or None
+        self.start   = order if start is None else start
+
+    def order_f0(self):
+        """f0 of every order from the first one judged, where it names a
+        pair."""
+        return {order: pair[0] for order, pair in sorted(self.pairs.items())
+                if order >= self.start and pair is not None}
+
+    def order_spread(self):
+        """Largest |f0(order) / f0 - 1| over order_f0, in percent."""
+        return 100.0 * max(abs(f / self.f0 - 1)
+                           for f in self.order_f0().values())
 
 
 def _modes(s, poles, residues, scale):
@@ -290,7 +303,8 @@ def fit_poles(freq, responses):
             continue
         if fits[b][1] is not None and _repeats(pair, fits[b][1]):
             return PoleFit(pair[0], pair[1], a,
-                           [m for m in modes if m.role != "far"], misfits)
+                           [m for m in modes if m.role != "far"], misfits,
+                           {order: fits[order][1] for order in orders}, start)
         unrepeated.append(a)
         reasons.append(f"order {a}: f0 {pair[0]:.5g} Hz, Q {pair[1]:.4g} "
                        f"not repeated by order {b}")

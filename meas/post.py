@@ -44,6 +44,8 @@ SANITY = (                   # figure pattern, lowest, highest
     (r"fit_n\d\d_p\d+_q",          0.0,    1e4),
     (r"fit_n\d\d_p\d+_res_(lp|bp|hp)", 0.0, 1e6),
     (r"fit_n\d\d_p\d+_pair",       0,      1),
+    (r"fit_n\d\d_o\d\d_khz",        1e-5,   1e6),
+    (r"fit_n\d\d_spread_pct",       0.0,    1e3),
     (r"response_error",          0.0,    1e3),
     (r"error_(lp|bp|hp|br|ap)",  0.0,    1e3),
     (r"ratio_(worst|n\d\d)",     1e-2,   1e2),
@@ -51,7 +53,7 @@ SANITY = (                   # figure pattern, lowest, highest
     (r"in_peak_na",              1e-3,   1e6),
     (r"idd_ua",                  1e-3,   1e5),
     (r"settle_us",               0.0,    1e6),
-    (r"pm(_\w+)?_deg",           -180,   180),
+    (r"pm(_\w+)?_deg",           0,      180),
     (r"fu(_\w+)?_mhz",           1e-9,   1e4),
 )
 
@@ -105,7 +107,8 @@ def bode(directory):
 
 
 def fit_figures(n, fit):
-    """Order, and each in-band pole's |p|, Q, weights and pair flag."""
+    """Order, each in-band pole's |p|, Q, weights and pair flag, then f0
+    from every order judged and their spread about the chosen f0."""
     key = f"fit_n{n:02d}"
     figures = [(f"{key}_order", fit.order)]
     modes = sorted(fit.modes, key=lambda m: m.freq)
@@ -115,6 +118,9 @@ def fit_figures(n, fit):
         figures += [(f"{name}_res_{out}", mode.weights[out])
                     for out in biquad.FIT_OUTPUTS]
         figures += [(f"{name}_pair", int(mode.role == "pair"))]
+    figures += [(f"{key}_o{order:02d}_khz", f0 / 1e3)
+                for order, f0 in fit.order_f0().items()]
+    figures += [(f"{key}_spread_pct", fit.order_spread())]
     return figures
 
 
@@ -169,24 +175,49 @@ def power_bench(directory):
 
 # ngspice writes the let vectors of the loop bench as v(v1), i(i1), ...
 PROBE_RECORDS = ("v(v1)", "i(i1)", "v(v2)", "i(i2)")
-LOOPS = (                    # figure key, raw file of Tian's probe runs
-    ("",        "loop_ccii.raw"),
-    ("_cv3",    "loop_cv3.raw"),
-    ("_cv4",    "loop_cv4.raw"),
-    ("_summer", "loop_summer.raw"),
-    ("_bias",   "loop_bias.raw"),
+LOOPS = (                    # figure key, raw files of Tian's probe runs
+    ("",        ("loop_cv2_d08.raw", "loop_cv2_d01.raw")),
+    ("_cv3",    ("loop_cv3_d08.raw", "loop_cv3_d01.raw")),
+    ("_cv4",    ("loop_cv4_n15.raw", "loop_cv4_n01.raw")),
+    ("_summer", ("loop_summer.raw",)),
+    ("_bias",   ("loop_bias.raw",)),
 )
 
 
+def worst_margin(margins):
+    """Name, margin and crossing of the smallest margin of a dict."""
+    if not margins:
+        raise MeasurementError("no loop margin to choose from")
+    name = min(margins, key=lambda key: margins[key][0])
+    return name, margins[name][0], margins[name][1]
+
+
 def loop_bench(directory):
-    margins = {}
-    for key, name in LOOPS:
-        plot = _plot(directory, name, "ac")
-        loop_gain = loop.tian_loop_gain(*(plot.vector(record)
-                                          for record in PROBE_RECORDS))
-        margins[key] = loop.phase_margin(plot.scale, loop_gain)
-    figures = [(f"pm{key}_deg", pm) for key, (pm, _) in margins.items()]
-    figures += [(f"fu{key}_mhz", fu / 1e6) for key, (_, fu) in margins.items()]
+    """Each loop's margin and crossing, then the worst of each group.
+
+    A group with several records (codes of the same conveyor) prints its
+    worst under the group's key and every record under its own name.
+    """
+    worst, cases = [], []
+    for key, names in LOOPS:
+        margins = {}
+        for name in names:
+            plot = _plot(directory, name, "ac")
+            loop_gain = loop.tian_loop_gain(*(plot.vector(record)
+                                              for record in PROBE_RECORDS))
+            try:
+                margins[name] = loop.phase_margin(plot.scale, loop_gain)
+            except MeasurementError as error:
+                raise MeasurementError(f"{plot.path}: {error}") from None
+        _, pm, fu = worst_margin(margins)
+        worst.append((key, pm, fu))
+        if len(names) > 1:
+            cases += [(name[len("loop"):-len(".raw")], *margins[name])
+                      for name in names]
+    figures = [(f"pm{key}_deg", pm) for key, pm, _ in worst]
+    figures += [(f"fu{key}_mhz", fu / 1e6) for key, _, fu in worst]
+    figures += [(f"pm{key}_deg", pm) for key, pm, _ in cases]
+    figures += [(f"fu{key}_mhz", fu / 1e6) for key, _, fu in cases]
     return figures
 
 

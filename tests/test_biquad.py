@@ -454,6 +454,37 @@ def test_fit_at_low_q_passes_over_low_orders():
     assert found.q == pytest.approx(q, rel=1e-4)
 
 
+def test_order_spread_shows_a_third_pole_absorbed_at_low_order():
+    """The tile at N = 1 with its third pole: orders 4 and 5 absorb it and
+    read f0 2.1% and 1.0% off, orders from 6 agree."""
+    freq = deck_grid()
+    poles = [1.27e3, 76e3, 37e3, 5e3, (400e3, 0.6)]
+    near = [37e3 * 0.97, 5e3 * 1.005]
+    zeros = {"lp": near, "bp": [0.0] + near, "hp": [0.0, 0.0] + near}
+    found = fit_poles(freq, zpk_responses(freq, poles, zeros))
+    by_order = found.order_f0()
+    assert min(by_order) == found.start == 4
+    assert found.order in by_order
+    assert abs(by_order[4] / found.f0 - 1) > 0.015
+    assert abs(by_order[5] / found.f0 - 1) > 0.005
+    assert all(abs(f / found.f0 - 1) < 1e-4
+               for order, f in by_order.items() if order >= 6)
+    assert found.order_spread() == pytest.approx(
+        100 * abs(by_order[4] / found.f0 - 1), rel=1e-9)
+    assert found.order_spread() > 1.5
+
+
+def test_order_spread_of_a_clean_pair_is_nil():
+    """Q = 0.125 with conveyor poles only: every order judged agrees."""
+    freq = deck_grid()
+    f0, q = 9.8e3, 0.125
+    poles = pair_poles(f0, q) + [40 * f0, (40 * f0, 0.7)]
+    zeros = {"lp": [], "bp": [0.0], "hp": [0.0, 0.0]}
+    found = fit_poles(freq, zpk_responses(freq, poles, zeros))
+    assert len(found.order_f0()) >= 5
+    assert found.order_spread() < 1e-4
+
+
 def test_fit_fails_where_no_pair_stands_apart():
     """Two resonances of equal weight, a third of the way apart."""
     freq = deck_grid()

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_post.py  post steps on synthetic SIGNOFF_DIR folders
 # ---------------------------------------------------------------------------
+import re
 import subprocess
 import sys
 
@@ -10,6 +11,9 @@ from scipy import signal
 
 from conftest import ROOT, figures, raw_plot, run_ngspice, run_post, write_raw
 from test_loop import probe_records, two_pole_loop
+
+from meas import MeasurementError
+from meas.post import worst_margin
 
 # ---------------------------------------------------------------------------
 # synthetic benches
@@ -80,12 +84,18 @@ def loop_gain(gain, poles):
 
 
 LOOPS = {                      # file, loop gain
-    "":        ("loop_ccii.raw",   (1000, [1e3, 1e6])),
-    "_cv3":    ("loop_cv3.raw",    (800, [1.5e3, 2e6])),
-    "_cv4":    ("loop_cv4.raw",    (600, [1e3, 2.5e6])),
-    "_summer": ("loop_summer.raw", (500, [2e3, 3e6])),
-    "_bias":   ("loop_bias.raw",   (100, [1e2, 4e4])),
+    "_cv2_d08":  ("loop_cv2_d08.raw", (1000, [1e3, 1e6])),
+    "_cv2_d01":  ("loop_cv2_d01.raw", (1000, [1e3, 3e6])),
+    "_cv3_d08":  ("loop_cv3_d08.raw", (700, [1.5e3, 2e6])),
+    "_cv3_d01":  ("loop_cv3_d01.raw", (700, [1.5e3, 0.8e6])),
+    "_cv4_n15":  ("loop_cv4_n15.raw", (600, [1e3, 2.5e6])),
+    "_cv4_n01":  ("loop_cv4_n01.raw", (600, [1e3, 5e6])),
+    "_summer":   ("loop_summer.raw",  (500, [2e3, 3e6])),
+    "_bias":     ("loop_bias.raw",    (100, [1e2, 4e4])),
 }
+# worst of each group, the smaller margin coming first and last in turn
+WORST = {"": "_cv2_d08", "_cv3": "_cv3_d01", "_cv4": "_cv4_n15",
+         "_summer": "_summer", "_bias": "_bias"}
 RECORDS = ["v(v1)", "i(i1)", "v(v2)", "i(i2)"]
 
 
@@ -183,10 +193,24 @@ def test_codes(tmp_path):
                 + [f"f0_n{n:02d}_khz" for n in range(2, 16)])
     assert list(found)[:len(expected)] == expected
     poles = ["khz", "q", "res_lp", "res_bp", "res_hp", "pair"]
-    assert list(found)[len(expected):] == [
+    by_order = re.compile(r"fit_n\d\d_(o\d\d_khz|spread_pct)")
+    shown = [name for name in list(found)[len(expected):]
+             if not by_order.fullmatch(name)]
+    assert shown == [
         name for n in (1, 2, 3, 15)
         for name in [f"fit_n{n:02d}_order"]
         + [f"fit_n{n:02d}_p1_{item}" for item in poles]]
+    for n in (1, 2, 3, 15):
+        orders = [name for name in found
+                  if re.fullmatch(rf"fit_n{n:02d}_o\d\d_khz", name)]
+        assert f"fit_n{n:02d}_o{int(found[f'fit_n{n:02d}_order']):02d}_khz" \
+            in orders
+        for name in orders:
+            assert found[name] == pytest.approx(
+                found[f"fit_n{n:02d}_p1_khz"], rel=1e-4)
+        assert 0 <= found[f"fit_n{n:02d}_spread_pct"] < 1e-2
+        assert list(found).index(f"fit_n{n:02d}_spread_pct") > max(
+            list(found).index(name) for name in orders)
     for n in (1, 2, 3, 15):
         assert found[f"fit_n{n:02d}_p1_khz"] == pytest.approx(
             n * 9.64 * {4: 0.975, 13: 1.02}.get(n, 1.0), rel=1e-4)
@@ -287,19 +311,47 @@ def test_loop(tmp_path):
     result = run_post("loop", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == ["pm_deg", "pm_cv3_deg", "pm_cv4_deg",
-                           "pm_summer_deg", "pm_bias_deg", "fu_mhz",
-                           "fu_cv3_mhz", "fu_cv4_mhz", "fu_summer_mhz",
-                           "fu_bias_mhz"]
-    for key, (_, (gain, poles)) in LOOPS.items():
-        pm, fu = exact_margin(gain, poles)
+    groups = ["", "_cv3", "_cv4", "_summer", "_bias"]
+    cases = ["_cv2_d08", "_cv2_d01", "_cv3_d08", "_cv3_d01", "_cv4_n15",
+             "_cv4_n01"]
+    assert list(found) == ([f"pm{key}_deg" for key in groups]
+                           + [f"fu{key}_mhz" for key in groups]
+                           + [f"pm{key}_deg" for key in cases]
+                           + [f"fu{key}_mhz" for key in cases])
+    margins = {key: exact_margin(gain, poles)
+               for key, (_, (gain, poles)) in LOOPS.items()}
+    for key in cases:
+        pm, fu = margins[key]
         assert found[f"pm{key}_deg"] == pytest.approx(pm, abs=0.05)
         assert found[f"fu{key}_mhz"] == pytest.approx(fu / 1e6, rel=1e-3)
+    for key, case in WORST.items():
+        pm, fu = margins[case]
+        assert found[f"pm{key}_deg"] == pytest.approx(pm, abs=0.05)
+        assert found[f"fu{key}_mhz"] == pytest.approx(fu / 1e6, rel=1e-3)
+    for group, first, second in (("", "_cv2_d08", "_cv2_d01"),
+                                 ("_cv3", "_cv3_d08", "_cv3_d01"),
+                                 ("_cv4", "_cv4_n15", "_cv4_n01")):
+        assert margins[first][0] != pytest.approx(margins[second][0], abs=0.5)
+        assert found[f"pm{group}_deg"] == pytest.approx(
+            min(margins[first][0], margins[second][0]), abs=0.05)
 
 
-@pytest.mark.parametrize("name", ["loop_ccii.raw", "loop_cv3.raw",
-                                  "loop_cv4.raw", "loop_summer.raw",
-                                  "loop_bias.raw"])
+@pytest.mark.parametrize("order", ["smaller-first", "smaller-last"])
+def test_worst_margin_in_both_orders(order):
+    margins = {"a": (52.0, 3e6), "b": (61.0, 2e6)}
+    if order == "smaller-last":
+        margins = {"a": (61.0, 2e6), "b": (52.0, 3e6)}
+    name, pm, fu = worst_margin(margins)
+    assert (pm, fu) == (52.0, 3e6)
+    assert name == ("a" if order == "smaller-first" else "b")
+
+
+def test_worst_margin_of_nothing_fails():
+    with pytest.raises(MeasurementError, match="no loop margin"):
+        worst_margin({})
+
+
+@pytest.mark.parametrize("name", [name for name, _ in LOOPS.values()])
 def test_loop_missing_file_fails(tmp_path, name):
     write_loops(tmp_path)
     (tmp_path / name).unlink()
@@ -309,7 +361,7 @@ def test_loop_missing_file_fails(tmp_path, name):
 @pytest.mark.parametrize("record", RECORDS)
 def test_loop_missing_probe_record_fails(tmp_path, record):
     write_loops(tmp_path)
-    path = tmp_path / "loop_cv4.raw"
+    path = tmp_path / "loop_cv4_n01.raw"
     name = record[2:-1].encode()
     path.write_bytes(path.read_bytes().replace(b"\t" + record.encode(),
                                                b"\t" + record[0].encode()
@@ -321,9 +373,9 @@ def test_loop_records_of_the_wrong_loop_sign_fail(tmp_path):
     """Runs swapped between the two probes turn T into positive feedback
     or a loop that never crosses 1; either way the step fails."""
     write_loops(tmp_path)
-    gain, poles = LOOPS["_cv3"][1]
+    gain, poles = LOOPS["_cv3_d08"][1]
     v1, i1, v2, i2 = probe_records(FREQ, *two_pole_loop(gain, poles))
-    write_raw(tmp_path / "loop_cv3.raw", [raw_plot(
+    write_raw(tmp_path / "loop_cv3_d08.raw", [raw_plot(
         "AC Analysis", ["frequency"] + RECORDS, [FREQ + 0j, v2, i2, v1, i1])])
     result = run_post("loop", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
