@@ -15,18 +15,20 @@ probe) giving v2, i2,
 which holds with the loading of both sides and with reverse transmission
 through the gate.
 
-Inside the whole tile the filter's own loop holds a follower's |T| below 1
-up to about f0, so |T| may rise through 1 there and fall through 1 again
-near the follower's fu. The margin is therefore read at the last fall of
-|T| through 1, as 180 + phase(T), with the phase unwrapped and taken
-modulo 360 so that it lies within 180 deg of zero where |T| peaks. Both are
-interpolated in log frequency.
+Inside the whole tile the filter's own loop shapes a follower's |T| below
+about f0. It may hold |T| below 1 there, so that |T| rises through 1 and
+falls through it again near the follower's fu, or, for the summer, add a
+two-integrator slope that starts |T| far above 1 near -180 deg. The margin
+is therefore read at the last fall of |T| through 1, as 180 + phase(T).
+The phase is unwrapped over the sweep and taken modulo 360 where |T| last
+falls through PEAK_LEAST before that crossing, where a follower loop lags
+by 0 to 180 deg. Both are interpolated in log frequency.
 
-Probes placed the wrong way round (x and xf swapped) read -T / (1 + 2 T),
-which stays near 1/2 where the true |T| is large. A record is refused when
-|T| never reaches PEAK_LEAST between its last rise and fall through 1, when
-its phase at that peak is not near zero, and when the margin falls outside
-0 to 180 deg.
+Probes placed the wrong way round read -T / (1 + 2 T), which stays near
+1/2 where the true |T| is large. A record is refused when |T| never
+reaches PEAK_LEAST between its last rise through 1 (or the sweep's start)
+and its last fall, when it does not lag by 0 to 180 deg where it last
+falls through PEAK_LEAST, and when the margin falls outside 0 to 180 deg.
 """
 
 import numpy as np
@@ -39,7 +41,7 @@ from meas.interpolate import (check_grid, check_values, root_in, sign_changes,
 # settings
 # ---------------------------------------------------------------------------
 PEAK_LEAST  = 10.0     # least peak of |T| in a follower loop
-PEAK_PHASE  = 135.0    # deg, beyond this T peaks as positive feedback
+LAG_SPAN    = (-180.0, 0.0)  # deg, phase of T where |T| last falls through PEAK_LEAST
 MARGIN_SPAN = (0.0, 180.0)   # deg, outside this the loop or its record is bad
 
 
@@ -78,13 +80,21 @@ def phase_margin(freq, loop_gain):
             f"{freq[first]:.4g} and {freq[last + 1]:.4g} Hz: no follower "
             f"loop, or its probes are swapped")
 
-    # phase referred to its value at the peak
+    # phase referred to the last fall through PEAK_LEAST
+    above = y - np.log(PEAK_LEAST)
+    drops = sign_changes(above[peak:last + 2]) + peak
+    drops = drops[above[drops] >= 0]
+    reference = root_in(x, above, drops[-1])
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 360.0 * np.round(phase[peak] / 360.0)
-    if abs(phase[peak]) > PEAK_PHASE:
+    lag = value_at(x, phase, reference)
+    phase -= 360.0 * np.round(lag / 360.0)
+    lag -= 360.0 * np.round(lag / 360.0)
+    low, high = LAG_SPAN
+    if not low < lag < high:
         raise MeasurementError(
-            f"T is at {phase[peak]:.1f} deg where |T| peaks "
-            f"({freq[peak]:.4g} Hz): positive feedback, or swapped probes")
+            f"T is at {lag:.1f} deg where |T| falls through {PEAK_LEAST:g} "
+            f"({np.exp(reference):.4g} Hz), not lagging by 0 to 180 deg: "
+            f"positive feedback, or swapped probes")
 
     at = root_in(x, y, last)
     margin = 180.0 + value_at(x, phase, at)

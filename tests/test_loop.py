@@ -219,10 +219,18 @@ def exact_last_margin(b, a):
     return 180 + np.degrees(np.angle(t)), fu
 
 
+def summer_like(f0, fu, pole):
+    """The follower's (wu/s) plus the filter's (w0/s)^2, both through a
+    pole: |T| starts far above 1 at -180 deg, as the summer's does."""
+    w0, wu, wp = (2 * np.pi * f for f in (f0, fu, pole))
+    return [wu, w0 ** 2], [1 / wp, 1, 0, 0]
+
+
 TILE_CASES = {
     "rises-near-f0":  tile_like(100, 1e4, [1e5, 2e7]),
     "rises-late":     tile_like(30, 1e5, [3e5, 1e7]),
     "dip-below-one":  with_dip(1000, [1e4, 2e7], 1e5),
+    "summer-like":    summer_like(150e3, 4e6, 8e6),
 }
 
 
@@ -230,12 +238,22 @@ TILE_CASES = {
 def test_margin_at_the_last_fall(case):
     b, a = TILE_CASES[case]
     t = rational_gain(b, a, FREQ)
-    assert abs(t[0]) < 1 or case == "dip-below-one"
+    assert abs(t[0]) < 1 or case in ("dip-below-one", "summer-like")
     pm, fu = phase_margin(FREQ, t)
     pm_exact, fu_exact = exact_last_margin(b, a)
     assert 0 < pm_exact < 180
     assert pm == pytest.approx(pm_exact, abs=0.05)
     assert fu == pytest.approx(fu_exact, rel=1e-3)
+
+
+def test_summer_like_case_starts_near_minus_180():
+    b, a = TILE_CASES["summer-like"]
+    t = rational_gain(b, a, FREQ)
+    assert abs(t[0]) > 1e6
+    assert abs(np.degrees(np.angle(t[0])) + 180) < 1
+    reversed_t = -t / (1 + 2 * t)
+    with pytest.raises(MeasurementError, match="swapped|not above 1"):
+        phase_margin(FREQ, reversed_t)
 
 
 def test_dip_case_crosses_one_three_times():
