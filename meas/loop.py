@@ -40,7 +40,9 @@ from meas.interpolate import (check_grid, check_values, root_in, sign_changes,
 # ---------------------------------------------------------------------------
 # settings
 # ---------------------------------------------------------------------------
-PEAK_LEAST  = 10.0     # least peak of |T| in a follower loop
+# Inside the tile the filter's loop holds a follower's |T| down up to a few
+# times f0, so |T| peaks only near fu / (3 f0), 6.7 for CV3 at tt.
+PEAK_LEAST  = 3.0      # least peak of |T| in a follower loop
 LAG_SPAN    = (-180.0, 0.0)  # deg, phase of T where |T| last falls through PEAK_LEAST
 MARGIN_SPAN = (0.0, 180.0)   # deg, outside this the loop or its record is bad
 

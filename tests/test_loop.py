@@ -229,6 +229,7 @@ def summer_like(f0, fu, pole):
 TILE_CASES = {
     "rises-near-f0":  tile_like(100, 1e4, [1e5, 2e7]),
     "rises-late":     tile_like(30, 1e5, [3e5, 1e7]),
+    "peaks-below-10": tile_like(9, 1.4e5, [5e5, 8e6]),
     "dip-below-one":  with_dip(1000, [1e4, 2e7], 1e5),
     "summer-like":    summer_like(150e3, 4e6, 8e6),
 }
@@ -254,6 +255,15 @@ def test_summer_like_case_starts_near_minus_180():
     reversed_t = -t / (1 + 2 * t)
     with pytest.raises(MeasurementError, match="swapped|not above 1"):
         phase_margin(FREQ, reversed_t)
+
+
+def test_low_peak_as_in_the_tile_reads():
+    """CV3 in the tile peaks near 6.7: such a loop still reads."""
+    b, a = TILE_CASES["peaks-below-10"]
+    t = rational_gain(b, a, FREQ)
+    assert 3 < np.max(np.abs(t)) < 10
+    pm, _ = phase_margin(FREQ, t)
+    assert pm == pytest.approx(exact_last_margin(b, a)[0], abs=0.05)
 
 
 def test_dip_case_crosses_one_three_times():
