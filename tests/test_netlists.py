@@ -114,3 +114,45 @@ def test_open_gate_is_found():
 def test_wrong_port_count_is_found():
     found = open_loops(CASES / "xf_short.sp", PORTS)
     assert found == [("XOLD", "port count")]
+
+
+# ---------------------------------------------------------------------------
+# loop bench: open followers probed as Tian's method needs
+# ---------------------------------------------------------------------------
+TILE_PAIRS = (("x1", "xf1"), ("x2", "xf2"), ("x3", "xf3"), ("x4", "xf4"))
+
+
+def loop_probes(path):
+    """Each loop_tile instance's open pairs, and the deck's probe lines."""
+    ports = _ports([path])["loop_tile"]
+    opened, voltage, current = {}, {}, {}
+    depth = 0
+    for line in _lines(path):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head.startswith("x") and "loop_tile" in line:
+            nodes = [w.lower() for w in words[1:] if "=" not in w][:-1]
+            pins = dict(zip(ports, nodes))
+            opened[words[0]] = [(pins[a], pins[b]) for a, b in TILE_PAIRS
+                                if pins[a] != pins[b]]
+        elif depth == 0 and head.startswith("vp"):
+            voltage[(words[1].lower(), words[2].lower())] = words[0]
+        elif depth == 0 and head.startswith("ip"):
+            current[words[2].lower()] = words[1].lower()
+    return opened, voltage, current
+
+
+def test_loop_bench_opens_followers_only_at_probes():
+    """Every tile opens some follower, and each open pair has a 0 V source
+    from x to xf and a current source from ground into xf, which join the
+    pair again while they are off."""
+    opened, voltage, current = loop_probes(LOOP_BENCH)
+    assert opened and all(opened.values()), opened
+    for name, pairs in opened.items():
+        for x, xf in pairs:
+            assert (x, xf) in voltage, name
+            assert current.get(xf) == "0", name
