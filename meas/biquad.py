@@ -151,6 +151,20 @@ class Mode:
         return sum(self.weights.values())
 
 
+class FitFailure(MeasurementError):
+    """A fit that names no pair, with the pair of each order it tried."""
+
+    def __init__(self, message, pairs, start):
+        super().__init__(message)
+        self.pairs = pairs         # order: (f0, Q), or None
+        self.start = start
+
+    def order_f0(self):
+        """f0 of every order from the first one judged that names a pair."""
+        return {order: pair[0] for order, pair in sorted(self.pairs.items())
+                if order >= self.start and pair is not None}
+
+
 class PoleFit:
     """The dominant pair and the fit it was taken from."""
 
@@ -318,9 +332,10 @@ def fit_poles(freq, responses):
     if unrepeated:
         summary.append("the next order does not repeat the pair at orders "
                        f"{', '.join(map(str, unrepeated))}")
-    raise MeasurementError(
+    raise FitFailure(
         f"pole fit names no pair from order {start} on: "
-        + ", and ".join(summary) + " (" + "; ".join(reasons) + ")")
+        + ", and ".join(summary) + " (" + "; ".join(reasons) + ")",
+        {order: fits[order][1] for order in orders}, start)
 
 
 def pole(freq, responses):

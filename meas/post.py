@@ -128,7 +128,8 @@ def codes(directory):
     """f0 at every code; a code whose fit fails is reported by the check.
 
     The poles of the codes in FIT_SHOWN are printed even when another code
-    fails, so that a failed run still shows them.
+    fails, so that a failed run still shows them. A shown code whose own fit
+    fails prints the f0 of each order that named a pair.
     """
     f0, shown, failures = {}, [], []
     for n in biquad.CODES:
@@ -139,6 +140,9 @@ def codes(directory):
             fit = biquad.fit_poles(plot.scale, responses)
         except MeasurementError as error:
             failures.append(f"{plot.path}: {error}")
+            if n in FIT_SHOWN and isinstance(error, biquad.FitFailure):
+                shown += [(f"fit_n{n:02d}_o{order:02d}_khz", f / 1e3)
+                          for order, f in error.order_f0().items()]
             continue
         f0[n] = fit.f0
         if n in FIT_SHOWN:

@@ -12,8 +12,10 @@ from scipy import signal
 from conftest import ROOT, figures, raw_plot, run_ngspice, run_post, write_raw
 from test_loop import probe_records, two_pole_loop
 
-from meas import MeasurementError
-from meas.post import worst_margin
+from meas import MeasurementError, post
+from meas import biquad as biquad_module
+from meas.biquad import FitFailure
+from meas.post import BenchFailure, worst_margin
 
 # ---------------------------------------------------------------------------
 # synthetic benches
@@ -240,6 +242,54 @@ def test_codes_fit_failure_prints_poles_then_fails(tmp_path):
     found = figures(result.stdout)
     assert "ratio_worst" not in found and "f0_n1_khz" not in found
     assert found["fit_n15_p1_khz"] == pytest.approx(15 * 9.64, rel=1e-4)
+
+
+def test_codes_shown_code_whose_fit_fails_prints_no_poles(tmp_path):
+    """A shown code with two equal resonances names no pair at any order,
+    so it prints no pole and no order figure, and the step fails."""
+    write_codes(tmp_path, {})
+    h = biquad(FREQ, 2 * F0, 3.0)
+    other = biquad(FREQ, 1.33 * 2 * F0, 3.0)
+    names = ["frequency", "i(vin)", "i(vbp)", "i(vlp)", "i(vhp)"]
+    columns = [FREQ + 0j, np.full(FREQ.size, INPUT)]
+    columns += [(h[name] + other[name]) * INPUT for name in ("bp", "lp", "hp")]
+    write_raw(tmp_path / "codes_02.raw",
+              [raw_plot("AC Analysis", names, columns)])
+    result = run_post("codes", tmp_path)
+    assert result.returncode != 0
+    assert "codes_02.raw" in result.stderr
+    found = figures(result.stdout)
+    assert not [name for name in found if name.startswith("fit_n02")]
+    assert found["fit_n03_p1_khz"] == pytest.approx(3 * 9.64, rel=1e-4)
+
+
+def test_codes_failed_shown_code_prints_its_order_f0(tmp_path, monkeypatch):
+    """N = 2's fit made to fail after orders 4 and 5 named differing pairs."""
+    write_codes(tmp_path, {})
+    real = biquad_module.fit_poles
+
+    def failing_at_two(freq, responses):
+        fit = real(freq, responses)
+        if abs(fit.f0 / (2 * F0) - 1) < 1e-3:
+            raise FitFailure("pair not repeated", {
+                3: None, 4: (fit.f0, fit.q), 5: (1.01 * fit.f0, fit.q)}, 3)
+        return fit
+
+    monkeypatch.setattr(biquad_module, "fit_poles", failing_at_two)
+    with pytest.raises(BenchFailure, match="pair not repeated") as caught:
+        post.codes(tmp_path)
+    found = dict(caught.value.figures)
+    assert [name for name in found if name.startswith("fit_n02")] == [
+        "fit_n02_o04_khz", "fit_n02_o05_khz"]
+    assert found["fit_n02_o04_khz"] == pytest.approx(2 * 9.64, rel=1e-4)
+    assert found["fit_n02_o05_khz"] == pytest.approx(2.02 * 9.64, rel=1e-4)
+    assert found["fit_n01_p1_khz"] == pytest.approx(9.64, rel=1e-4)
+
+
+def test_fit_failure_keeps_the_orders_that_named_a_pair():
+    failure = FitFailure("no pair", {2: (9e3, 1.0), 3: None, 4: (9.8e3, 1.0),
+                                     5: (9.6e3, 1.1)}, 3)
+    assert failure.order_f0() == {4: 9.8e3, 5: 9.6e3}
 
 
 def test_codes_missing_file_fails(tmp_path):
