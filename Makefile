@@ -33,11 +33,13 @@ $(PYTHON): requirements.txt
 # ----------------------------------------------------------------------------
 # meas.simrun exits 0 once the run has printed every figure, whatever rows
 # miss at a code pair they are not written for, and reads only its own run.
-bode:
-	python3 -m meas.simrun $(CONFIG) bode $(CORNER) n=$(N) n0=$(N0)
+# Both benches simulate the extracted ccii, so they draw it first, and the
+# post step's python3 is the environment's through the PATH above.
+bode: layout $(PYTHON)
+	$(PYTHON) -m meas.simrun $(CONFIG) bode $(CORNER) n=$(N) n0=$(N0)
 
-codes:
-	python3 -m meas.simrun $(CONFIG) codes $(CORNER) n0=$(N0)
+codes: layout $(PYTHON)
+	$(PYTHON) -m meas.simrun $(CONFIG) codes $(CORNER) n0=$(N0)
 
 # ----------------------------------------------------------------------------
 # tests
