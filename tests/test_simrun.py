@@ -2,12 +2,18 @@
 # test_simrun.py  judging a make target's signoff sim run
 # ---------------------------------------------------------------------------
 import os
+import shutil
+import subprocess
+import sys
 import time
+from pathlib import Path
 
 import pytest
 
 from meas import MeasurementError
 from meas.simrun import REQUIRED, judge
+
+from conftest import CASES, ROOT
 
 # ---------------------------------------------------------------------------
 # synthetic runs
@@ -102,3 +108,35 @@ def test_garbled_post_log_fails(root):
     path.write_text(path.read_text() + "Traceback (most recent call last)\n")
     with pytest.raises(MeasurementError, match="unparsed line"):
         judge("bode", 0, "", started)
+
+
+# ---------------------------------------------------------------------------
+# make bode on a copy with a broken deck
+# ---------------------------------------------------------------------------
+LEFT_OUT = shutil.ignore_patterns(".git", ".venv", "build", "spec",
+                                  "__pycache__", "*.pyc")
+
+
+def test_make_bode_fails_on_broken_deck(tmp_path):
+    """The whole target: layout, signoff sim, ngspice and simrun.
+
+    The copy borrows this interpreter's environment as its .venv, and its
+    requirements.txt is made old so that make does not build a new one.
+    """
+    venv = Path(sys.prefix)
+    assert (venv / "bin" / "python").exists(), f"no python in {venv}"
+    copy = tmp_path / "tile"
+    shutil.copytree(ROOT, copy, ignore=LEFT_OUT)
+    (copy / ".venv").symlink_to(venv)
+    os.utime(copy / "requirements.txt", (0, 0))
+    patched = subprocess.run(
+        ["patch", "-p1", "-i", str(CASES / "bode_broken_deck.patch")],
+        cwd=copy, capture_output=True, text=True, timeout=60)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    result = subprocess.run(["make", "bode", "N=8", "N0=8", "CORNER=tt"],
+                            cwd=copy, capture_output=True, text=True,
+                            timeout=600)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0, output
+    assert "make bode: failed" in output, output
+    assert "not measured" in output, output
