@@ -12,7 +12,7 @@ lontar-biquad design review
 The plan was reviewed three times by reviewers who had no part in it and
 were given only the requirements and the plan. Each finding below names its
 failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. Results quote the whole sign-off run named in section 5
+run that covers it. Results quote the whole sign-off run named in section 8
 unless another run is named. A case whose cover is not built yet says so.
 
 2 First review of the plan
@@ -73,9 +73,10 @@ with its cover in this project.
    * - DR-6
      - moderate
      - A -90 deg search for f0 passes a swapped LP and HP.
-     - f0 from the band-pass edges, Q from their spacing.
+     - f0 from the band-pass edges, Q from their spacing. Superseded by
+       CR-9 (section 6): f0 and Q now come from one shared-denominator fit.
      - ``test_biquad.py``: both signs at Q = 0.1125 and 1, a swapped LP and
-       HP that must fail.
+       HP that must fail, both now through the fit.
    * - DR-7
      - serious
      - A 30-sample estimate of bit 0's weight exceeds 4% too often.
@@ -127,10 +128,11 @@ outcome.
      - test or run, result
    * - R2-1
      - serious
-     - The |HP| = |LP| crossing cannot see f0 errors that enter through the
+     - The ``|HP| = |LP|`` crossing cannot see f0 errors that enter through the
        damping path, such as a lossy integrator or CV1's lag.
      - f0 is the geometric mean of BP's -3 dB edges. The crossing is
-       printed as f0_cross_khz for comparison only.
+       printed as f0_cross_khz for comparison only. Superseded by CR-9
+       (section 6): f0 now comes from one shared-denominator fit.
      - ``test_biquad.py``: a lossy integrator and a delayed damping path,
        where the crossing misses the pole and the band-pass measure finds
        it. Fixed.
@@ -167,7 +169,7 @@ and CV4's tail held at their code-15 value, f0 from the band-pass edges, a
 summer offset budget, cascoded units with keepers, and a new power budget.
 A reviewer given only the specification and the changed plan reported the
 findings below. The plan as built differs from the reviewed change in two
-points, both found by the runs of section 5: CV4's tail follows N0 again,
+points, both found by the runs of section 8: CV4's tail follows N0 again,
 as in the first plan, to save 4.7 uA, and the summer's tail is held at 10
 code steps instead of 15 for phase margin at fast.
 
@@ -215,8 +217,10 @@ code steps instead of 15 for phase margin at fast.
      - f0 and Q come from a fit of a biquad with one output pole to the
        complex BP response. ``test_biquad.py`` checks an output pole at 20
        and 37 f0 at Q = 0.125 and 1. The ratio at slow fell from 1.036 to
-       1.028. The fit has no zero, so a lossy integrator before LP biases
-       it: that test case is a listed miss (xfail). Fixed.
+       1.028. The fit had no zero, so a lossy integrator before LP biased
+       it, and that test case was a listed miss. Superseded by CR-9
+       (section 6): the shared-denominator fit recovers the lossy
+       integrator, and the case passes.
    * - RV-6
      - serious
      - A cascode bias from a half-size copy leaves unit drains close to the
@@ -254,7 +258,7 @@ code steps instead of 15 for phase margin at fast.
        still open, listed under rv9_startup_low_codes.
 
 5 Review of the phase-lead resistor
-==================================
+===================================
 
 The whole-tile runs then replaced the band-pass tap by a resistor Rz of
 2.5 kohm in series with each integrating capacitor, held the summer's tail
@@ -303,8 +307,273 @@ follower.
 The reviewer found Rz's tracking, the code linearity, Q at (8, 8) and
 (15, 8), the stability at (1, 15), the shapes and the DC levels sound.
 
-6 Runs quoted
+6 Review of the first cut
+=========================
+
+The first cut of the whole tile (revision 764a397) was reviewed in two
+passes, one reading the circuits and one reading the measurements, benches
+and documents (CR-1 to CR-17). The changed plan was then reviewed once more
+(RV3-1 to RV3-5). The findings are those of the design review of the
+architecture, section "Review of the first cut". The table gives each one
+with its cover in this project. RUNFIG stands for a figure that the final
+runs fill in. Rows named in the table are the project's own unless called
+locked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 31 31
+
+   * - id
+     - failing case
+     - fix or reason for none
+     - test or run, result
+   * - CR-1
+     - The follower loads see unequal drain voltages that change with the
+       code, so the follower offset grows with N, and a load device enters
+       triode at fast, N = 15.
+     - Short wide follower loads (commit 7d5a955). Equal drain voltages
+       are not reached.
+     - ccii bench at every corner, row follower_offset_spread (at most
+       1 mV): RUNFIG. ``test_ccii.py``: the spread in both code orders.
+       No bench prints the load's triode margin at fast, N = 15.
+   * - CR-2
+     - The zinv NMOS mirror copies 10 to 12% high, because its diode and
+       output drain voltages differ.
+     - zinv mirrors self-cascoded (commit b163cfe).
+     - ccii bench at every corner, row zinv_gain (at most 1%): RUNFIG.
+       bode at (8, 8), row gain_error_ap: RUNFIG. ``test_ccii.py``: the
+       worst gain in both code orders.
+   * - CR-3
+     - The tail DAC's outputs are not cascoded, so tail(15)/tail(1) is
+       12.9 instead of 15.
+     - Cascoded tail DACs with keepers (commit 3c526ad), tail mirrors at
+       1:8 and self-cascoded (commit 0282b0e).
+     - bias bench at every corner, rows tail_ratio and tail_ratio_cv4
+       (15 within 1%): RUNFIG. codes at every corner, locked row
+       code_linearity: RUNFIG.
+   * - CR-4
+     - The class-AB replicas run in moderate inversion, so the X stage's
+       idle current does not track I0 over the corners.
+     - The replicas keep their first-cut sizes. The idle current is held
+       instead by its own row against its tt value (commit 4311cf2).
+     - ccii bench at slow and fast, row idle_tracking (within 10% of the
+       tt ratio of idle to tail current): RUNFIG. power at every corner,
+       supply current printed: RUNFIG.
+   * - CR-5
+     - At (15, 1) CV4's tail follows N0 alone, so its follower lags and Q
+       reads 21.8, 27.8 and 51.4 at tt, slow and fast against 15.
+     - CV4's tail is the sum of half-weight DACs on N and N0 (commit
+       3c526ad). Phase-lead resistors set again to 2.6 kohm and Rd 2.2%
+       below R (commit 98908c2).
+     - bode at (15, 1) at every corner, row q_n15_n0_1 (12.75 to 17.25):
+       RUNFIG. Row function_15_1 at tt (at most 0.25): RUNFIG.
+   * - CR-6
+     - The LP DC gain was read at f0/20 of a response still rising there.
+     - Every gain is a ratio to the ideal response at the same frequency
+       (commit f389179).
+     - ``test_biquad.py``: ideal gains at Q = 0.1, 1 and 15 read 1, and a
+       10% HP error reads 0.1. bode at (8, 8) at every corner, rows
+       gain_error_lp to gain_error_ap: RUNFIG.
+   * - CR-7
+     - The loop bench read margins from a closed-loop transfer, and its
+       summer sat at N0 = 8 instead of 15.
+     - Tian's two-probe return ratio at each follower's feedback gate,
+       summer at N0 = 15 (commit 1b5e4ab), then inside the whole tile
+       (commit 383ec59).
+     - ``test_loop.py``: analytic loops of known margin read within
+       0.05 deg, and Tian's records solved in ngspice. loop at every
+       corner, locked rows stability and stability_summer and own rows of
+       CV3, CV4 and the bias loop: RUNFIG.
+   * - CR-8
+     - rz of a unit pair falls to 0.53 Gohm at fast against 1 Gohm.
+     - The P cascode keeps its first-cut length of 0.5 um. The row shows
+       whether a longer one is needed.
+     - ccii bench at every corner, row unit_rz (at least 1 Gohm): RUNFIG.
+   * - CR-9
+     - The band-pass fit has no zero, so the phase-lead zero moves f0 and
+       Q, and the code ratio reads 1.027 to 1.033.
+     - One shared-denominator fit of LP, BP and HP with free numerators,
+       order raised until the residual stops falling (commit f389179), as
+       the architecture, section 4, asks.
+     - ``test_biquad.py``: a pair with a zero near the pole and a far
+       complex pair, f0 and Q within 0.2% at Q = 0.1, 1 and 15. codes at
+       every corner, locked row code_linearity: RUNFIG.
+   * - CR-10
+     - make codes fails on a fresh clone, and otherwise reads a stale
+       table.
+     - make codes reads only the post log that its own run wrote (commit
+       a82a551), and draws the core and builds the environment first
+       (commit 8059ff4).
+     - ``test_simrun.py``: a stale log, no log and two fresh logs fail.
+       make codes CORNER=slow on a fresh clone of branch meas at 8059ff4,
+       2026-12-24: exit 0, the code table printed. f0(1) and the worst
+       ratio: RUNFIG.
+   * - CR-11
+     - make bode exits non-zero wherever a locked row does not apply at
+       the chosen codes.
+     - make bode exits 0 once the run printed every figure, and non-zero
+       when the simulation or its post step failed or a figure is missing
+       (commit a82a551).
+     - ``test_simrun.py``: a run with missed rows passes, an unmeasured
+       row, a signoff error and a missing figure fail, and make bode on a
+       copy with a broken bode deck exits non-zero. make bode at (15, 1),
+       (5, 3) and (4, 4) at slow on a fresh clone of branch meas at
+       8059ff4, 2026-12-24: exit 0 each, figures RUNFIG.
+   * - CR-12
+     - Gains were read at the sweep's start and at max(5 f0, 5 f0/Q),
+       where the ideal gain is not 1.
+     - Gains as ratios to the ideal at stated frequencies: LP and BR at
+       f0/20, HP and BR at 20 f0, AP at both, BP at f0 (commit f389179).
+     - ``test_biquad.py``: every gain of an ideal biquad reads 1 within
+       1e-4 at Q = 0.1, 1 and 15.
+   * - CR-13
+     - The function rows cannot see a dead HP at low Q or an LP 20% low.
+     - Gain error rows of each output, at most 10% at (8, 8), and a
+       planted BR copy 20% low (commit 8962cca).
+     - ``test_biquad.py``: a dead HP at Q = 0.1 and an LP 20% low fail
+       the gain rows while the response error passes. ``test_post.py``:
+       a BR 20% low fails its row. Planted fault br_copy_low fails row
+       gain_error_br: RUNFIG.
+   * - CR-14
+     - The start-up measure accepts a supply current that still drifts at
+       the end of the run.
+     - The measure fails with "run longer" when the current drifts more
+       than a quarter of its band over the last tenth (commit 9830b67),
+       and the power bench runs 600 us (commit df2b05a).
+     - ``test_power.py``: a drifting record fails, a slow drift within a
+       quarter band passes. power at (15, 8) and (1, 15), rows startup
+       and startup_low_codes: RUNFIG.
+   * - CR-15
+     - The margins of CV3, CV4 and the bias loop have no row.
+     - Own rows stability_cv3, stability_cv4 and stability_bias, at least
+       55 deg (commit 1b5e4ab).
+     - loop at every corner: RUNFIG.
+   * - CR-16
+     - Documents quote superseded entries, the README says that .ci/run
+       installs tools that the machine provides, IREF is left out of the
+       supply current, and a test asserts a known weakness as a pass.
+     - IREF drawn from the supply in the power bench (commit 118634a).
+       The lossy-integrator case became a listed miss (commit c9086c6),
+       and the shared-denominator fit then recovered it (commit f389179).
+       DR-6, R2-1 and RV-5 above now say that CR-9 superseded them. The
+       README's entries are the lead's to correct.
+     - ``test_biquad.py``: the lossy integrator before LP, f0 within
+       1e-4, a pass. The README was not read against its runs here.
+   * - CR-17
+     - At N0 = 8 and low N a third pole with a sizeable residue lies
+       between the pair's two real poles, so f0(1) moves with the fit.
+     - 5 pF MIM from gp to gn, so the gn pole pairs with its zero at low
+       N (commit 8ec5557). codes prints the poles and residues at N = 1,
+       2, 3 and 15, and f0 of every judged fit order with their spread
+       (commits ba9c1e2 and 8896ccf).
+     - ``test_biquad.py``: a doublet set aside with a third pole kept, a
+       third pole absorbed at low order shown in the spread, a record with
+       no pair standing apart fails. codes at tt, spread of f0(1) over the
+       fit orders (issue asks 0.5%): RUNFIG.
+   * - RV3-1
+     - With CV4's tail on N alone the damping loop outruns CV4 at low N,
+       so f0(1) reads 13 to 17.5% high in the loop model.
+     - CV4's tail is the sum of a DAC on N and a DAC on N0, half-weight
+       cells (commit 3c526ad).
+     - codes at every corner: RUNFIG. bode at (15, 1) at every corner and
+       at (1, 15) at tt, rows q_n15_n0_1, function_15_1 and
+       function_1_15: RUNFIG.
+   * - RV3-2
+     - The main loop's leftover negative damping, 0.013 to 0.039 in 1/Q,
+       leaves Q(15, 1) far above 15 and rises with the corner.
+     - Leftover budgeted at 0.0087 at most. Phase-lead resistors and Rd
+       set again (commit 98908c2), idle current held by row
+       idle_tracking (CR-4).
+     - bode at (15, 1) at every corner, row q_n15_n0_1: RUNFIG. No bench
+       prints the leftover itself: it is read from Q(8, 8) and Q(15, 1)
+       of two bode runs, RUNFIG.
+   * - RV3-3
+     - With CV4 on N the supply would read 61.5 uA against 60 uA.
+     - Tail mirrors at 1:8 of their reference leg (commit 0282b0e), CV4
+       on half-weight DACs, IREF counted (commit 118634a). No unit-area
+       trade.
+     - power at tt, locked row power (at most 60 uA): RUNFIG. Supply
+       current printed at slow and fast: RUNFIG.
+   * - RV3-4
+     - The 30-sample 3 sigma of bit 0 was a low draw, and the 300-sample
+       run gave 2.54%.
+     - Unit areas stay sized from 300-sample figures. No unit was
+       changed.
+     - weights with 30 samples at tt in CI, rows csn_weight_b0 to b3:
+       RUNFIG. 300 samples on the extracted ccii, outside CI: RUNFIG.
+   * - RV3-5
+     - The tail DAC cannot be matched in drain voltage to its reference
+       leg, because the tail pin moves across the codes.
+     - One shared cascode gate on the reference PMOS and every DAC cell
+       (commit 3c526ad), tail mirrors at 1:8 and self-cascoded (commit
+       0282b0e). The drain replica on the diode side is not built: it
+       would need the pin above the tail node, 0.54 V at fast, which the
+       DAC cannot reach at slow.
+     - bias bench at every corner, slow at 1.08 V included, rows
+       tail_ratio and tail_ratio_cv4 (15 within 1%): RUNFIG.
+
+7 Review of the feedback gate as a port
+=======================================
+
+To break each follower loop inside the whole tile, every conveyor brought
+its follower's feedback gate out as a port xf (commit 3c526ad), and the
+tile and the damping conveyor gained open forms, biquad_open and
+dpr_open. The review of that change gave XF-1 to XF-4. The table gives
+each one with its cover, confirmed by reading the tests and decks named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 31 31
+
+   * - id
+     - failing case
+     - fix or reason for none
+     - test or run, result
+   * - XF-1
+     - An instance that leaves xf apart from x, or that was written for
+       the ports before xf, simulates without a warning, with its X node
+       at a rail.
+     - Every instance of ccii_core, ccii, summer, dpr_open and
+       biquad_open outside the loop bench joins each x to its xf, or
+       passes both on as ports of its parent (commit 857416d).
+     - ``test_netlists.py``: every circuit and every bench but the loop
+       bench is clean, a written case with an open gate in a conveyor and in
+       the tile is found, and an instance with one port too few is found.
+       Passes.
+   * - XF-2
+     - A probe placed wrongly in the loop bench reads a transfer that is
+       not the loop's, or leaves a loop open while another is measured.
+     - Each open pair has a 0 V source from x to xf and a current source
+       into xf, which rejoin the pair while off. The margin measure
+       refuses a reversed loop, one that never peaks and one of the wrong
+       sign (commits 7b66d6a and b6713d3).
+     - ``test_netlists.py``: the loop bench opens followers only at
+       probes. ``test_loop.py``: the bench's placement reads the loop, x
+       and xf exchanged at both probes read the same loop, a reversed
+       loop and a current probe on the driving node are refused.
+       ``test_post.py``: records of the wrong loop sign fail. Passes.
+   * - XF-3
+     - Margins read on a fixture miss the loads that the whole tile puts
+       on each follower.
+     - The loop bench opens the followers inside biquad_open, all four
+       probed, codes set by alterparam (commit 383ec59).
+     - loop at every corner, locked rows stability and stability_summer,
+       own rows stability_cv3, stability_cv4 and stability_bias: RUNFIG.
+       ``test_loop.py``: a tile-like loop solved in ngspice reads its
+       known margin.
+   * - XF-4
+     - CV4's follower loop closes inside the damping conveyor, with Rd
+       and the inverter on its X and Z nodes, so it cannot be broken from
+       the tile.
+     - dpr_open brings x and xf out with Rd and the inverter in place, and
+       dpr joins them (commit 3c526ad). biquad_open uses dpr_open for
+       CV4.
+     - ``test_netlists.py``: dpr_open is a split cell, and dpr and the
+       tile join its pair. loop, row stability_cv4: RUNFIG.
+
+8 Runs quoted
 =============
 
 Every result above comes from the whole sign-off run of 2026-12-24 quoted
 in the README's table, unless a design run or a block bench's run is named.
+Sections 6 and 7 leave RUNFIG where the final runs give the figure.
