@@ -201,7 +201,8 @@ code steps instead of 15 for phase margin at fast.
      - A constant tap set at (8, 8) leaves Q(15, 1) at 22 to 26, or
        unstable if fu/f0 falls by 30%.
      - Check Q and stability at (15, 1) at every corner.
-     - Not built yet, listed under r2_2_q_15_1.
+     - Not built at that review. Since built as row q_n15_n0_1 (CR-5,
+       section 6).
    * - RV-4
      - moderate
      - The -3 dB width reports a finite Q for a tile whose poles lie in the
@@ -295,14 +296,16 @@ follower.
      - At (15, 1) Q reads 17 to 29 against 15, and the notch fills in to
        0.7.
      - A floor on CV4's tail, and Q accuracy against Q in the datasheet.
-     - Not built yet, listed under r2_2_q_15_1.
+     - Not built at that review. CV4's tail now also follows N, and Q at
+       (15, 1) has row q_n15_n0_1 (CR-5, section 6).
    * - RZ-4
      - moderate
      - The response error limit of 0.25 passes a BR copy 20% low at
        (8, 8).
      - A tighter own row and a planted fault of a low BR copy.
-     - The locked limit stands. The tighter own row and the fault are not
-       built yet, listed under rz4_copy_fault.
+     - The locked limit stands. The tighter own row and the fault were not
+       built at that review. Since built as row gain_error_br and planted
+       fault br_copy_low (CR-13, section 6).
 
 The reviewer found Rz's tracking, the code linearity, Q at (8, 8) and
 (15, 8), the stability at (1, 15), the shapes and the DC levels sound.
