@@ -48,6 +48,7 @@ SANITY = (                   # figure pattern, lowest, highest
     (r"fit_n\d\d_spread_pct",       0.0,    1e3),
     (r"response_error",          0.0,    1e3),
     (r"error_(lp|bp|hp|br|ap)",  0.0,    1e3),
+    (r"damping_error",           0.0,    1e2),
     (r"ratio_(worst|n\d\d)",     1e-2,   1e2),
     (r"thd_db",                  -300,   40),
     (r"in_peak_na",              1e-3,   1e6),
@@ -103,7 +104,21 @@ def bode(directory):
                 for name in biquad.OUTPUTS]
     figures += [("response_error", max(errors.values()))]
     figures += [(f"error_{name}", errors[name]) for name in biquad.OUTPUTS]
+    figures += _damping(q)
     return figures
+
+
+def _damping(q):
+    """|1/Q - N0/N|, the loop's leftover damping, when the run names its
+    codes. A run without them prints no figure, so a row on it fails."""
+    codes = [os.environ.get(f"SIGNOFF_{key}") for key in ("N", "N0")]
+    if None in codes:
+        return []
+    try:
+        n, n0 = (float(code) for code in codes)
+    except ValueError as error:
+        raise MeasurementError(f"codes N, N0 unreadable: {codes}") from error
+    return [("damping_error", abs(1.0 / q - n0 / n))]
 
 
 def fit_figures(n, fit):

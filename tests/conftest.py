@@ -82,9 +82,14 @@ def run_ngspice(deck, directory):
     return Path(directory)
 
 
-def run_post(bench, directory):
-    """Run 'python -m meas.post BENCH' as signoff does, from the root."""
+def run_post(bench, directory, **codes):
+    """Run 'python -m meas.post BENCH' as signoff does, from the root, with
+    the run's parameters (n=8 sets SIGNOFF_N) where given."""
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
+    for key in ("N", "N0"):
+        environment.pop(f"SIGNOFF_{key}", None)
+    environment.update({f"SIGNOFF_{key.upper()}": str(value)
+                        for key, value in codes.items()})
     environment["PYTHONPATH"] = str(ROOT)
     return subprocess.run([sys.executable, "-m", "meas.post", bench],
                           cwd=ROOT, env=environment, capture_output=True,

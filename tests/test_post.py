@@ -137,6 +137,26 @@ def test_bode(tmp_path):
     assert found["response_error"] < 1e-3
 
 
+@pytest.mark.parametrize("q, n, n0, damping", [
+    (1.0,  8, 8, 0.0),
+    (1.25, 8, 8, 0.2),
+    (20.0, 15, 1, 1 / 15 - 1 / 20),
+])
+def test_bode_damping_error_with_codes(tmp_path, q, n, n0, damping):
+    write_bode(tmp_path, q=q)
+    result = run_post("bode", tmp_path, n=n, n0=n0)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["damping_error"] == pytest.approx(damping, abs=2e-4)
+
+
+def test_bode_unreadable_codes_fail(tmp_path):
+    write_bode(tmp_path)
+    result = run_post("bode", tmp_path, n="eight", n0=8)
+    assert result.returncode != 0
+    assert "unreadable" in result.stderr
+
+
 def test_bode_br_copy_low_fails_its_gain_row(tmp_path):
     """BR 20% low: response_error passes, BR's gain error reads 0.2."""
     write_bode(tmp_path, scales={"br": 0.8})
