@@ -111,7 +111,7 @@ X3H    g    vcas b3   out  vdd  vss  bias_cell k={k}
 * One mirror unit (k = 1) is a quarter of I0, 0.12 uA at tt. The lsb
 * parameters count units per code step of each tail.
 .subckt bias_mirrors g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
-+ lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.5
++ lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4
 
 * tails of CV2 and CV3 follow N
 XDT2   g vcas nf3 nf2 nf1 nf0 t2 vdd vss bias_dac k={lsb_t23}     $ CV2
@@ -125,9 +125,9 @@ XDT4D  g vcas nd3 nd2 nd1 nd0 t4 vdd vss bias_dac k={lsb_t4/2}    $ half on N0
 
 * The summer's tail does not follow N, because the summer sits in the damping
 * loop too, whose band edge reaches 8 f0 at N = 1 and N0 = 8. It is a DAC
-* held at code 10, since one wide cell does not scale with W. Code 10 trades
-* the summer's margin at fast against its lag at N = 15.
-XT1    g vcas vdd vss vdd vss t1 vdd vss bias_dac k={lsb_t1}      $ summer, 10 steps
+* held at code 11, since one wide cell does not scale with W. Code 11 with
+* Rt = 0.35 R trades the summer's margin at fast against its lag at N = 15.
+XT1    g vcas vdd vss vdd vdd t1 vdd vss bias_dac k={lsb_t1}      $ summer, 11 steps
 
 * class-AB bias, about 0.07 uA each
 XQ1    g    vcas vdd  q1   vdd  vss  bias_cell k=0.5833
@@ -152,7 +152,7 @@ CWQ4   q4   vss  20f
 * bias
 * ----------------------------------------------------------------------------
 .subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
-+ lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.5
++ lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4
 XCORE  iref g    g    vcas vdd  vss  bias_core
 XMIR   g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
 +      bias_mirrors lsb_t1={lsb_t1} lsb_t23={lsb_t23} lsb_t4={lsb_t4}

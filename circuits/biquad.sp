@@ -13,18 +13,22 @@
 * bias
 * ----------------------------------------------------------------------------
 XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss  bias
-+    lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.5   $ 0.06 uA per step at tt
++    lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4   $ 0.06 uA per step at tt, CV4 0.048
 
 * ----------------------------------------------------------------------------
 * CV1, summing conveyor
 * ----------------------------------------------------------------------------
 * h = -(i_in + i_lp + i_d) leaves each of the four copies.
 XCV1 vcm in xf1 v1 hp br ap t1 q1 vdd vss  summer
-XRt  in vcm vss  rhigh w=0.5u l=8.107u               $ Rt = R/2, 26.6 kohm
+* Rt sets the summer's X-node pole against its loop gain. The drawn Z ports
+* put about 1.3 pF on X1, not the 0.5 pF of the budget, so Rt = R/2 left the
+* pole near fu and the margin at 47 deg. At 0.35 R it sits 1.4 times higher.
+XRt  in vcm vss  rhigh w=0.5u l=5.675u               $ Rt = 0.35 R, 18.6 kohm
 XC1  c1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
 * Rz's phase lead cancels the summer's lag, whose fu is fixed, at every code, and
-* most of the excess damping of the loop, so no band-pass tap is needed.
-XRz1 v1 c1 vss   rhigh w=1u l=1.66u                  $ 2.6 kohm, zero near fu1
+* most of the excess damping of the loop, so no band-pass tap is needed. Rz1
+* was raised with the summer's fu lowered to 3 MHz, until Q(15, 1) read 15.
+XRz1 v1 c1 vss   rhigh w=1u l=2.554u                 $ 4.0 kohm, zero near 2 MHz
 
 * ----------------------------------------------------------------------------
 * CV2, first integrator driver
