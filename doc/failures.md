@@ -41,3 +41,17 @@ The table counts the recorded attempts at each row that was missed at least once
 **F12. Response error at (15, 8) (function_codes).** With the summer at 10 steps the error at (15, 8) reached 0.311 at tt (whole run). Cause: the followers' lags, above all the summer's, whose fu no longer follows N, and Q rose to 1.96. A larger CV3 tail (0.214) and a CV4 tail at full code (0.228) helped little for their current (design runs). Fix: a resistor Rz of 2.5 kohm in series with each integrating capacitor. Its zero near the summer's fu cancels the summer's lag at every code, so the band-pass tap was removed. Error 0.101, Q 1.914 (whole run). This change was reviewed (lontar-biquad design review, section 5).
 
 **F13. Centring and the band-pass measure (f0_n1, code_linearity).** f0(1) read 6.34 kHz at slow against 6.5 kHz (whole run). Fix: R, Rd and Rt lowered 3.5%. f0(1) then read 6.53 kHz at slow but the code ratio at slow was 1.036 (design codes runs). Cause: at N = 1 the band-pass upper edge lies near 8 f0, where CV2's own follower bends the response, so the edge measure read f0(1) low (review finding RV-5). Fix: f0 and Q from a fit of a biquad with one output pole. Ratios 1.029, 1.028 and 1.021, f0(1) 6.58 kHz at slow (whole run).
+
+**F14. A third pole between the pair's real poles (CR-17, order spread of f0(1)).** At N = 1 and N0 = 8 the fit found a pole with a sizeable residue between the pair's two real poles, so fits of other orders read f0(1) anywhere from 9.6 to 9.85 kHz at tt. Cause: the floating class-AB control drives gn from gp only below about 33 kHz, which leaves a pole on gn. A trial with 5 pF added on gn moved it from about 37 to 24 kHz at N = 1 (design codes run), deeper into the band. Attempt 1: a 5 pF MIM capacitor from gp to gn in every ccii (commit 8ec5557), so that the pole pairs with its zero. With ccii extracted the pole then sat at 16.9 kHz with residues near 0.01, and the spread of f0(1) over the judged fit orders read 0.54% at tt against the 0.5% that the issue asks (design codes run at commit 49e2bee). The final figure is in section 1.
+
+**F15. Summer margin with the drawn core (stability_summer).** With ccii drawn and extracted, the loop bench on the whole tile read the summer's margin as 47.1, 52.7 and 46.4 deg at tt, slow and fast (design loop runs at commit 49e2bee). Cause: the drawn Z ports put about 1.3 pF on X1, not the 0.5 pF of the budget, so with Rt = R/2 the X-node pole sat near the summer's fu. Attempt 1: a gp to gn capacitor in the summer, 50.9 deg at tt. Attempt 2: the summer's tail at code 6, 55.0 deg at tt, which slowed the summer too far for the damping loop. Attempt 3: Rt lowered to 0.35 R (18.6 kohm) and the tail at code 11: 59.07 deg at tt and 57.02 at fast (design loop runs, commit 454ffe2). Rt's lower value raises its noise current 1.2 times and the DC current that the summer's offset puts into the loop 1.43 times.
+
+**F16. CV4 margin (stability_cv4).** CV4's margin read 51.6, 56.1 and 51.1 deg at tt, slow and fast at N = N0 = 15 (design loop runs at commit 49e2bee). Cause: the two half DACs on N and N0 put CV4's fu at (15, 15) as high as CV2's, with Rd and the inverter on its X node. Attempt 1: cells of 0.4 of a unit in all (0.2 on each DAC): 57.37 deg at tt and 55.08 at fast (design loop runs, commit 454ffe2).
+
+**F17. Q at N = 15, N0 = 1 (q_n15_n0_1).** The first cut read Q(15, 1) as 21.8, 27.8 and 51.4 at tt, slow and fast against 15 within 15%. Attempt 1: CV4's tail as the sum of DACs on N and N0, Rz of 2.6 kohm and Rd 2.2% below R (commit 98908c2): 15.0 at tt on the schematic. With the core drawn and the summer slowed for its margin (F15), Q(15, 1) rose to 18.9 at tt with Rz1 at 3.2 kohm (attempt 2). Attempts 3 and 4: Rz1 at 3.6 and 4.0 kohm read 16.7 and 15.0 at tt, and with 4.0 kohm 14.59 at slow and 26.86 at fast (design bode runs, commit 454ffe2). The fast corner still misses. Its cause is F19.
+
+**F18. Response error at N = 15, N0 = 1 (function_15_1).** The row reads 0.83 at tt, 0.99 at slow and 1.19 at fast against 0.25 (design bode runs, commit 454ffe2), and read 0.594 at tt before F17's last attempts. Cause, from the design review of the changed plan (DR4-1): the summer's lag sits in the loop's denominator but not in the numerators of BR and AP, and Rz1's lead, which cancels that lag in the loop, pushes the notch zeros off the jw axis by about f0/fu of the summer, 0.05 at N = 15. At Q = 15 a 5% residual on a peak of 15 is 0.75 per unit of input. No attempt was made at this row. Its remedy is a faster summer, which the supply budget does not allow at present (58.65 uA at tt against 60 uA, design power run on commit bfdf03e).
+
+**F19. Leftover damping at the fast corner (damping_8_8, damping_15_1).** The leftover |1/Q - N0/N| reads 0.0017 at tt and 0.0032 at slow but 0.0193 at fast at (8, 8), against 0.0087 (design bode runs of 2026-12-24 on commit bfdf03e, build/runs/lead2). Design runs at (8, 8) on crossed corners split the cause: fast transistors at 27 C and typical passives read 0.0104 (of the other sign), typical transistors at 70 C read 0.0076, and typical transistors with bcs rhigh and MIM at 27 C read 0.0248. The passives drive it. The bias holds gm R constant, but f0 also follows the MIM capacitance while each follower's fu follows its gate capacitance, and the follower pairs sit in moderate inversion, where gm rises less than the current. Both lower fu/f0 by about 15% at bcs, and the loop's uncancelled lag grows with it. Attempts 1 and 2 were F17's Rd and Rz settings, which centre the leftover at tt only. Attempt 3: follower pairs three times wider (30u/1u), deeper in weak inversion: 1/Q - N0/N went from -0.0022 to +0.0055 at tt and from -0.0251 to -0.0128 with bcs passives (design bode runs on the schematic core, 2026-12-24, run folders not kept). The spread between tt and bcs fell only from 0.023 to 0.018, so the change was not kept. A follower fu that tracks the MIM capacitance needs either MIM compensation of each follower (about 13,000 um2 each) or twice the follower current, and neither fits the area or the supply budget. The rows stay open.
+
+**F20. make bode and make codes on a fresh clone.** On a fresh clone both targets failed, because they simulate the extracted ccii and the environment was not built. Fix: both depend on layout and the environment (commit 8059ff4). make bode at (15, 1), (5, 3) and (4, 4) and make codes at slow then exited 0 on a fresh clone of that commit.
