@@ -88,30 +88,37 @@ Further design runs outside CI, each made once with the project's decks, are giv
 
 The crossing with slow transistors and fast passives leaves almost no margin on the response error, and the (15, 1), mismatch and low-code start-up results are open items. What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
 
-## 4 Use
+## 4 Drawn core
+
+The conveyor cell ccii (ccii_core and its CSN) is drawn by layout/ccii.py, a klayout.db script that places the kit's PCells one at a time and wires them. The N and P unit arrays are common-centroid inside a row of dummies, the follower pair is interdigitated with end dummies, and every N+ area has a substrate tie within 20 um. `make layout` writes build/gds/ccii.gds, which is never committed. signoff/ccii.toml checks DRC, LVS and extraction of the cell, and every row of signoff/biquad.toml that uses ccii simulates its extracted netlist. The other blocks, R and C stay schematic. The picture below is doc/ccii_layout.png, made by `make layout-png`.
+
+![ccii layout](doc/ccii_layout.png)
+
+## 5 Use
 
 Two commands serve on a fresh machine, from the repository root:
 
 ```
-make bode        # f0, Q and the five pass-band gains; N=8 N0=8 CORNER=tt by default
-make test        # the measurement code's tests
+make bode        # f0, Q, the five pass-band gains and the response error; N=8 N0=8 CORNER=tt by default
+make test        # the tests of the measurement code, the rule script and the benches' netlists
 ```
 
-`make bode N=4 N0=4 CORNER=slow` sets the codes and the corner. `make codes` tabulates f0(N)/(N f0(1)) for N = 1 to 15 on transistors. The targets codes-map, layout, extract, model-check and datasheet are not built yet and say so.
+`make bode N=4 N0=4 CORNER=slow` sets the codes and the corner. It exits 0 once the run has printed every figure, whatever rows do not apply at that code pair, and non-zero when the simulation failed or a figure is missing. `make codes CORNER=slow` tabulates f0(N)/(N f0(1)) for N = 1 to 15 and prints the fitted poles at N = 1, 2, 3 and 15. Both draw the core first and simulate it extracted. `make layout` draws ccii, `make rules` runs the project's own check of rules LU.b and wide-metal spacing on it, `make extract` runs DRC, LVS and extraction and then the extracted core's weights (30 samples at tt) and loop benches at every corner, and `make layout-png` redraws the picture. The targets codes-map, model-check and datasheet are not built yet and say so.
 
-## 5 Tools
+## 6 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with venv (the Makefile installs numpy, scipy, matplotlib and pytest into .venv), and `signoff`, the sign-off command on this machine. `signoff run` holds every figure to the specification's locked limits, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module, Python 3 with venv (the Makefile installs numpy, scipy, matplotlib, pytest and klayout into .venv), and `signoff`, the sign-off command on this machine. `signoff run` holds every figure to the specification's locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs make, patch and python3-venv where they are missing, fails when ngspice, klayout or signoff is absent, runs `make test`, draws the core, runs `make rules`, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 The folders are listed below.
 
 | folder | content |
 |---|---|
 | circuits | the blocks |
-| benches | the sign-off benches, plain ngspice decks |
+| benches | the sign-off benches, plain ngspice decks, and the crossed corners for design runs |
 | meas | the measurement code that the benches' post steps run |
-| tests | pytest tests of the measurement code, cases in tests/cases, planted faults in tests/faults |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review and failures |
+| layout | the drawing script of ccii, its picture script and the project's own rule check |
+| tests | pytest tests, cases in tests/cases, planted faults in tests/faults |
+| signoff | the configurations, the locked limits and the pending list |
+| doc | design review, failures and the layout picture |
