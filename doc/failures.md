@@ -55,3 +55,5 @@ The table counts the recorded attempts at each row that was missed at least once
 **F19. Leftover damping at the fast corner (damping_8_8, damping_15_1).** The leftover |1/Q - N0/N| reads 0.0017 at tt and 0.0032 at slow but 0.0193 at fast at (8, 8), against 0.0087 (design bode runs of 2026-12-24 on commit bfdf03e, build/runs/lead2). Design runs at (8, 8) on crossed corners split the cause: fast transistors at 27 C and typical passives read 0.0104 (of the other sign), typical transistors at 70 C read 0.0076, and typical transistors with bcs rhigh and MIM at 27 C read 0.0248. The passives drive it. The bias holds gm R constant, but f0 also follows the MIM capacitance while each follower's fu follows its gate capacitance, and the follower pairs sit in moderate inversion, where gm rises less than the current. Both lower fu/f0 by about 15% at bcs, and the loop's uncancelled lag grows with it. Attempts 1 and 2 were F17's Rd and Rz settings, which centre the leftover at tt only. Attempt 3: follower pairs three times wider (30u/1u), deeper in weak inversion: 1/Q - N0/N went from -0.0022 to +0.0055 at tt and from -0.0251 to -0.0128 with bcs passives (design bode runs on the schematic core, 2026-12-24, run folders not kept). The spread between tt and bcs fell only from 0.023 to 0.018, so the change was not kept. A follower fu that tracks the MIM capacitance needs either MIM compensation of each follower (about 13,000 um2 each) or twice the follower current, and neither fits the area or the supply budget. The rows stay open.
 
 **F20. make bode and make codes on a fresh clone.** On a fresh clone both targets failed, because they simulate the extracted ccii and the environment was not built. Fix: both depend on layout and the environment (commit 8059ff4). make bode at (15, 1), (5, 3) and (4, 4) and make codes at slow then exited 0 on a fresh clone of that commit.
+
+**F21. A false operating point at N = 10 and slow (code_linearity, f0_n1).** The codes run at slow and N0 = 8 fitted an 11 MHz pair at N = 10, and its post step stopped on a code ratio of 163 (`signoff sim signoff/biquad.toml codes --corner slow --at n0=8 -j 1`, repeated in build/runs/op/codes_slow_base). The operating point at N = 10 drew 418 uA against 32 uA at N = 9 and 11, with gp and gn of CV2 at 0.680 and 0.286 V instead of 0.744 and 0.203 V. Cause: this was no second state of the circuit. V1 and V2 have no DC path but the loop, so the solver needed gmin stepping at every code from 0 V, and at N = 10 gmin and source stepping both failed. ngspice then fell back without an error to a 10 us transient from rest and took its last point as the operating point. At that point the floating class-AB pair of CV2 carried 2.4 nA while its sink drew 52 nA, and the difference was still charging the 5 pF capacitor between gp and gn, so the point met no DC equation. A transient from that point with every node set by .ic returned to 32.9 uA and to 0.744 and 0.203 V within 100 us. The power bench at (10, 8) and slow started into the normal state (32.87 uA, settled 71 us after the ramp, build/runs/op/power_slow_10_8). Fix: the tile fixture sets nodesets on V1 and V2 at VCM. Newton's method then converged at (10, 8) and slow to 32.87 uA with CV2's gates at 0.744 and 0.203 V, the end point of that transient (hand runs of the codes deck in build/runs/op/opwork). The nodesets leave the solution alone: at (1, 8) and fast the operating point is the same with and without them to 1 uV (build/runs/op/opfast). The codes run at slow then gave every code with f0 from 6.80 kHz at N = 1 to 100.65 kHz at N = 15 and a worst ratio of 0.984, with no transient fallback and gmin stepping still at every code (build/runs/op/codes_slow_fix). Bode at (8, 8) and tt met its rows with Q 1.002 and a response error of 0.127 (build/runs/op/bode_tt_8_8_fix). Power at tt read 58.65 uA at (15, 8), and the start-up at (1, 15) read 313 us, the open item of the pending list (build/runs/op/power_tt_fix). The codes run at fast with the fix has no fallback either, but its fit at N = 1 names no pair (build/runs/op/codes_fast_fix), and that failure does not depend on the nodesets.
