@@ -19,21 +19,39 @@ XMT1C tail   itail  mt1    vss  sg13_lv_nmos  w=16u   l=8u    m=8   $ tail casco
 * ----------------------------------------------------------------------------
 * input pair and mirror load
 * ----------------------------------------------------------------------------
-* Short, wide loads in weak inversion: the mirror pole on d1 cost 2 deg of
-* margin at 4u/2u, and the load on gp stays out of triode at fast, N = 15.
-XM1   d1     xf     tail   vss  sg13_lv_nmos  w=10u   l=1u          $ feedback side
-XM2   gp     y      tail   vss  sg13_lv_nmos  w=10u   l=1u          $ output side
-XM3   d1     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load diode
-XM4   gp     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load, drives gp
+* Both halves are self-cascoded, so that the lower devices of each side sit
+* at equal drain voltages. d1 moves about 0.11 V with N while gp is held by
+* the X stage's idle current, and with plain devices the follower offset
+* moved 6.5 mV over N = 1 to 15. The wide upper devices take that difference.
+XM1   m1     xf     tail   vss  sg13_lv_nmos  w=4u    l=1u          $ feedback side
+XM1C  d1     xf     m1     vss  sg13_lv_nmos  w=32u   l=0.5u        $ feedback upper, 16x
+XM2   m2     y      tail   vss  sg13_lv_nmos  w=4u    l=1u          $ output side
+XM2C  gp     y      m2     vss  sg13_lv_nmos  w=32u   l=0.5u        $ output upper, 16x
+XM3   m3     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=1u          $ load diode
+XM3C  d1     d1     m3     vdd  sg13_lv_pmos  w=32u   l=0.5u  m=2   $ diode upper, 32x
+XM4   m4     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=1u          $ load, drives gp
+XM4C  gp     d1     m4     vdd  sg13_lv_pmos  w=32u   l=0.5u  m=2   $ load upper, 32x
 
 * ----------------------------------------------------------------------------
 * floating class-AB control
 * ----------------------------------------------------------------------------
 * Each gate drive is set by a translinear loop of a three-unit replica and
-* an ab device. A unit idles near iq at tt.
+* an ab device. A unit idles near iq at tt. XPS2 sources and XMQ2 sinks the
+* floating pair's current at gp, and any difference between the two comes
+* out of the follower pair as an offset that scales with 1/N (2 mV at N = 1).
+* XMQ1C, a copy of XMNA on vbn, holds XMQ1's drain near gn, so that XMQ2
+* copies XMQ1 at an equal drain voltage. At that lower drain level both
+* need 2.75u against the pin diode's 2u to keep the idle current of before.
+* XMQ2 is 2% wider, which balances gp against XPS2's drain sitting 30 mV
+* below pr's. It moves the offset at N = 1 by +0.7 mV.
+* XMQ1C's gate vbn comes from the P replica that XMQ1 itself feeds, so the
+* stack also holds a state with no current (seen at slow). XMQ1S lets XMQ1
+* pull vbp down from start, and is near off once q1d sits at its level.
 XMQ0  iq     iq     vss    vss  sg13_lv_nmos  w=2u    l=8u          $ pin diode
-XMQ1  vbp    iq     vss    vss  sg13_lv_nmos  w=2u    l=8u          $ P stack sink
-XMQ2  gn     iq     vss    vss  sg13_lv_nmos  w=2u    l=8u          $ floating sink
+XMQ1  q1d    iq     vss    vss  sg13_lv_nmos  w=2.75u l=8u          $ P stack sink
+XMQ1C vbp    vbn    q1d    vss  sg13_lv_nmos  w=1u    l=2u          $ holds q1d near gn
+XMQ1S vbp    iq     q1d    vss  sg13_lv_nmos  w=0.5u  l=8u          $ start-up, off in use
+XMQ2  gn     iq     vss    vss  sg13_lv_nmos  w=2.8u  l=8u          $ floating sink, trimmed
 
 XPR   pr     pr     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u m=3   $ P replica, 3 units
 XPAR  vbp    vbp    pr     vdd  sg13_lv_pmos  w=2u    l=2u          $ P ab replica
