@@ -23,14 +23,18 @@ XMT1C tail   itail  mt1    vss  sg13_lv_nmos  w=16u   l=8u    m=8   $ tail casco
 * at equal drain voltages. d1 moves about 0.11 V with N while gp is held by
 * the X stage's idle current, and with plain devices the follower offset
 * moved 6.5 mV over N = 1 to 15. The wide upper devices take that difference.
+* The load's upper to lower ratio is 8, not 32, because gp sits only 0.22 V
+* below vdd at fast, N = 15. At 32 the lower device dropped 0.105 V and left
+* XM4C at its saturation edge. At 8 it drops 0.040 V. Both ratios are 8 and
+* the lower loads short, to keep gate load off x, y and d1 for the margin.
 XM1   m1     xf     tail   vss  sg13_lv_nmos  w=4u    l=1u          $ feedback side
-XM1C  d1     xf     m1     vss  sg13_lv_nmos  w=32u   l=0.5u        $ feedback upper, 16x
+XM1C  d1     xf     m1     vss  sg13_lv_nmos  w=16u   l=0.5u        $ feedback upper, 8x
 XM2   m2     y      tail   vss  sg13_lv_nmos  w=4u    l=1u          $ output side
-XM2C  gp     y      m2     vss  sg13_lv_nmos  w=32u   l=0.5u        $ output upper, 16x
-XM3   m3     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=1u          $ load diode
-XM3C  d1     d1     m3     vdd  sg13_lv_pmos  w=32u   l=0.5u  m=2   $ diode upper, 32x
-XM4   m4     d1     vdd    vdd  sg13_lv_pmos  w=4u    l=1u          $ load, drives gp
-XM4C  gp     d1     m4     vdd  sg13_lv_pmos  w=32u   l=0.5u  m=2   $ load upper, 32x
+XM2C  gp     y      m2     vss  sg13_lv_nmos  w=16u   l=0.5u        $ output upper, 8x
+XM3   m3     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load diode
+XM3C  d1     d1     m3     vdd  sg13_lv_pmos  w=32u   l=0.5u  m=2   $ diode upper, 8x
+XM4   m4     d1     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u        $ load, drives gp
+XM4C  gp     d1     m4     vdd  sg13_lv_pmos  w=32u   l=0.5u  m=2   $ load upper, 8x
 
 * ----------------------------------------------------------------------------
 * floating class-AB control
@@ -51,7 +55,7 @@ XMQ0  iq     iq     vss    vss  sg13_lv_nmos  w=2u    l=8u          $ pin diode
 XMQ1  q1d    iq     vss    vss  sg13_lv_nmos  w=2.75u l=8u          $ P stack sink
 XMQ1C vbp    vbn    q1d    vss  sg13_lv_nmos  w=1u    l=2u          $ holds q1d near gn
 XMQ1S vbp    iq     q1d    vss  sg13_lv_nmos  w=0.5u  l=8u          $ start-up, off in use
-XMQ2  gn     iq     vss    vss  sg13_lv_nmos  w=2.8u  l=8u          $ floating sink, trimmed
+XMQ2  gn     iq     vss    vss  sg13_lv_nmos  w=2.8u  l=8u          $ floating sink, 2% wide
 
 XPR   pr     pr     vdd    vdd  sg13_lv_pmos  w=12u   l=2.75u m=3   $ P replica, 3 units
 XPAR  vbp    vbp    pr     vdd  sg13_lv_pmos  w=2u    l=2u          $ P ab replica

@@ -50,10 +50,18 @@ ARRAYS = {
         "xcsn.xp1b3*", "xcsn.xp2b3*"]),
 }
 
-# Follower pair: each device split in two, order A B B A, a dummy each end.
+# Follower pair and load, lower and upper devices in rows of their own:
+# each device split in two, order A B B A, a dummy each end. finger is the
+# widest finger in um, so that no P+ corner lies beyond 20 um of its taps.
 PAIRS = {
-    "follower": dict(kind="N", devices=["xcore.xm1", "xcore.xm2"],
-                     split=2, order="ABBA", rail="vss"),
+    "follower":       dict(kind="N", devices=["xcore.xm1", "xcore.xm2"],
+                           split=2, order="ABBA", rail="vss"),
+    "follower_upper": dict(kind="N", devices=["xcore.xm1c", "xcore.xm2c"],
+                           split=2, order="ABBA", rail="vss", finger=8.0),
+    "load":           dict(kind="P", devices=["xcore.xm3", "xcore.xm4"],
+                           split=2, order="ABBA", rail="vdd", finger=8.0),
+    "load_upper":     dict(kind="P", devices=["xcore.xm3c", "xcore.xm4c"],
+                           split=2, order="ABBA", rail="vdd", finger=8.0),
 }
 
 PLACE = [
@@ -64,10 +72,12 @@ PLACE = [
     ("N", ["xcsn.xnc*"]),
     ("N", ["xcore.xnxc*", "xcsn.xsn*", "xcsn.xsp*"]),
     ("pair", "follower"),
+    ("pair", "follower_upper"),
     ("P", ["xcore.xpxc*", "xcsn.xpc*", "xcsn.xk*"]),
     ("array", "parray"),
-    ("P", ["xcore.xm3", "xcore.xm4", "xcore.xmpa", "xcore.xpar",
-           "xcore.xpr*", "xcore.xps*"]),
+    ("pair", "load_upper"),
+    ("pair", "load"),
+    ("P", ["xcore.xmpa", "xcore.xpar", "xcore.xpr*", "xcore.xps*"]),
     ("P", ["*.xpl", "*.xpld", "*.xplm", "*.xdp*", "*.xcp"]),
     ("C", ["*"]),
 ]
@@ -467,7 +477,11 @@ def build_rows(lay, devices):
             halves = {}
             for tag, n in zip("AB", names):
                 d = byname[n]
-                halves[tag] = [dict(d, name="%s~%d" % (n, k + 1), w=d["w"] / spec["split"])
+                part = d["w"] / spec["split"]
+                ng = d["ng"] // spec["split"] if d["ng"] % spec["split"] == 0 else d["ng"]
+                if "finger" in spec:
+                    ng = max(ng, int(math.ceil(part * 1e6 / spec["finger"] - 1e-9)))
+                halves[tag] = [dict(d, name="%s~%d" % (n, k + 1), w=part, ng=ng)
                                for k in range(spec["split"])]
             seq = []
             for tag in spec["order"] * (spec["split"] // 2):

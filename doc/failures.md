@@ -4,7 +4,7 @@ Each design failure met on the way is noted here with its cause and fix. Attempt
 
 ## 1 Attempts per missed limit
 
-The table counts the recorded attempts at each row that was missed at least once, and gives its figure in the latest whole sign-off run (2026-12-24, quoted in the README). Every binding row is now met on the schematic, and model_f0 is not built.
+The table counts the recorded attempts at each row that was missed at least once, and gives its figure in the latest whole sign-off run (2026-12-24, quoted in the README). Every binding row is now met on the schematic, and model_f0 is not built. The rows follower_offset_spread and unit_rz give the ccii bench on the extracted core instead, from the runs named in F14 and F15.
 
 | row | attempts | worst figure now | failures |
 |---|---|---|---|
@@ -13,6 +13,9 @@ The table counts the recorded attempts at each row that was missed at least once
 | power | 2 | 55.8 uA at tt | F7 |
 | stability_summer | 3 | 70.2 deg at fast | F6 |
 | function_codes | 1 | 0.101 at (15, 8) | F12 |
+| follower_offset_spread | 5 | 0.618 mV at fast | F14 |
+| stability | 2 | 57.9 deg at slow | F16 |
+| unit_rz | 1 | 0.593 Gohm at fast | F15 |
 
 ## 2 Failures
 
@@ -41,3 +44,9 @@ The table counts the recorded attempts at each row that was missed at least once
 **F12. Response error at (15, 8) (function_codes).** With the summer at 10 steps the error at (15, 8) reached 0.311 at tt (whole run). Cause: the followers' lags, above all the summer's, whose fu no longer follows N, and Q rose to 1.96. A larger CV3 tail (0.214) and a CV4 tail at full code (0.228) helped little for their current (design runs). Fix: a resistor Rz of 2.5 kohm in series with each integrating capacitor. Its zero near the summer's fu cancels the summer's lag at every code, so the band-pass tap was removed. Error 0.101, Q 1.914 (whole run). This change was reviewed (lontar-biquad design review, section 5).
 
 **F13. Centring and the band-pass measure (f0_n1, code_linearity).** f0(1) read 6.34 kHz at slow against 6.5 kHz (whole run). Fix: R, Rd and Rt lowered 3.5%. f0(1) then read 6.53 kHz at slow but the code ratio at slow was 1.036 (design codes runs). Cause: at N = 1 the band-pass upper edge lies near 8 f0, where CV2's own follower bends the response, so the edge measure read f0(1) low (review finding RV-5). Fix: f0 and Q from a fit of a biquad with one output pole. Ratios 1.029, 1.028 and 1.021, f0(1) 6.58 kHz at slow (whole run).
+
+**F14. Follower offset spread (follower_offset_spread).** The follower offset v(x) - v(y) must not move by more than 1 mV over N = 1, 8 and 15. Cause: d1 moves about 0.11 V with N while gp is held by the X stage's idle current, so the input pair and the load see unequal drain voltages, and a long NMOS of this kit still moves 3 to 7% per 0.1 V of drain voltage in weak inversion. A second cause is any difference between XPS2's source current and XMQ2's sink current at gp, which appears as an offset that scales with 1/N. Attempt 1: short, wide loads (8u/0.5u) on a 10u/1u pair, as on main: 6.6 mV on the extracted core at tt (ccii bench before commit 503df3a, a run that is not kept). Attempt 2: pair and load self-cascoded (upper to lower ratio 16 on the pair and 32 on the load), XMQ1's drain held near gn by XMQ1C, XMQ1 and XMQ2 at 2.75u: 0.56, 0.33 and 1.10 mV at tt, slow and fast (ccii bench on the schematic, commit 503df3a). With XMQ2 at 2.8u: 0.267, 0.170 and 0.813 mV (ccii bench on the schematic, build/runs/circ/sch_tt, sch_slow and sch_fast). At fast and N = 15 the lower load device then dropped 0.105 V, which left the upper load device XM4C at 0.118 V against its saturation voltage of 0.127 V (design transient run of the ccii bench's N = 15 conveyor, build/runs/circ/explore). Attempt 3: load ratio 8 from 32u/0.5u upper devices without m=2 on 8u/1u lower ones: XM4C at 0.170 V against 0.133 V, but the spread at fast rose to 1.17 mV (build/runs/circ/sch_fast_a1), because the narrower upper devices shield the lower ones less. Attempt 4: load ratio 8 from the 64u/0.5u upper devices on 16u/1u lower ones: XM4C at 0.186 V against 0.127 V at fast and N = 15 (design run, build/runs/circ/explore), and a spread of 0.368, 0.209 and 0.747 mV on the schematic (build/runs/circ/sch_tt_a2, sch_slow_a2, sch_fast_a2) and 0.166, 0.229 and 0.337 mV on the extracted core (build/runs/circ/ext_tt, ext_slow and ext_fast). Attempt 4 broke the follower margin at slow (F16). Attempt 5: the pair's upper devices at 16u (ratio 8) and the load's lower devices at 8u/0.5u, for the margin: a spread of 0.289, 0.192 and 0.618 mV at tt, slow and fast on the extracted core (build/runs/circ/ext_e_tt, ext_e_slow and ext_e_fast), with XM4C at 0.183 V against 0.127 V at fast and N = 15 (design run, build/runs/circ/explore). Fix: attempt 5 stands. The drawn core interdigitates the lower and upper devices of the pair and of the load in rows of their own, with a dummy at each end.
+
+**F15. Z-port output resistance (unit_rz).** rz of a unit pair at N = 1 reads 1.065, 1.509 and 0.593 Gohm at tt, slow and fast on the extracted core (build/runs/circ/ext_tt, ext_slow and ext_fast), against at least 1 Gohm. Cause: the N half sets rz. Split at fast, the P half gives 5.2 Gohm and the N half 0.68 Gohm (design run, build/runs/circ/explore). In this kit an NMOS in weak inversion has gds/Id of 0.3 to 0.46 per volt at 70 C nearly independent of L (4u, 8u, 14u and 16u tried), so one N cascode gains only about 46 over the unit's own output resistance. The design review's guess that the 0.5 um P cascode limits rz does not hold. Attempt 1: the N cascodes and their bias diode at twice the length (4u/8u for each unit, 2u/8u for the bias diode, and the X stage's cascodes alike): 0.687 Gohm at fast (design run, build/runs/circ/explore), so it was not kept. A regulated or double N cascode is the remaining fix. It changes the CSN and the Z-node headroom at slow, so it needs a design review and is not built. The row stays open in signoff/pending.
+
+**F16. Follower margin at slow (stability).** With attempt 4 of F14 the margin of the drawn core's follower at N = 15 read 55.4, 54.3 and 59.2 deg at tt, slow and fast against at least 55 deg, and CV4's margin 54.2, 55.2 and 55.5 deg (make extract, loop on the extracted core, build/extract/loop_tt, loop_slow and loop_fast). Cause: the pair's 32u upper devices load x and y with their gates, and the load's 16u/1u lower devices load d1, the mirror node. Attempt 1: the load's lower devices at 8u/0.5u alone: 56.7 deg at tt, but CV4's margin fell to 46.9 deg at a unity crossing near 4.4 MHz (loop at tt in a copy of the project, not kept). Attempt 2: the pair's upper devices at 16u as well: 57.9 deg at slow and CV4 58.6 deg (loop at slow, build/runs/circ/copy_e), and 58.7 and 62.2 deg at tt and fast with CV4 at 57.6 and 58.6 deg (build/runs/circ/loop_e_tt and loop_e_fast). Fix: attempt 2 stands.
