@@ -4,7 +4,7 @@ Each design failure met on the way is noted here with its cause and fix. Attempt
 
 ## 1 Attempts per missed limit
 
-The table counts the recorded attempts at each row that was missed at least once, and gives its figure in the latest whole sign-off run (2026-12-24, quoted in the README). Every binding row is now met on the schematic, and model_f0 is not built.
+The table counts the recorded attempts at each row that was missed at least once, and gives its figure in the latest whole sign-off run (2026-12-24, quoted in the README). Every binding row is now met on the schematic, and model_f0 is not built. The rows follower_offset_spread and unit_rz give the ccii bench on the extracted core instead, from the runs named in F14 and F15.
 
 | row | attempts | worst figure now | failures |
 |---|---|---|---|
@@ -13,6 +13,9 @@ The table counts the recorded attempts at each row that was missed at least once
 | power | 2 | 55.8 uA at tt | F7 |
 | stability_summer | 3 | 70.2 deg at fast | F6 |
 | function_codes | 1 | 0.101 at (15, 8) | F12 |
+| follower_offset_spread | 5 | 0.618 mV at fast | F14 |
+| stability | 2 | 57.9 deg at slow | F16 |
+| unit_rz | 1 | 0.593 Gohm at fast | F15 |
 
 ## 2 Failures
 
@@ -57,3 +60,9 @@ The table counts the recorded attempts at each row that was missed at least once
 **F20. make bode and make codes on a fresh clone.** On a fresh clone both targets failed, because they simulate the extracted ccii and the environment was not built. Fix: both depend on layout and the environment (commit 8059ff4). make bode at (15, 1), (5, 3) and (4, 4) and make codes at slow then exited 0 on a fresh clone of that commit.
 
 **F21. A false operating point at N = 10 and slow (code_linearity, f0_n1).** The codes run at slow and N0 = 8 fitted an 11 MHz pair at N = 10, and its post step stopped on a code ratio of 163 (`signoff sim signoff/biquad.toml codes --corner slow --at n0=8 -j 1`, repeated in build/runs/op/codes_slow_base). The operating point at N = 10 drew 418 uA against 32 uA at N = 9 and 11, with gp and gn of CV2 at 0.680 and 0.286 V instead of 0.744 and 0.203 V. Cause: this was no second state of the circuit. V1 and V2 have no DC path but the loop, so the solver needed gmin stepping at every code from 0 V, and at N = 10 gmin and source stepping both failed. ngspice then fell back without an error to a 10 us transient from rest and took its last point as the operating point. At that point the floating class-AB pair of CV2 carried 2.4 nA while its sink drew 52 nA, and the difference was still charging the 5 pF capacitor between gp and gn, so the point met no DC equation. A transient from that point with every node set by .ic returned to 32.9 uA and to 0.744 and 0.203 V within 100 us. The power bench at (10, 8) and slow started into the normal state (32.87 uA, settled 71 us after the ramp, build/runs/op/power_slow_10_8). Fix: the tile fixture sets nodesets on V1 and V2 at VCM. Newton's method then converged at (10, 8) and slow to 32.87 uA with CV2's gates at 0.744 and 0.203 V, the end point of that transient (hand runs of the codes deck in build/runs/op/opwork). The nodesets leave the solution alone: at (1, 8) and fast the operating point is the same with and without them to 1 uV (build/runs/op/opfast). The codes run at slow then gave every code with f0 from 6.80 kHz at N = 1 to 100.65 kHz at N = 15 and a worst ratio of 0.984, with no transient fallback and gmin stepping still at every code (build/runs/op/codes_slow_fix). Bode at (8, 8) and tt met its rows with Q 1.002 and a response error of 0.127 (build/runs/op/bode_tt_8_8_fix). Power at tt read 58.65 uA at (15, 8), and the start-up at (1, 15) read 313 us, the open item of the pending list (build/runs/op/power_tt_fix). The codes run at fast with the fix has no fallback either, but its fit at N = 1 names no pair (build/runs/op/codes_fast_fix), and that failure does not depend on the nodesets.
+
+**F22. Follower offset spread (follower_offset_spread).** The follower offset v(x) - v(y) must not move by more than 1 mV over N = 1, 8 and 15. Cause: d1 moves about 0.11 V with N while gp is held by the X stage's idle current, so the input pair and the load see unequal drain voltages, and a long NMOS of this kit still moves 3 to 7% per 0.1 V of drain voltage in weak inversion. A second cause is any difference between XPS2's source current and XMQ2's sink current at gp, which appears as an offset that scales with 1/N. Attempt 1: short, wide loads (8u/0.5u) on a 10u/1u pair, as on main: 6.6 mV on the extracted core at tt (ccii bench before commit 503df3a, a run that is not kept). Attempt 2: pair and load self-cascoded (upper to lower ratio 16 on the pair and 32 on the load), XMQ1's drain held near gn by XMQ1C, XMQ1 and XMQ2 at 2.75u: 0.56, 0.33 and 1.10 mV at tt, slow and fast (ccii bench on the schematic, commit 503df3a). With XMQ2 at 2.8u: 0.267, 0.170 and 0.813 mV (ccii bench on the schematic, build/runs/circ/sch_tt, sch_slow and sch_fast). At fast and N = 15 the lower load device then dropped 0.105 V, which left the upper load device XM4C at 0.118 V against its saturation voltage of 0.127 V (design transient run of the ccii bench's N = 15 conveyor, build/runs/circ/explore). Attempt 3: load ratio 8 from 32u/0.5u upper devices without m=2 on 8u/1u lower ones: XM4C at 0.170 V against 0.133 V, but the spread at fast rose to 1.17 mV (build/runs/circ/sch_fast_a1), because the narrower upper devices shield the lower ones less. Attempt 4: load ratio 8 from the 64u/0.5u upper devices on 16u/1u lower ones: XM4C at 0.186 V against 0.127 V at fast and N = 15 (design run, build/runs/circ/explore), and a spread of 0.368, 0.209 and 0.747 mV on the schematic (build/runs/circ/sch_tt_a2, sch_slow_a2, sch_fast_a2) and 0.166, 0.229 and 0.337 mV on the extracted core (build/runs/circ/ext_tt, ext_slow and ext_fast). Attempt 4 broke the follower margin at slow (F24). Attempt 5: the pair's upper devices at 16u (ratio 8) and the load's lower devices at 8u/0.5u, for the margin: a spread of 0.289, 0.192 and 0.618 mV at tt, slow and fast on the extracted core (build/runs/circ/ext_e_tt, ext_e_slow and ext_e_fast), with XM4C at 0.183 V against 0.127 V at fast and N = 15 (design run, build/runs/circ/explore). Fix: attempt 5 stands. The drawn core interdigitates the lower and upper devices of the pair and of the load in rows of their own, with a dummy at each end.
+
+**F23. Z-port output resistance (unit_rz).** rz of a unit pair at N = 1 reads 1.065, 1.509 and 0.593 Gohm at tt, slow and fast on the extracted core (build/runs/circ/ext_tt, ext_slow and ext_fast), against at least 1 Gohm. Cause: the N half sets rz. Split at fast, the P half gives 5.2 Gohm and the N half 0.68 Gohm (design run, build/runs/circ/explore). In this kit an NMOS in weak inversion has gds/Id of 0.3 to 0.46 per volt at 70 C nearly independent of L (4u, 8u, 14u and 16u tried), so one N cascode gains only about 46 over the unit's own output resistance. The design review's guess that the 0.5 um P cascode limits rz does not hold. Attempt 1: the N cascodes and their bias diode at twice the length (4u/8u for each unit, 2u/8u for the bias diode, and the X stage's cascodes alike): 0.687 Gohm at fast (design run, build/runs/circ/explore), so it was not kept. A regulated or double N cascode is the remaining fix. It changes the CSN and the Z-node headroom at slow, so it needs a design review and is not built. The row stays open in signoff/pending.
+
+**F24. Follower margin at slow (stability).** With attempt 4 of F22 the margin of the drawn core's follower at N = 15 read 55.4, 54.3 and 59.2 deg at tt, slow and fast against at least 55 deg, and CV4's margin 54.2, 55.2 and 55.5 deg (make extract, loop on the extracted core, build/extract/loop_tt, loop_slow and loop_fast). Cause: the pair's 32u upper devices load x and y with their gates, and the load's 16u/1u lower devices load d1, the mirror node. Attempt 1: the load's lower devices at 8u/0.5u alone: 56.7 deg at tt, but CV4's margin fell to 46.9 deg at a unity crossing near 4.4 MHz (loop at tt in a copy of the project, not kept). Attempt 2: the pair's upper devices at 16u as well: 57.9 deg at slow and CV4 58.6 deg (loop at slow, build/runs/circ/copy_e), and 58.7 and 62.2 deg at tt and fast with CV4 at 57.6 and 58.6 deg (build/runs/circ/loop_e_tt and loop_e_fast). Fix: attempt 2 stands.
