@@ -24,18 +24,22 @@ XCV1 vcm in xf1 v1 hp br ap t1 q1 vdd vss  summer
 * put about 1.3 pF on X1, not the 0.5 pF of the budget, so Rt = R/2 left the
 * pole near fu and the margin at 47 deg. At 0.35 R it sits 1.4 times higher.
 XRt  in vcm vss  rhigh w=0.5u l=5.675u               $ Rt = 0.35 R, 18.6 kohm
-XC1  c1 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V1
+* C trims f0 without moving Rz's lead, which scales as N Rz/R. 20.9 pF
+* centres f0(1) between 6.5 kHz at slow and 16 kHz at fast.
+XC1  c1 vcm      cap_cmim w=118.1u l=118.1u          $ 20.9 pF, top plate on V1
 * Rz's phase lead cancels the summer's lag, whose fu is fixed, at every code, and
 * most of the excess damping of the loop, so no band-pass tap is needed. Rz1
-* was raised with the summer's fu lowered to 3 MHz, until Q(15, 1) read 15.
-XRz1 v1 c1 vss   rhigh w=1u l=2.554u                 $ 4.0 kohm, zero near 2 MHz
+* was raised with the summer's fu lowered to 3 MHz, and with the follower
+* pairs self-cascoded, until 1/Q - N0/N read near zero at tt at both (8, 8)
+* and (15, 1).
+XRz1 v1 c1 vss   rhigh w=1u l=3.193u                 $ 5.0 kohm, zero near 1.5 MHz
 
 * ----------------------------------------------------------------------------
 * CV2, first integrator driver
 * ----------------------------------------------------------------------------
 XCV2 v1 x2 xf2 v2 bp bp nf3 nf2 nf1 nf0 gp2 gn2 t2 q2 vdd vss  ccii
 XR2  x2 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
-XC2  c2 vcm      cap_cmim w=115.5u l=115.5u          $ 20 pF, top plate on V2
+XC2  c2 vcm      cap_cmim w=118.1u l=118.1u          $ 20.9 pF, top plate on V2
 XRz2 v2 c2 vss   rhigh w=1u l=1.66u                  $ 2.6 kohm
 
 * ----------------------------------------------------------------------------
