@@ -9,10 +9,10 @@ lontar-biquad design review
 1 Scope
 =======
 
-The plan was reviewed three times by reviewers who had no part in it and
+The plan was reviewed four times by reviewers who had no part in it and
 were given only the requirements and the plan. Each finding below names its
 failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. Results quote the whole sign-off run named in section 8
+run that covers it. Results quote the whole sign-off run named in section 9
 unless another run is named. A case whose cover is not built yet says so.
 
 2 First review of the plan
@@ -141,10 +141,10 @@ outcome.
      - At N = 15, N0 = 1 CV4's lag and the main-loop lags leave little net
        damping, so Q doubles and the loop may oscillate at a corner.
      - bode at (15, 1), design runs: Q 21.8, 27.8 and 51.4 at tt, slow and
-       fast against 15. The case holds and is still open, listed under
-       r2_2_q_15_1. A floor of 4 steps on CV4's tail only moved Q to 19.4
-       and 39.0 at tt and fast.
-     - Still open and listed in signoff/pending under r2_2_q_15_1.
+       fast against 15. A floor of 4 steps on CV4's tail only moved Q to
+       19.4 and 39.0 at tt and fast. Superseded by CR-5 (section 6): CV4's
+       tail follows N and N0.
+     - bode at (15, 1) at every corner, own row q_n15_n0_1, section 6.
    * - R2-3
      - serious
      - Rt turns CV1's offset into a DC shift 30 times larger on V2 at
@@ -157,9 +157,10 @@ outcome.
        runs): summer offset 2.4 mV sigma, V2 from -196 to +125 mV, LP DC up
        to 182 nA. A pair and load of 16 and 9 times the area cut the sigma
        only to 1.6 mV on 12 seeds and cost 15 deg of the summer's margin at
-       fast, so most of the spread comes from elsewhere in the summer. The
-       random part of the case holds and is still open, listed under
-       r2_3_offset.
+       fast, so most of the spread comes from elsewhere in the summer.
+       The summer's pair at 30u/1.5u and its load at 16u/2u then gave
+       1.93 mV at 3 sigma (commit 9b25e05). Own row summer_offset, at
+       N = 1, N0 = 8 and slow over 30 fixed seeds: FIG_SUMOFF.
 
 4 Review of the changed plan
 ============================
@@ -169,7 +170,7 @@ and CV4's tail held at their code-15 value, f0 from the band-pass edges, a
 summer offset budget, cascoded units with keepers, and a new power budget.
 A reviewer given only the specification and the changed plan reported the
 findings below. The plan as built differs from the reviewed change in two
-points, both found by the runs of section 8: CV4's tail follows N0 again,
+points, both found by the runs of section 9: CV4's tail follows N0 again,
 as in the first plan, to save 4.7 uA, and the summer's tail is held at 10
 code steps instead of 15 for phase margin at fast.
 
@@ -574,7 +575,139 @@ each one with its cover, confirmed by reading the tests and decks named.
      - ``test_netlists.py``: dpr_open is a split cell, and dpr and the
        tile join its pair. loop, row stability_cv4: RUNFIG.
 
-8 Runs quoted
+8 Review of the changes made while closing the corners
+=======================================================
+
+Closing the corners changed the plan again: self-cascoded follower pairs
+and loads, a 5 pF capacitor from gp to gn in every conveyor, CV4's tail as
+two DACs on N and N0 with cells of 0.2 of a unit each, the summer's tail at
+code 11 with Rt at 0.35 R, and phase-lead resistors of 4.0 kohm. One fresh
+reviewer, given only the specification and the changed plan, tried to
+break it with worked failing cases and reported DR4-1 to DR4-16. Its
+further notes on C5, C7 and the ratio of C8 gave no failing case. The
+table gives each finding with its cover in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run, result
+   * - DR4-1
+     - high
+     - At (15, 1) the summer's lag sits in the loop's denominator but not
+       in the numerators of BR and AP. Rz1's lead, which cancels it in the
+       loop, moves the notch zeros off the jw axis by about f0/fu of the
+       summer, so the notch fills in.
+     - None built. A faster summer is the remedy, and the supply budget
+       does not allow it (failure F18).
+     - bode at (15, 1) at tt, row function_15_1 (at most 0.25):
+       FIG_F151. Listed in signoff/pending.
+   * - DR4-2
+     - medium
+     - At N = 15 the summer's lag takes the HP, BR and AP gains at 20 f0
+       down to about 0.71.
+     - None. The gain rows hold at (8, 8), as the specification places
+       them.
+     - bode at (15, 8) at tt, gains printed: FIG_G158.
+   * - DR4-3
+     - medium
+     - At (15, 1) and fast process with bcs passives the leftover damping
+       may take the tile near oscillation.
+     - None built beyond the F19 attempts.
+     - bode at (15, 1) at crossing x_ff_low (fast, 70 C, 1.08 V, bcs
+       passives): FIG_XFFLOW151.
+   * - DR4-4
+     - high
+     - At (15, 15) CV4's tail is the full sum of both DACs, so its fu and
+       the load of Rd on its X node bring its margin below 55 deg.
+     - CV4's cells at 0.2 of a unit on each DAC (failure F16).
+     - loop at every corner, row stability_cv4 at N = N0 = 15:
+       FIG_CV4.
+   * - DR4-5
+     - medium
+     - The summer at code 11 with Rt = 0.35 R may lose margin at fast.
+     - Rt and the tail were set on loop runs (failure F15).
+     - loop at every corner, locked row stability_summer: FIG_SUM.
+   * - DR4-6
+     - medium
+     - The summer's offset moves V2 by its swing at (1, 15), where the LP
+       output carries the largest DC current.
+     - None. The offset row is judged at N = 1 and N0 = 8.
+     - bode at (1, 15) and every corner with LP DC printed is not run
+       with mismatch. LP DC at zero input at (1, 15), nominal:
+       FIG_LPDC. A 30-seed run at (1, 15) is not run and is listed in
+       signoff/pending under dr4_6_offset_1_15.
+   * - DR4-7
+     - low
+     - 30 samples bound a 3 sigma offset only loosely: with 30 seeds the
+       upper 95% bound of sigma is about 1.28 times the estimate.
+     - None. The bound is stated beside the figure.
+     - Summer offset at slow, N = 1, 30 seeds: 1.93 mV 3 sigma (commit
+       9b25e05), upper 95% bound 2.47 mV.
+   * - DR4-8
+     - medium
+     - The capacitor from gp to gn only halves the third pole's residue at
+       N = 1, so f0(1) still moves with the fit order.
+     - None beyond the capacitor (failure F14).
+     - codes at tt, spread of f0(1) over the judged fit orders:
+       FIG_SPREAD. Listed in signoff/pending under cr17_order_spread.
+   * - DR4-9
+     - low
+     - The larger area and the gp to gn capacitors raise the current
+       drawn during the supply ramp.
+     - None. The peak supply current is not a row.
+     - The power bench does not print the peak current. Not run.
+   * - DR4-10
+     - medium
+     - The cascoded V-to-I can rest at zero current.
+     - None built beyond the bias's start-up path.
+     - The power benches start from a supply ramp and reach their
+       current at every corner: FIG_POWER. A slow ramp and a start from
+       zero initial conditions are not run, listed in signoff/pending
+       under dr4_10_zero_state.
+   * - DR4-11
+     - medium
+     - At slow and 1.08 V the tail DAC's cascode leaves too little
+       headroom and tail(15)/tail(1) falls.
+     - Shared cascode gate of the DAC (CR-3).
+     - bias at slow (1.08 V), rows tail_ratio and tail_ratio_cv4:
+       FIG_TAILSLOW.
+   * - DR4-12
+     - low
+     - The offset moves with temperature, and m=2 devices share one
+       mismatch draw.
+     - The drawn core places each copy as its own instance, and LVS
+       counts the devices.
+     - ccii bench at slow (0 C) and fast (70 C), row
+       follower_offset_spread: FIG_OFFS. LVS of ccii: FIG_LVS.
+   * - DR4-13
+     - medium
+     - f0(1) is judged at N0 = 8 only, while CV4's tail moves with N0.
+     - None.
+     - codes at N0 = 1 and fast and at N0 = 15 and slow: FIG_N0.
+   * - DR4-14
+     - medium
+     - At slow a P unit's switch may leave saturation when Z swings
+       0.2 V from VCM.
+     - None.
+     - weights with Z held at VCM plus and minus 0.2 V is not run, listed
+       in signoff/pending under dr4_14_switch_swing.
+   * - DR4-15
+     - low
+     - The code ratio sits 1.7 to 2.2% low, close to its 3% limit.
+     - None.
+     - codes at every corner, locked row code_linearity: FIG_LIN.
+   * - DR4-16
+     - low
+     - The power figure predates the changes.
+     - None.
+     - power at tt, locked row power (at most 60 uA): FIG_PWR.
+
+9 Runs quoted
 =============
 
 Every result above comes from the whole sign-off run of 2026-12-24 quoted

@@ -45,7 +45,7 @@ The table counts the recorded attempts at each row that was missed at least once
 
 **F13. Centring and the band-pass measure (f0_n1, code_linearity).** f0(1) read 6.34 kHz at slow against 6.5 kHz (whole run). Fix: R, Rd and Rt lowered 3.5%. f0(1) then read 6.53 kHz at slow but the code ratio at slow was 1.036 (design codes runs). Cause: at N = 1 the band-pass upper edge lies near 8 f0, where CV2's own follower bends the response, so the edge measure read f0(1) low (review finding RV-5). Fix: f0 and Q from a fit of a biquad with one output pole. Ratios 1.029, 1.028 and 1.021, f0(1) 6.58 kHz at slow (whole run).
 
-**F14. A third pole between the pair's real poles (CR-17, order spread of f0(1)).** At N = 1 and N0 = 8 the fit found a pole with a sizeable residue between the pair's two real poles, so fits of other orders read f0(1) anywhere from 9.6 to 9.85 kHz at tt. Cause: the floating class-AB control drives gn from gp only below about 33 kHz, which leaves a pole on gn. A trial with 5 pF added on gn moved it from about 37 to 24 kHz at N = 1 (design codes run), deeper into the band. Attempt 1: a 5 pF MIM capacitor from gp to gn in every ccii (commit 8ec5557), so that the pole pairs with its zero. With ccii extracted the pole then sat at 16.9 kHz with residues near 0.01, and the spread of f0(1) over the judged fit orders read 0.54% at tt against the 0.5% that the issue asks (design codes run at commit 49e2bee). The final figure is in section 1.
+**F14. A third pole between the pair's real poles (CR-17, order spread of f0(1)).** At N = 1 and N0 = 8 the fit found a pole with a sizeable residue between the pair's two real poles, so fits of other orders read f0(1) anywhere from 9.6 to 9.85 kHz at tt. Cause: the floating class-AB control drives gn from gp only below about 33 kHz, which leaves a pole on gn. A trial with 5 pF added on gn moved it from about 37 to 24 kHz at N = 1 (design codes run), deeper into the band. Attempt 1: a 5 pF MIM capacitor from gp to gn in every ccii (commit 8ec5557), so that the pole pairs with its zero. With ccii extracted the pole then sat at 16.9 kHz with residues near 0.01, and the spread of f0(1) over the judged fit orders read 0.54% at tt against the 0.5% that the issue asks (design codes run at commit 49e2bee). The whole run on commit 3e5ba7c found a worse case at slow: at N = 4 and N0 = 8, where Q is 0.5 and the pair's poles meet, the pole on gn sits at 31 to 33 kHz, within twice the pair's upper pole at 20 kHz, so the fit names no pair at any order and the rows code_linearity and f0_n1 give no value at slow. The larger C of F25 did not change that (build/runs/c1). Moving the gn pole needs a new ccii drawing and extraction, which did not fit this issue. The final figure is in section 1.
 
 **F15. Summer margin with the drawn core (stability_summer).** With ccii drawn and extracted, the loop bench on the whole tile read the summer's margin as 47.1, 52.7 and 46.4 deg at tt, slow and fast (design loop runs at commit 49e2bee). Cause: the drawn Z ports put about 1.3 pF on X1, not the 0.5 pF of the budget, so with Rt = R/2 the X-node pole sat near the summer's fu. Attempt 1: a gp to gn capacitor in the summer, 50.9 deg at tt. Attempt 2: the summer's tail at code 6, 55.0 deg at tt, which slowed the summer too far for the damping loop. Attempt 3: Rt lowered to 0.35 R (18.6 kohm) and the tail at code 11: 59.07 deg at tt and 57.02 at fast (design loop runs, commit 454ffe2). Rt's lower value raises its noise current 1.2 times and the DC current that the summer's offset puts into the loop 1.43 times.
 
@@ -66,3 +66,9 @@ The table counts the recorded attempts at each row that was missed at least once
 **F23. Z-port output resistance (unit_rz).** rz of a unit pair at N = 1 reads 1.065, 1.509 and 0.593 Gohm at tt, slow and fast on the extracted core (build/runs/circ/ext_tt, ext_slow and ext_fast), against at least 1 Gohm. Cause: the N half sets rz. Split at fast, the P half gives 5.2 Gohm and the N half 0.68 Gohm (design run, build/runs/circ/explore). In this kit an NMOS in weak inversion has gds/Id of 0.3 to 0.46 per volt at 70 C nearly independent of L (4u, 8u, 14u and 16u tried), so one N cascode gains only about 46 over the unit's own output resistance. The design review's guess that the 0.5 um P cascode limits rz does not hold. Attempt 1: the N cascodes and their bias diode at twice the length (4u/8u for each unit, 2u/8u for the bias diode, and the X stage's cascodes alike): 0.687 Gohm at fast (design run, build/runs/circ/explore), so it was not kept. A regulated or double N cascode is the remaining fix. It changes the CSN and the Z-node headroom at slow, so it needs a design review and is not built. The row stays open in signoff/pending.
 
 **F24. Follower margin at slow (stability).** With attempt 4 of F22 the margin of the drawn core's follower at N = 15 read 55.4, 54.3 and 59.2 deg at tt, slow and fast against at least 55 deg, and CV4's margin 54.2, 55.2 and 55.5 deg (make extract, loop on the extracted core, build/extract/loop_tt, loop_slow and loop_fast). Cause: the pair's 32u upper devices load x and y with their gates, and the load's 16u/1u lower devices load d1, the mirror node. Attempt 1: the load's lower devices at 8u/0.5u alone: 56.7 deg at tt, but CV4's margin fell to 46.9 deg at a unity crossing near 4.4 MHz (loop at tt in a copy of the project, not kept). Attempt 2: the pair's upper devices at 16u as well: 57.9 deg at slow and CV4 58.6 deg (loop at slow, build/runs/circ/copy_e), and 58.7 and 62.2 deg at tt and fast with CV4 at 57.6 and 58.6 deg (build/runs/circ/loop_e_tt and loop_e_fast). Fix: attempt 2 stands.
+
+**F25. Leftover damping and f0(1) after the follower change (damping_8_8, damping_15_1, q_n15_n0_1, f0_n1).** The whole sign-off run on commit 3e5ba7c (2026-12-24, 15:00, build/runs/final) read the leftover |1/Q - N0/N| at (8, 8) as 0.0142, 0.0036 and 0.0490 at tt, slow and fast, against 0.0017, 0.0032 and 0.0193 before the follower pairs and loads were self-cascoded (F22, F24). Q(15, 1) read 21.9 at tt and 16.1 at slow, and at fast the fit found the pair in the right half-plane, so the tile oscillated at N = 15, N0 = 1. f0(1) read 16.53 kHz at fast against at most 16 kHz. Cause: the self-cascoded pair and load add lag to each follower, more at fast, and the change had been judged on the conveyor's own bench and loop margins only, never on the tile's response. Attempt 1 at f0_n1 (its second after F13): C1 and C2 from 20 to 20.9 pF, which lowers f0 without moving Rz's lead: f0(1) 15.77 kHz at fast and 6.56 kHz at slow (design codes runs in a copy of the project, build/runs/c1). The leftover at (8, 8) then read 0.0108 at tt and 0.0440 at fast, and Q(15, 1) 14.76 at slow and 981 at fast (design bode runs, build/runs/c1). Attempt 5 at q_n15_n0_1 and attempt 4 at the damping rows: Rz1 from 4.0 to 5.5 kohm with the larger C gave Q(15, 1) of 12.78, 10.62 and 37.3 at tt, slow and fast, and a leftover at (8, 8) of 0.0028, 0.0141 and 0.0382 (build/runs/r1). Rz1 at 5.0 kohm gave Q(15, 1) of 14.39, 11.72 and 54.8, and a leftover at (8, 8) of 0.0055, 0.0115 and 0.0410 (build/runs/r2). Fix: C at 20.9 pF and Rz1 at 5.0 kohm (commit 3504e69). The tile is stable at every corner again and centred at tt. The spread of the leftover over the corners, 0.053 at (8, 8), is six times the 0.0087 window, so no setting of Rz meets the damping rows at all three corners. Its cause is F19, made worse by the lag of the self-cascoded followers.
+
+**F26. Summer offset in the tile (summer_offset).** The summer's input offset, read as v(in) - v(vcm) at the tile's operating point at N = 1, N0 = 8 and slow, has a sigma of 0.944 mV over 30 fixed seeds, a 3 sigma of 2.83 mV against 2 mV (`signoff sim signoff/biquad.toml offset --corner slow --at n=1 --at n0=8`, build/runs/final/offset_try, commit 3e5ba7c). V2 then sits up to 135 mV from VCM and LP carries up to 226 nA of DC. The figure of 1.93 mV that commit 9b25e05 gave came from a run whose deck was not kept in the project, so the offset bench and its row now hold it. Attempt 1: pair and load of 16 and 9 times the area, 1.6 mV sigma on 12 seeds at a cost of 15 deg of the summer's margin at fast (design runs, lontar-biquad design review, section 3, R2-3). Attempt 2: the pair at 30u/1.5u and the load at 16u/2u (commit 9b25e05), the figure above. The row stays open.
+
+**F27. Start-up at N = 1, N0 = 15 (startup_low_codes).** The run on commit 3e5ba7c found the supply current at (1, 15) still drifting 0.47% over the last tenth of the 600 us run at tt, more than the quarter band that the measure allows, so the row gave no value at two corners. The design power runs on commit bfdf03e read 313, 400 and 301 us at tt, slow and fast. Cause: at Q = 1/15 the damping loop leaves a real pole near f0 Q, about 0.64 kHz at tt, whose time constant of about 250 us belongs to the filter. No attempt was made. A longer run would give a figure, but the row's 200 us cannot be met at that code without changing the filter's response.
