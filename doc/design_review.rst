@@ -160,7 +160,9 @@ outcome.
        fast, so most of the spread comes from elsewhere in the summer.
        The summer's pair at 30u/1.5u and its load at 16u/2u then gave
        1.93 mV at 3 sigma (commit 9b25e05). Own row summer_offset, at
-       N = 1, N0 = 8 and slow over 30 fixed seeds: FIG_SUMOFF.
+       N = 1, N0 = 8 and slow over 30 fixed seeds: sigma 0.864 mV,
+       3 sigma 2.59 mV against 2 mV, missed (F26). Listed in
+       signoff/pending.
 
 4 Review of the changed plan
 ============================
@@ -319,8 +321,8 @@ passes, one reading the circuits and one reading the measurements, benches
 and documents (CR-1 to CR-17). The changed plan was then reviewed once more
 (RV3-1 to RV3-5). The findings are those of the design review of the
 architecture, section "Review of the first cut". The table gives each one
-with its cover in this project. RUNFIG stands for a figure that the final
-runs fill in. Rows named in the table are the project's own unless called
+with its cover in this project. Figures without a named run come from
+the whole sign-off run on commit 3504e69 (section 9). Rows named in the table are the project's own unless called
 locked.
 
 .. list-table::
@@ -335,17 +337,21 @@ locked.
      - The follower loads see unequal drain voltages that change with the
        code, so the follower offset grows with N, and a load device enters
        triode at fast, N = 15.
-     - Short wide follower loads (commit 7d5a955). Equal drain voltages
-       are not reached.
+     - Follower pair and load self-cascoded at ratios of 8, so the lower
+       devices see nearly equal drain voltages (F22, commit d128f3e).
      - ccii bench at every corner, row follower_offset_spread (at most
-       1 mV): RUNFIG. ``test_ccii.py``: the spread in both code orders.
-       No bench prints the load's triode margin at fast, N = 15.
+       1 mV): 0.289, 0.192 and 0.618 mV at tt, slow and fast, met.
+       ``test_ccii.py``: the spread in both code orders.
+       No bench prints the load's triode margin at fast, N = 15. A design
+       run read 0.183 V against 0.127 V (F22), listed in signoff/pending
+       under cr1_load_triode.
    * - CR-2
      - The zinv NMOS mirror copies 10 to 12% high, because its diode and
        output drain voltages differ.
      - zinv mirrors self-cascoded (commit b163cfe).
-     - ccii bench at every corner, row zinv_gain (at most 1%): RUNFIG.
-       bode at (8, 8), row gain_error_ap: RUNFIG. ``test_ccii.py``: the
+     - ccii bench at every corner, row zinv_gain (at most 1%): 0.0033,
+       0.0026 and 0.0029 at tt, slow and fast, met.
+       bode at (8, 8), row gain_error_ap: 0.044, 0.017 and 0.044, met. ``test_ccii.py``: the
        worst gain in both code orders.
    * - CR-3
      - The tail DAC's outputs are not cascoded, so tail(15)/tail(1) is
@@ -353,16 +359,17 @@ locked.
      - Cascoded tail DACs with keepers (commit 3c526ad), tail mirrors at
        1:8 and self-cascoded (commit 0282b0e).
      - bias bench at every corner, rows tail_ratio and tail_ratio_cv4
-       (15 within 1%): RUNFIG. codes at every corner, locked row
-       code_linearity: RUNFIG.
+       (15 within 1%): 14.995, 14.999 and 14.958 for CV2 and 14.989, 14.999 and 14.914 for CV4 at tt, slow and fast, met. codes at every corner, locked row
+       code_linearity: 0.983 at tt and 0.962 at fast, missed at fast, and no value at slow, where the fit names no pair at N = 3 and 4 (F14, F25). Listed in signoff/pending.
    * - CR-4
      - The class-AB replicas run in moderate inversion, so the X stage's
        idle current does not track I0 over the corners.
      - The replicas keep their first-cut sizes. The idle current is held
        instead by its own row against its tt value (commit 4311cf2).
      - ccii bench at slow and fast, row idle_tracking (within 10% of the
-       tt ratio of idle to tail current): RUNFIG. power at every corner,
-       supply current printed: RUNFIG.
+       tt ratio of idle to tail current): 1.212 at slow and 1.307 at fast
+       against 1.177 to 1.438, met. power at every corner, supply current
+       printed: 59.12, 38.06 and 103.0 uA at tt, slow and fast.
    * - CR-5
      - At (15, 1) CV4's tail follows N0 alone, so its follower lags and Q
        reads 21.8, 27.8 and 51.4 at tt, slow and fast against 15.
@@ -370,14 +377,17 @@ locked.
        3c526ad). Phase-lead resistors set again to 2.6 kohm and Rd 2.2%
        below R (commit 98908c2).
      - bode at (15, 1) at every corner, row q_n15_n0_1 (12.75 to 17.25):
-       RUNFIG. Row function_15_1 at tt (at most 0.25): RUNFIG.
+       14.39, 11.72 and 54.8 at tt, slow and fast, missed at slow and
+       fast. Row function_15_1 at tt (at most 0.25): 0.738, missed. Both
+       are listed in signoff/pending.
    * - CR-6
      - The LP DC gain was read at f0/20 of a response still rising there.
      - Every gain is a ratio to the ideal response at the same frequency
        (commit f389179).
      - ``test_biquad.py``: ideal gains at Q = 0.1, 1 and 15 read 1, and a
        10% HP error reads 0.1. bode at (8, 8) at every corner, rows
-       gain_error_lp to gain_error_ap: RUNFIG.
+       gain_error_lp to gain_error_ap: at most 0.016 for LP, BP, HP
+       and BR and 0.044 for AP at every corner, met.
    * - CR-7
      - The loop bench read margins from a closed-loop transfer, and its
        summer sat at N0 = 8 instead of 15.
@@ -387,12 +397,14 @@ locked.
      - ``test_loop.py``: analytic loops of known margin read within
        0.05 deg, and Tian's records solved in ngspice. loop at every
        corner, locked rows stability and stability_summer and own rows of
-       CV3, CV4 and the bias loop: RUNFIG.
+       CV3, CV4 and the bias loop: stability 58.66, 57.83 and 62.10 deg, stability_summer 56.88, 61.09 and 56.91 deg, CV3 69.60, 69.09 and 71.62 deg, CV4 57.31, 58.29 and 58.58 deg, bias 65.35, 64.17 and 68.72 deg at tt, slow and fast, all met.
    * - CR-8
      - rz of a unit pair falls to 0.53 Gohm at fast against 1 Gohm.
-     - The P cascode keeps its first-cut length of 0.5 um. The row shows
-       whether a longer one is needed.
-     - ccii bench at every corner, row unit_rz (at least 1 Gohm): RUNFIG.
+     - The P cascode keeps its first-cut length of 0.5 um. The N half, not
+       the P cascode, limits rz (F23). A regulated N cascode is not built.
+     - ccii bench at every corner, row unit_rz (at least 1 Gohm): 1.065,
+       1.507 and 0.593 Gohm at tt, slow and fast, missed at fast. Listed
+       in signoff/pending.
    * - CR-9
      - The band-pass fit has no zero, so the phase-lead zero moves f0 and
        Q, and the code ratio reads 1.027 to 1.033.
@@ -401,7 +413,7 @@ locked.
        the architecture, section 4, asks.
      - ``test_biquad.py``: a pair with a zero near the pole and a far
        complex pair, f0 and Q within 0.2% at Q = 0.1, 1 and 15. codes at
-       every corner, locked row code_linearity: RUNFIG.
+       every corner, locked row code_linearity: 0.983 at tt and 0.962 at fast, missed at fast, and no value at slow, where the fit names no pair at N = 3 and 4 (F14, F25). Listed in signoff/pending.
    * - CR-10
      - make codes fails on a fresh clone, and otherwise reads a stale
        table.
@@ -410,8 +422,11 @@ locked.
        (commit 8059ff4).
      - ``test_simrun.py``: a stale log, no log and two fresh logs fail.
        make codes CORNER=slow on a fresh clone of branch meas at 8059ff4,
-       2026-12-24: exit 0, the code table printed. f0(1) and the worst
-       ratio: RUNFIG.
+       2026-12-24: exit 0, the code table printed. Again on a fresh clone
+       of commit 950d292, the circuit of 3504e69: exit 2 after the run,
+       because the fit at N = 3 names no pair, so f0(1) and the worst ratio
+       are missing at slow (F14). The target fails as it should when a
+       figure is missing.
    * - CR-11
      - make bode exits non-zero wherever a locked row does not apply at
        the chosen codes.
@@ -422,7 +437,9 @@ locked.
        row, a signoff error and a missing figure fail, and make bode on a
        copy with a broken bode deck exits non-zero. make bode at (15, 1),
        (5, 3) and (4, 4) at slow on a fresh clone of branch meas at
-       8059ff4, 2026-12-24: exit 0 each, figures RUNFIG.
+       8059ff4, 2026-12-24: exit 0 each. Again on a fresh clone of commit
+       950d292, the circuit of 3504e69: exit 0 each, with f0 96.85, 32.35
+       and 25.98 kHz and Q 11.72, 1.711 and 1.008.
    * - CR-12
      - Gains were read at the sweep's start and at max(5 f0, 5 f0/Q),
        where the ideal gain is not 1.
@@ -437,7 +454,7 @@ locked.
      - ``test_biquad.py``: a dead HP at Q = 0.1 and an LP 20% low fail
        the gain rows while the response error passes. ``test_post.py``:
        a BR 20% low fails its row. Planted fault br_copy_low fails row
-       gain_error_br: RUNFIG.
+       gain_error_br: caught in the whole run (faults, 2 of 2 passed).
    * - CR-14
      - The start-up measure accepts a supply current that still drifts at
        the end of the run.
@@ -446,12 +463,17 @@ locked.
        and the power bench runs 600 us (commit df2b05a).
      - ``test_power.py``: a drifting record fails, a slow drift within a
        quarter band passes. power at (15, 8) and (1, 15), rows startup
-       and startup_low_codes: RUNFIG.
+       and startup_low_codes: startup 38.2, 39.6 and 27.0 us at tt, slow
+       and fast, met. startup_low_codes 376 us at fast, missed, and no
+       value at tt and slow, where the current still drifts 0.50% and
+       0.42% over the last tenth (F27). Listed in signoff/pending.
    * - CR-15
      - The margins of CV3, CV4 and the bias loop have no row.
      - Own rows stability_cv3, stability_cv4 and stability_bias, at least
        55 deg (commit 1b5e4ab).
-     - loop at every corner: RUNFIG.
+     - loop at every corner: CV3 69.60, 69.09 and 71.62 deg, CV4 57.31,
+       58.29 and 58.58 deg, bias 65.35, 64.17 and 68.72 deg at tt, slow
+       and fast, met.
    * - CR-16
      - Documents quote superseded entries, the README says that .ci/run
        installs tools that the machine provides, IREF is left out of the
@@ -460,9 +482,12 @@ locked.
        The lossy-integrator case became a listed miss (commit c9086c6),
        and the shared-denominator fit then recovered it (commit f389179).
        DR-6, R2-1 and RV-5 above now say that CR-9 superseded them. The
-       README's entries are the lead's to correct.
+       README's results were written again from the final runs, and its
+       tools section says that CI only checks for ngspice, klayout and
+       signoff.
      - ``test_biquad.py``: the lossy integrator before LP, f0 within
-       1e-4, a pass. The README was not read against its runs here.
+       1e-4, a pass. The README's tables were filled from the final
+       run's report, row by row.
    * - CR-17
      - At N0 = 8 and low N a third pole with a sizeable residue lies
        between the pair's two real poles, so f0(1) moves with the fit.
@@ -473,38 +498,48 @@ locked.
      - ``test_biquad.py``: a doublet set aside with a third pole kept, a
        third pole absorbed at low order shown in the spread, a record with
        no pair standing apart fails. codes at tt, spread of f0(1) over the
-       fit orders (issue asks 0.5%): RUNFIG.
+       fit orders (issue asks 0.5%): 0.32%. At fast the spread is 2.14%,
+       and at slow the fit names no pair at N = 3 and 4 (F14). Listed in
+       signoff/pending under cr17_order_spread.
    * - RV3-1
      - With CV4's tail on N alone the damping loop outruns CV4 at low N,
        so f0(1) reads 13 to 17.5% high in the loop model.
      - CV4's tail is the sum of a DAC on N and a DAC on N0, half-weight
        cells (commit 3c526ad).
-     - codes at every corner: RUNFIG. bode at (15, 1) at every corner and
-       at (1, 15) at tt, rows q_n15_n0_1, function_15_1 and
-       function_1_15: RUNFIG.
+     - codes at every corner: worst ratio 0.983 at tt and 0.962 at fast,
+       no value at slow. bode at (15, 1) at every corner and at (1, 15) at
+       tt: q_n15_n0_1 14.39, 11.72 and 54.8 at tt, slow and fast, missed
+       at slow and fast, function_15_1 0.738, missed, and function_1_15
+       0.021, met.
    * - RV3-2
      - The main loop's leftover negative damping, 0.013 to 0.039 in 1/Q,
        leaves Q(15, 1) far above 15 and rises with the corner.
      - Leftover budgeted at 0.0087 at most. Phase-lead resistors and Rd
        set again (commit 98908c2), idle current held by row
        idle_tracking (CR-4).
-     - bode at (15, 1) at every corner, row q_n15_n0_1: RUNFIG. No bench
-       prints the leftover itself: it is read from Q(8, 8) and Q(15, 1)
-       of two bode runs, RUNFIG.
+     - bode at (15, 1) at every corner, row q_n15_n0_1: 14.39, 11.72 and
+       54.8, missed at slow and fast. Own rows damping_8_8 and
+       damping_15_1 print the leftover: 0.0055, 0.0115 and 0.0410 at
+       (8, 8) and 0.0028, 0.0187 and 0.0484 at (15, 1) at tt, slow and
+       fast, missed at slow and fast (F19, F25). Listed in
+       signoff/pending.
    * - RV3-3
      - With CV4 on N the supply would read 61.5 uA against 60 uA.
      - Tail mirrors at 1:8 of their reference leg (commit 0282b0e), CV4
        on half-weight DACs, IREF counted (commit 118634a). No unit-area
        trade.
-     - power at tt, locked row power (at most 60 uA): RUNFIG. Supply
-       current printed at slow and fast: RUNFIG.
+     - power at tt, locked row power (at most 60 uA): 59.12 uA, met.
+       Supply current printed at slow and fast: 38.06 and 103.0 uA.
    * - RV3-4
      - The 30-sample 3 sigma of bit 0 was a low draw, and the 300-sample
        run gave 2.54%.
      - Unit areas stay sized from 300-sample figures. No unit was
        changed.
      - weights with 30 samples at tt in CI, rows csn_weight_b0 to b3:
-       RUNFIG. 300 samples on the extracted ccii, outside CI: RUNFIG.
+       2.67, 1.87, 1.24 and 1.05%, met. 300 samples on the extracted
+       ccii at tt, outside CI (``signoff sim signoff/biquad.toml weights
+       --samples 300 --corner tt -j 2`` on commit 3e5ba7c, whose ccii is
+       that of commit 3504e69): 2.42, 1.89, 1.29 and 1.02%.
    * - RV3-5
      - The tail DAC cannot be matched in drain voltage to its reference
        leg, because the tail pin moves across the codes.
@@ -514,7 +549,7 @@ locked.
        would need the pin above the tail node, 0.54 V at fast, which the
        DAC cannot reach at slow.
      - bias bench at every corner, slow at 1.08 V included, rows
-       tail_ratio and tail_ratio_cv4 (15 within 1%): RUNFIG.
+       tail_ratio and tail_ratio_cv4 (15 within 1%): 14.995, 14.999 and 14.958 for CV2 and 14.989, 14.999 and 14.914 for CV4 at tt, slow and fast, met.
 
 7 Review of the feedback gate as a port
 =======================================
@@ -562,7 +597,8 @@ each one with its cover, confirmed by reading the tests and decks named.
      - The loop bench opens the followers inside biquad_open, all four
        probed, codes set by alterparam (commit 383ec59).
      - loop at every corner, locked rows stability and stability_summer,
-       own rows stability_cv3, stability_cv4 and stability_bias: RUNFIG.
+       own rows stability_cv3, stability_cv4 and stability_bias:
+       stability 58.66, 57.83 and 62.10 deg, stability_summer 56.88, 61.09 and 56.91 deg, CV3 69.60, 69.09 and 71.62 deg, CV4 57.31, 58.29 and 58.58 deg, bias 65.35, 64.17 and 68.72 deg at tt, slow and fast, all met.
        ``test_loop.py``: a tile-like loop solved in ngspice reads its
        known margin.
    * - XF-4
@@ -573,7 +609,8 @@ each one with its cover, confirmed by reading the tests and decks named.
        dpr joins them (commit 3c526ad). biquad_open uses dpr_open for
        CV4.
      - ``test_netlists.py``: dpr_open is a split cell, and dpr and the
-       tile join its pair. loop, row stability_cv4: RUNFIG.
+       tile join its pair. loop, row stability_cv4: 57.31, 58.29 and
+       58.58 deg at tt, slow and fast, met.
 
 8 Review of the changes made while closing the corners
 =======================================================
@@ -585,7 +622,9 @@ code 11 with Rt at 0.35 R, and phase-lead resistors of 4.0 kohm. One fresh
 reviewer, given only the specification and the changed plan, tried to
 break it with worked failing cases and reported DR4-1 to DR4-16. Its
 further notes on C5, C7 and the ratio of C8 gave no failing case. The
-table gives each finding with its cover in this project.
+table gives each finding with its cover in this project. After the
+review, C1 and C2 went to 20.9 pF and Rz1 to 5.0 kohm (F25). These are
+values within the plan and were not reviewed again.
 
 .. list-table::
    :header-rows: 1
@@ -605,33 +644,39 @@ table gives each finding with its cover in this project.
      - None built. A faster summer is the remedy, and the supply budget
        does not allow it (failure F18).
      - bode at (15, 1) at tt, row function_15_1 (at most 0.25):
-       FIG_F151. Listed in signoff/pending.
+       0.738, missed. Listed in signoff/pending.
    * - DR4-2
      - medium
      - At N = 15 the summer's lag takes the HP, BR and AP gains at 20 f0
        down to about 0.71.
      - None. The gain rows hold at (8, 8), as the specification places
        them.
-     - bode at (15, 8) at tt, gains printed: FIG_G158.
+     - bode at (15, 8) at tt, gains printed as ratios to the ideal
+       response: HP 0.989, BR 0.985 and AP 1.004 at 20 f0, so the loss
+       is not seen at this design.
    * - DR4-3
      - medium
      - At (15, 1) and fast process with bcs passives the leftover damping
        may take the tile near oscillation.
      - None built beyond the F19 attempts.
      - bode at (15, 1) at crossing x_ff_low (fast, 70 C, 1.08 V, bcs
-       passives): FIG_XFFLOW151.
+       passives): the fitted pair lies in the right half-plane, so the
+       tile oscillates there (``signoff sim benches/crossings.toml bode
+       --corner x_ff_low --at n=15 --at n0=1`` on commit 3504e69). Listed
+       in signoff/pending under xing_ff_low_15_1.
    * - DR4-4
      - high
      - At (15, 15) CV4's tail is the full sum of both DACs, so its fu and
        the load of Rd on its X node bring its margin below 55 deg.
      - CV4's cells at 0.2 of a unit on each DAC (failure F16).
-     - loop at every corner, row stability_cv4 at N = N0 = 15:
-       FIG_CV4.
+     - loop at every corner, row stability_cv4 at N = N0 = 15: 57.31,
+       58.29 and 58.58 deg at tt, slow and fast, met.
    * - DR4-5
      - medium
      - The summer at code 11 with Rt = 0.35 R may lose margin at fast.
      - Rt and the tail were set on loop runs (failure F15).
-     - loop at every corner, locked row stability_summer: FIG_SUM.
+     - loop at every corner, locked row stability_summer: 56.88,
+       61.09 and 56.91 deg at tt, slow and fast, met.
    * - DR4-6
      - medium
      - The summer's offset moves V2 by its swing at (1, 15), where the LP
@@ -639,34 +684,41 @@ table gives each finding with its cover in this project.
      - None. The offset row is judged at N = 1 and N0 = 8.
      - bode at (1, 15) and every corner with LP DC printed is not run
        with mismatch. LP DC at zero input at (1, 15), nominal:
-       FIG_LPDC. A 30-seed run at (1, 15) is not run and is listed in
+       22.4, 20.8 and 50.9 nA at tt, slow and fast (the offset deck of
+       the whole run without mismatch, run outside signoff). A 30-seed run at (1, 15) is not run and is listed in
        signoff/pending under dr4_6_offset_1_15.
    * - DR4-7
      - low
      - 30 samples bound a 3 sigma offset only loosely: with 30 seeds the
        upper 95% bound of sigma is about 1.28 times the estimate.
      - None. The bound is stated beside the figure.
-     - Summer offset at slow, N = 1, 30 seeds: 1.93 mV 3 sigma (commit
-       9b25e05), upper 95% bound 2.47 mV.
+     - Row summer_offset at slow, N = 1, 30 seeds: sigma 0.864 mV, 3 sigma
+       2.59 mV, upper 95% bound of 3 sigma about 3.3 mV.
    * - DR4-8
      - medium
      - The capacitor from gp to gn only halves the third pole's residue at
        N = 1, so f0(1) still moves with the fit order.
      - None beyond the capacitor (failure F14).
      - codes at tt, spread of f0(1) over the judged fit orders:
-       FIG_SPREAD. Listed in signoff/pending under cr17_order_spread.
+       0.32% at tt, 2.14% at fast, and no pair at N = 3 and 4 at slow.
+       Listed in signoff/pending under cr17_order_spread.
    * - DR4-9
      - low
      - The larger area and the gp to gn capacitors raise the current
        drawn during the supply ramp.
      - None. The peak supply current is not a row.
-     - The power bench does not print the peak current. Not run.
+     - The power bench does not print the peak current. Read from its
+       records in the whole run with meas.post's reader: 559, 505 and
+       327 uA at (15, 8) and 697, 689 and 277 uA at (1, 15) at tt, slow
+       and fast, during the 10 us ramp. No limit applies.
    * - DR4-10
      - medium
      - The cascoded V-to-I can rest at zero current.
      - None built beyond the bias's start-up path.
      - The power benches start from a supply ramp and reach their
-       current at every corner: FIG_POWER. A slow ramp and a start from
+       current at every corner: 59.12, 38.06 and 103.0 uA at
+       (15, 8) and 51.5, 33.4 and 89.4 uA at (1, 15) at tt, slow and fast
+       at the end of the run. A slow ramp and a start from
        zero initial conditions are not run, listed in signoff/pending
        under dr4_10_zero_state.
    * - DR4-11
@@ -675,7 +727,7 @@ table gives each finding with its cover in this project.
        headroom and tail(15)/tail(1) falls.
      - Shared cascode gate of the DAC (CR-3).
      - bias at slow (1.08 V), rows tail_ratio and tail_ratio_cv4:
-       FIG_TAILSLOW.
+       14.999 and 14.999, met.
    * - DR4-12
      - low
      - The offset moves with temperature, and m=2 devices share one
@@ -683,12 +735,16 @@ table gives each finding with its cover in this project.
      - The drawn core places each copy as its own instance, and LVS
        counts the devices.
      - ccii bench at slow (0 C) and fast (70 C), row
-       follower_offset_spread: FIG_OFFS. LVS of ccii: FIG_LVS.
+       follower_offset_spread: 0.192 and 0.618 mV, met. LVS of ccii,
+       283 devices drawn one instance each: passes.
    * - DR4-13
      - medium
      - f0(1) is judged at N0 = 8 only, while CV4's tail moves with N0.
      - None.
-     - codes at N0 = 1 and fast and at N0 = 15 and slow: FIG_N0.
+     - codes at N0 = 1 and fast: worst ratio 0.983 and f0(1)
+       15.50 kHz, met. codes at N0 = 15 and slow stopped on a false
+       operating point at N = 2 and a wrong fit at N = 6 (F28). Listed in
+       signoff/pending under dr4_13_codes_n0.
    * - DR4-14
      - medium
      - At slow a P unit's switch may leave saturation when Z swings
@@ -700,16 +756,21 @@ table gives each finding with its cover in this project.
      - low
      - The code ratio sits 1.7 to 2.2% low, close to its 3% limit.
      - None.
-     - codes at every corner, locked row code_linearity: FIG_LIN.
+     - codes at every corner, locked row code_linearity: 0.983 at tt
+       and 0.962 at fast, missed at fast, and no value at slow.
    * - DR4-16
      - low
      - The power figure predates the changes.
      - None.
-     - power at tt, locked row power (at most 60 uA): FIG_PWR.
+     - power at tt, locked row power (at most 60 uA): 59.12 uA,
+       met.
 
 9 Runs quoted
 =============
 
-Every result above comes from the whole sign-off run of 2026-12-24 quoted
-in the README's table, unless a design run or a block bench's run is named.
-Sections 6 and 7 leave RUNFIG where the final runs give the figure.
+Sections 6 to 8 quote the whole sign-off run ``signoff run
+signoff/biquad.toml -j 6`` on commit 3504e69 of 2026-12-24, as the
+README's table does, unless another run is named. The ccii figures come
+from ``signoff run signoff/ccii.toml -j 2`` on the same commit. Earlier
+sections quote the runs of their own time. The run folders are not kept,
+because build/ was lost when the machine was shut down.

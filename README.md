@@ -1,6 +1,6 @@
 # lontar-biquad
 
-lontar-biquad is a digitally programmable current-mode second-order filter tile for a field-programmable analog array on IHP SG13G2. Four digitally controlled second-generation current conveyors (DPCCII) and two 20 pF MIM capacitors form a two-integrator loop. A 4-bit binary-weighted current summing network (CSN) at each Z port sets the pole frequency in proportion to the code N, and a programmable damping conveyor sets Q = N/N0. The tile delivers low-pass, band-pass, high-pass, band-reject and all-pass current outputs from a single 1.08 to 1.32 V supply. Its f0 is about 9.6 kHz at N = 1 and rises to about 148 kHz at N = 15.
+lontar-biquad is a digitally programmable current-mode second-order filter tile for a field-programmable analog array on IHP SG13G2. Four digitally controlled second-generation current conveyors (DPCCII) and two 20.9 pF MIM capacitors form a two-integrator loop. A 4-bit binary-weighted current summing network (CSN) at each Z port sets the pole frequency in proportion to the code N, and a programmable damping conveyor sets Q = N/N0. The tile delivers low-pass, band-pass, high-pass, band-reject and all-pass current outputs from a single 1.08 to 1.32 V supply. Its f0 is about 9.6 kHz at N = 1 and rises to about 141 kHz at N = 15, at N0 = 8 and tt.
 
 The CSN units are drain-switched, and off bits keep running into keepers, so the CSN's gate capacitance, which compensates each conveyor's follower, does not change with the code. Every bias current is proportional to UT/Rb with Rb of the same rhigh as the filter's resistors, so each follower's bandwidth keeps its ratio to f0 over process, supply and temperature.
 
@@ -51,42 +51,67 @@ Codes 0 are invalid: N0 = 0 removes the damping, and the tile then oscillates ne
 
 ## 3 Results
 
-The table gives the figures of the specification's rows from a whole `signoff run signoff/biquad.toml` made on 2026-12-24 at the state of this commit, on the schematic with estimated wire loads (no layout is extracted yet). Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing.
+The table gives the figures of the specification's rows from the whole run `signoff run signoff/biquad.toml -j 6`, made on 2026-12-24 on commit 3504e69, the circuit of this commit. Every row that uses ccii simulates its extracted netlist. Summer, bias, CSN copies, inverter, R and C are schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| code linearity, N0 = 8 | 1 +- 0.03 | 1.029 | 1.028 | 1.021 |
-| f0 at N = 1, N0 = 8 | 6.5 to 16 kHz | 9.62 kHz | 6.58 kHz | 15.74 kHz |
-| Q at N = N0 = 8 | 1 +- 0.15 | 1.034 | 1.043 | 1.049 |
-| response error at (8, 8) | at most 0.25 | 0.115 | 0.139 | 0.135 |
-| response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.059, 0.031, 0.101, 0.084 | not run | not run |
-| CV2 follower phase margin, N = 15 | at least 55 deg | 59.7 | 62.5 | 62.1 |
-| CV3 follower phase margin, N = 15 (printed, not a row) | none | 72.4 | 74.2 | 73.9 |
-| CV4 follower phase margin, N0 = 15 (printed, not a row) | none | 59.8 | 62.6 | 62.2 |
-| summer follower phase margin | at least 55 deg | 70.4 | 73.4 | 70.2 |
-| low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -70.0 | -64.1 | -72.7 |
-| supply current at (15, 8) | at most 60 uA | 55.8 uA | not a row | not a row |
-| start-up after a 10 us ramp | at most 200 us | 48 us | 73 us | 25 us |
-| CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 1.80, 2.08, 1.39, 1.11% | not a row | not a row |
+| code linearity, N0 = 8 | 1 +- 0.03 | 0.983 | no value | 0.962 (missed) |
+| f0 at N = 1, N0 = 8 | 6.5 to 16 kHz | 9.56 kHz | no value | 15.95 kHz |
+| Q at N = N0 = 8 | 1 +- 0.15 | 1.005 | 0.989 | 1.043 |
+| response error at (8, 8) | at most 0.25 | 0.111 | 0.097 | 0.195 |
+| response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.038, 0.021, 0.181, 0.138 | not run | not run |
+| CV2 follower phase margin, N = 15 | at least 55 deg | 58.66 | 57.83 | 62.10 |
+| summer follower phase margin | at least 55 deg | 56.88 | 61.09 | 56.91 |
+| low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -74.6 | -73.1 | -75.5 |
+| supply current at (15, 8) | at most 60 uA | 59.12 uA | 38.06 uA, printed | 103.0 uA, printed |
+| start-up after a 10 us ramp, (15, 8) | at most 200 us | 38.2 us | 39.6 us | 27.0 us |
+| CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 2.67, 1.87, 1.24, 1.05% | not a row | not a row |
 | model f0 agreement | at most 3% | not built | not built | not built |
 
-The CV3 and CV4 margins come from the loop bench after it gained their fixtures, in design runs of that bench at the three corners, which repeat CV2's, the summer's and the bias figures of the table exactly. The stretch rows are missed: code linearity reaches 1.029 against 1 +- 0.01, and the supply current is 55.8 uA against 30 uA. The bias V-to-I loop's phase margin is 71.4, 70.0 and 74.5 deg at tt, slow and fast (the same run). Pass-band gains at (8, 8) and tt are 1.001 (LP), 1.038 (BP, against Q = 1.034), 1.035 (HP), 0.998 (BR) and 0.999 (AP). At (1, 15) the low-pass DC gain is 0.80, because a loss near 90 Mohm on V2 is amplified by N0/N. That loss is an open item.
+At slow the fit at N = 3 and 4 names no pair, because a pole on the class-AB gate gn lies within twice the pair's upper pole, so code linearity and f0(1) give no value there. At fast the N = 1 fit takes order 8, and lower orders read f0(1) up to 2.1% lower. Both are open items. The stretch rows are missed: the supply current is 59.12 uA against 30 uA, and code linearity has no value at slow.
 
-Further design runs outside CI, each made once with the project's decks, are given below.
+The project's own rows, from the same run, are given below.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| gain errors LP, BP, HP, BR, AP at (8, 8) | at most 0.1 each | 0.001, 0.005, 0.011, 0.011, 0.044 | 0.001, 0.008, 0.013, 0.014, 0.017 | 0.001, 0.009, 0.015, 0.016, 0.044 |
+| leftover damping at (8, 8), \|1/Q - N0/N\| | at most 0.0087 | 0.0055 | 0.0115 (missed) | 0.0410 (missed) |
+| leftover damping at (15, 1) | at most 0.0087 | 0.0028 | 0.0187 (missed) | 0.0484 (missed) |
+| Q at (15, 1) | 12.75 to 17.25 | 14.39 | 11.72 (missed) | 54.8 (missed) |
+| response error at (15, 1) and (1, 15) | at most 0.25 | 0.738 (missed), 0.021 | not a row | not a row |
+| CV3, CV4 and bias loop margins | at least 55 deg | 69.60, 57.31, 65.35 | 69.09, 58.29, 64.17 | 71.62, 58.58, 68.72 |
+| tail(15)/tail(1) of CV2 and of CV4 | 14.85 to 15.15 | 14.995, 14.989 | 14.999, 14.999 | 14.958, 14.914 |
+| summer offset sigma, 30 seeds, (1, 8) | at most 0.667 mV | not a row | 0.864 mV (missed) | not a row |
+| start-up at (1, 15) | at most 200 us | still drifting | still drifting | 376 us (missed) |
+| follower offset spread over N = 1, 8, 15 | at most 1 mV | 0.289 | 0.192 | 0.618 |
+| damping inverter gain error | at most 0.01 | 0.0033 | 0.0026 | 0.0029 |
+| rz of a unit pair at N = 1 | at least 1 Gohm | 1.065 | 1.507 | 0.593 (missed) |
+| X-stage idle over tail current, N = 15 | 1.177 to 1.438 | 1.282 | 1.212 | 1.307 |
+
+The main loop's leftover damping grows from tt to fast by six times its window, because each follower's bandwidth does not track the MIM capacitance (lontar-biquad design failures, F19 and F25). At (15, 1) the loop therefore reaches Q = 54.8 at fast, and at (15, 1) the summer's lag fills the notch of BR and AP. The conveyor cell's own run, `signoff run signoff/ccii.toml -j 2` on the same commit, passes DRC, LVS, extraction and its planted layout fault, and gives an area of 75,702 um2. Its stability row reads 58.66, 57.83 and 62.10 deg at tt, slow and fast, and signoff judges it on the schematic only, since the loop bench also holds blocks that are not drawn.
+
+Further design runs outside CI, each made once with the project's decks, are given below. Their folders are not kept.
 
 | run | figure |
 |---|---|
-| weights, 300 samples at tt (`signoff sim signoff/biquad.toml weights --samples 300`) | 3 sigma of bits 0 to 3: 2.54, 1.92, 1.34, 1.11% |
-| bode at (8, 8), ff at 1.08 V and 70 C | response error 0.173, Q 1.069 |
-| bode at (8, 8), ss with rhigh and MIM bcs, 1.08 V, 0 C | response error 0.249, Q 1.086 |
-| bode at (8, 8), ff with rhigh and MIM wcs, 1.32 V, 70 C | response error 0.049, Q 1.010 |
-| loop at the same three crossings | CV2 margin 64.9, 64.8 and 55.9 deg, summer 73.3, 75.6 and 65.0 deg |
-| bode at (15, 1), tt, slow, fast | Q 21.8, 27.8 and 51.4 against 15 |
-| operating point at (1, 8), slow, 30 mismatch seeds | summer offset 2.4 mV sigma, V2 up to 196 mV from VCM |
-| power at (1, 15), slow, tt, fast | settles 291, 300 and 291 us after the ramp |
-| transient at (8, 0), tt, after a 100 nA pulse | sustained oscillation near 79 kHz, 4.9 uA peak to peak on LP |
+| weights, 300 samples at tt on the extracted ccii (`signoff sim signoff/biquad.toml weights --samples 300 --corner tt -j 2`, commit 3e5ba7c, whose ccii is this commit's) | 3 sigma of bits 0 to 3: 2.42, 1.89, 1.29, 1.02% |
+| THD at (8, 8), slow, 30 fixed seeds (`signoff sim signoff/biquad.toml thd --corner slow --samples 30 --at n=8 --at n0=8 -j 2`) | -83.3 to -66.8 dBc, sigma 4.1 dB, -73.1 dBc without mismatch |
+| bode at (8, 8) at the crossed corners x_ss_fastpass, x_ff_low and x_ff_slowpass (benches/crossings.toml) | Q 1.037, 1.050 and 0.992, response error 0.233, 0.225 and 0.064 |
+| bode at (15, 1) at x_ff_low | the fitted pair lies in the right half-plane, the tile oscillates |
+| ccii bench at the three crossed corners | rz 0.972, 0.596 and 0.780 Gohm, offset spread 0.228, 0.723 and 0.343 mV, idle ratio 1.196, 1.223 and 1.326 |
+| bias at the three crossed corners (commit 454ffe2, whose bias is this commit's) | tail ratio of CV2 14.999, 14.981 and 14.912, of CV4 14.999, 14.962 and 14.826 |
+| loop at the three crossed corners | CV2 62.98, 63.77 and 58.30 deg, summer 64.05, 59.59 and 51.94 deg, CV4 61.33, 60.17 and 55.07 deg |
+| codes at fast, N0 = 1 | worst ratio 0.983, f0(1) 15.50 kHz |
+| codes at slow, N0 = 15 | stopped on a false operating point at N = 2 (design failures, F28) |
+| power at (1, 15) for 3 ms at tt and slow | settles 708 and 846 us after the ramp, with no drift left |
+| offset deck without mismatch at (1, 8) and (1, 15) | LP DC 23.5 and 22.4 nA at tt, 20.5 and 20.8 nA at slow, 56.0 and 50.9 nA at fast |
+| peak supply current during the 10 us ramp, from the whole run's power records | 559 and 697 uA at (15, 8) and (1, 15) at tt, at most 697 uA over the corners |
+| `make bode` at (15, 1), (5, 3) and (4, 4) at slow on a fresh clone | exit 0 each, Q 11.72, 1.711 and 1.008 |
+| `make codes CORNER=slow` on a fresh clone | exit 2, because f0(1) and the worst ratio are missing at slow |
+| `make extract CORES=2` on commit 3504e69 | exit 0: DRC, LVS and extraction pass, area 75,702 um2, bit weights 2.67, 1.87, 1.24 and 1.05% (3 sigma of 30), follower margin 58.66, 57.83 and 62.10 deg at tt, slow and fast |
+| summer pair at 60u/1.5u and load at 24u/3u, in a copy of the project (design failures, F26) | offset sigma 0.908 mV, summer margin 48.8 and 47.8 deg at tt and fast, not kept |
 
-The crossing with slow transistors and fast passives leaves almost no margin on the response error, and the (15, 1), mismatch and low-code start-up results are open items. What is not built yet stands in signoff/pending, which CI prints: the drawn and extracted ccii, the Verilog-A model and its bench, the codes map, the datasheet, the layout fault and the model fault, and several review cases. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
+What is not met or not built stands in signoff/pending, which CI prints, each row with its best figure. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
 
 ## 4 Drawn core
 
@@ -103,7 +128,7 @@ make bode        # f0, Q, the five pass-band gains and the response error; N=8 N
 make test        # the tests of the measurement code, the rule script and the benches' netlists
 ```
 
-`make bode N=4 N0=4 CORNER=slow` sets the codes and the corner. It exits 0 once the run has printed every figure, whatever rows do not apply at that code pair, and non-zero when the simulation failed or a figure is missing. `make codes CORNER=slow` tabulates f0(N)/(N f0(1)) for N = 1 to 15 and prints the fitted poles at N = 1, 2, 3 and 15. Both draw the core first and simulate it extracted. `make layout` draws ccii, `make rules` runs the project's own check of rules LU.b and wide-metal spacing on it, `make extract` runs DRC, LVS and extraction and then the extracted core's weights (30 samples at tt) and loop benches at every corner, and `make layout-png` redraws the picture. The targets codes-map, model-check and datasheet are not built yet and say so.
+`make bode N=4 N0=4 CORNER=slow` sets the codes and the corner. It exits 0 once the run has printed every figure, whatever rows do not apply at that code pair, and non-zero when the simulation failed or a figure is missing. `make codes CORNER=slow` tabulates f0(N)/(N f0(1)) for N = 1 to 15 and prints the fitted poles at N = 1, 2, 3 and 15. At slow and N0 = 8 it exits non-zero for now, because the fit names no pair at N = 3 and 4 (signoff/pending). Both draw the core first and simulate it extracted. `make layout` draws ccii, `make rules` runs the project's own check of rules LU.b and wide-metal spacing on it, `make extract` runs DRC, LVS and extraction and then the extracted core's weights (30 samples at tt) and loop benches at every corner, and `make layout-png` redraws the picture. The targets codes-map, model-check and datasheet are not built yet and say so.
 
 ## 6 Tools
 

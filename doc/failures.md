@@ -4,18 +4,27 @@ Each design failure met on the way is noted here with its cause and fix. Attempt
 
 ## 1 Attempts per missed limit
 
-The table counts the recorded attempts at each row that was missed at least once, and gives its figure in the latest whole sign-off run (2026-12-24, quoted in the README). Every binding row is now met on the schematic, and model_f0 is not built. The rows follower_offset_spread and unit_rz give the ccii bench on the extracted core instead, from the runs named in F14 and F15.
+The table counts the recorded attempts at each row that was missed at least once, and gives its worst figure in the latest whole sign-off run (`signoff run signoff/biquad.toml -j 6` on commit 3504e69, 2026-12-24, build/runs/final2, quoted in the README). Ten rows are still missed or give no value at a corner, and signoff/pending lists each with its best figure. model_f0 is not built. The rows follower_offset_spread, unit_rz and stability give the ccii bench or the loop with ccii extracted.
 
-| row | attempts | worst figure now | failures |
-|---|---|---|---|
-| code_linearity | 3 | 1.029 at tt | F1, F12, F13 |
-| f0_n1 | 1 | 6.58 kHz at slow | F13 |
-| power | 2 | 55.8 uA at tt | F7 |
-| stability_summer | 3 | 70.2 deg at fast | F6 |
-| function_codes | 1 | 0.101 at (15, 8) | F12 |
-| follower_offset_spread | 5 | 0.618 mV at fast | F14 |
-| stability | 2 | 57.9 deg at slow | F16 |
-| unit_rz | 1 | 0.593 Gohm at fast | F15 |
+| row | attempts | worst figure now | state | failures |
+|---|---|---|---|---|
+| code_linearity | 5 | 0.962 at fast, no value at slow | missed | F1, F12, F13, F14, F25 |
+| f0_n1 | 2 | 15.95 kHz at fast, no value at slow | no value at slow | F13, F25 |
+| damping_8_8 | 5 | 0.0410 at fast | missed | F17, F19, F25 |
+| damping_15_1 | 5 | 0.0484 at fast | missed | F17, F19, F25 |
+| q_n15_n0_1 | 6 | 54.8 at fast | missed | F17, F25 |
+| function_15_1 | 0 | 0.738 at tt | missed | F18 |
+| summer_offset | 3 | 0.864 mV sigma at slow | missed | F2, F26 |
+| startup_low_codes | 0 | 376 us at fast, no value at tt and slow | missed | F27 |
+| unit_rz | 1 | 0.593 Gohm at fast | missed | F23 |
+| power | 2 | 59.12 uA at tt | met | F7 |
+| stability_summer | 6 | 56.88 deg at tt | met | F6, F15 |
+| stability_cv4 | 1 | 57.31 deg at tt | met | F16 |
+| function_codes | 1 | 0.181 at (15, 8) | met | F12 |
+| follower_offset_spread | 5 | 0.618 mV at fast | met | F22 |
+| stability | 2 | 57.83 deg at slow | met | F24 |
+
+Run folders under build/ named in this note are not kept: the machine was shut down more than once during the work of 2026-12-24, and build/ went with it. The commands and commits stay, and the figures were copied from the logs before they were lost, except where a note says so.
 
 ## 2 Failures
 
@@ -67,8 +76,12 @@ The table counts the recorded attempts at each row that was missed at least once
 
 **F24. Follower margin at slow (stability).** With attempt 4 of F22 the margin of the drawn core's follower at N = 15 read 55.4, 54.3 and 59.2 deg at tt, slow and fast against at least 55 deg, and CV4's margin 54.2, 55.2 and 55.5 deg (make extract, loop on the extracted core, build/extract/loop_tt, loop_slow and loop_fast). Cause: the pair's 32u upper devices load x and y with their gates, and the load's 16u/1u lower devices load d1, the mirror node. Attempt 1: the load's lower devices at 8u/0.5u alone: 56.7 deg at tt, but CV4's margin fell to 46.9 deg at a unity crossing near 4.4 MHz (loop at tt in a copy of the project, not kept). Attempt 2: the pair's upper devices at 16u as well: 57.9 deg at slow and CV4 58.6 deg (loop at slow, build/runs/circ/copy_e), and 58.7 and 62.2 deg at tt and fast with CV4 at 57.6 and 58.6 deg (build/runs/circ/loop_e_tt and loop_e_fast). Fix: attempt 2 stands.
 
-**F25. Leftover damping and f0(1) after the follower change (damping_8_8, damping_15_1, q_n15_n0_1, f0_n1).** The whole sign-off run on commit 3e5ba7c (2026-12-24, 15:00, build/runs/final) read the leftover |1/Q - N0/N| at (8, 8) as 0.0142, 0.0036 and 0.0490 at tt, slow and fast, against 0.0017, 0.0032 and 0.0193 before the follower pairs and loads were self-cascoded (F22, F24). Q(15, 1) read 21.9 at tt and 16.1 at slow, and at fast the fit found the pair in the right half-plane, so the tile oscillated at N = 15, N0 = 1. f0(1) read 16.53 kHz at fast against at most 16 kHz. Cause: the self-cascoded pair and load add lag to each follower, more at fast, and the change had been judged on the conveyor's own bench and loop margins only, never on the tile's response. Attempt 1 at f0_n1 (its second after F13): C1 and C2 from 20 to 20.9 pF, which lowers f0 without moving Rz's lead: f0(1) 15.77 kHz at fast and 6.56 kHz at slow (design codes runs in a copy of the project, build/runs/c1). The leftover at (8, 8) then read 0.0108 at tt and 0.0440 at fast, and Q(15, 1) 14.76 at slow and 981 at fast (design bode runs, build/runs/c1). Attempt 5 at q_n15_n0_1 and attempt 4 at the damping rows: Rz1 from 4.0 to 5.5 kohm with the larger C gave Q(15, 1) of 12.78, 10.62 and 37.3 at tt, slow and fast, and a leftover at (8, 8) of 0.0028, 0.0141 and 0.0382 (build/runs/r1). Rz1 at 5.0 kohm gave Q(15, 1) of 14.39, 11.72 and 54.8, and a leftover at (8, 8) of 0.0055, 0.0115 and 0.0410 (build/runs/r2). Fix: C at 20.9 pF and Rz1 at 5.0 kohm (commit 3504e69). The tile is stable at every corner again and centred at tt. The spread of the leftover over the corners, 0.053 at (8, 8), is six times the 0.0087 window, so no setting of Rz meets the damping rows at all three corners. Its cause is F19, made worse by the lag of the self-cascoded followers.
+**F25. Leftover damping and f0(1) after the follower change (damping_8_8, damping_15_1, q_n15_n0_1, f0_n1).** The whole sign-off run on commit 3e5ba7c (2026-12-24, 15:00, build/runs/final) read the leftover |1/Q - N0/N| at (8, 8) as 0.0142, 0.0036 and 0.0490 at tt, slow and fast, against 0.0017, 0.0032 and 0.0193 before the follower pairs and loads were self-cascoded (F22, F24). Q(15, 1) read 21.9 at tt and 16.1 at slow, and at fast the fit found the pair in the right half-plane, so the tile oscillated at N = 15, N0 = 1. f0(1) read 16.53 kHz at fast against at most 16 kHz. Cause: the self-cascoded pair and load add lag to each follower, more at fast, and the change had been judged on the conveyor's own bench and loop margins only, never on the tile's response. Attempt 1 at f0_n1 (its second after F13): C1 and C2 from 20 to 20.9 pF, which lowers f0 without moving Rz's lead: f0(1) 15.77 kHz at fast and 6.56 kHz at slow (design codes runs in a copy of the project, build/runs/c1). The leftover at (8, 8) then read 0.0108 at tt and 0.0440 at fast, and Q(15, 1) 14.76 at slow and 981 at fast (design bode runs, build/runs/c1). Attempt 5 at q_n15_n0_1 and attempt 4 at the damping rows: Rz1 from 4.0 to 5.5 kohm with the larger C gave Q(15, 1) of 12.78, 10.62 and 37.3 at tt, slow and fast, and a leftover at (8, 8) of 0.0028, 0.0141 and 0.0382 (build/runs/r1). Rz1 at 5.0 kohm gave Q(15, 1) of 14.39, 11.72 and 54.8, and a leftover at (8, 8) of 0.0055, 0.0115 and 0.0410 (build/runs/r2). Fix: C at 20.9 pF and Rz1 at 5.0 kohm (commit 3504e69). The tile is stable at every corner again and centred at tt. The spread of the leftover over the corners, 0.053 at (8, 8), is six times the 0.0087 window, so no setting of Rz meets the damping rows at all three corners. Its cause is F19, made worse by the lag of the self-cascoded followers. The whole run on commit 3504e69 (build/runs/final2) repeats the leftover figures above and finds the code ratio at fast at 0.962 against 0.97, where the design run with Rz1 at 4.0 kohm read 0.9765: its fit at N = 1 takes order 8 and reads 15.95 kHz, while orders 4 to 6 read 15.60 to 15.74 kHz (F14). The larger Rz1 thus trades the fast corner of code_linearity for the damping at tt, and the row stays open either way, since it gives no value at slow.
 
-**F26. Summer offset in the tile (summer_offset).** The summer's input offset, read as v(in) - v(vcm) at the tile's operating point at N = 1, N0 = 8 and slow, has a sigma of 0.944 mV over 30 fixed seeds, a 3 sigma of 2.83 mV against 2 mV (`signoff sim signoff/biquad.toml offset --corner slow --at n=1 --at n0=8`, build/runs/final/offset_try, commit 3e5ba7c). V2 then sits up to 135 mV from VCM and LP carries up to 226 nA of DC. The figure of 1.93 mV that commit 9b25e05 gave came from a run whose deck was not kept in the project, so the offset bench and its row now hold it. Attempt 1: pair and load of 16 and 9 times the area, 1.6 mV sigma on 12 seeds at a cost of 15 deg of the summer's margin at fast (design runs, lontar-biquad design review, section 3, R2-3). Attempt 2: the pair at 30u/1.5u and the load at 16u/2u (commit 9b25e05), the figure above. The row stays open.
+**F26. Summer offset in the tile (summer_offset).** The summer's input offset, read as v(in) - v(vcm) at the tile's operating point at N = 1, N0 = 8 and slow, has a sigma of 0.944 mV over 30 fixed seeds, a 3 sigma of 2.83 mV against 2 mV (`signoff sim signoff/biquad.toml offset --corner slow --at n=1 --at n0=8`, build/runs/final/offset_try, commit 3e5ba7c). V2 then sits up to 135 mV from VCM and LP carries up to 226 nA of DC. The figure of 1.93 mV that commit 9b25e05 gave came from a run whose deck was not kept in the project, so the offset bench and its row now hold it. Attempt 1: pair and load of 16 and 9 times the area, 1.6 mV sigma on 12 seeds at a cost of 15 deg of the summer's margin at fast (design runs, lontar-biquad design review, section 3, R2-3). Attempt 2: the pair at 30u/1.5u and the load at 16u/2u (commit 9b25e05), the figure above. The whole run on commit 3504e69 reads a sigma of 0.864 mV (3 sigma 2.59 mV, build/runs/final2). C1, C2 and Rz1, the only changes between the two commits, carry no DC current, so the difference lies in the draws or in the operating points that ngspice reached through its transient fallback, which the run notes for this bench. It was not traced. Without mismatch the offset reads 0.41, 0.46 and 0.68 mV at tt, slow and fast, and LP carries 23.5, 20.5 and 56.0 nA at N = 1, N0 = 8 and 22.4, 20.8 and 50.9 nA at N = 1, N0 = 15 (the offset deck of that run at each corner without mismatch, run outside signoff in /work/runs/lpdc, not kept). Attempt 3: a sensitivity run at slow and N = 1 put 1 mV in series with each gate of the summer's bias and signal devices in turn (/work/runs/sens, not kept). The pair's offset enters at 1.0, the load's at 0.65, and the pair cascodes, class-AB sinks and replicas at 0.05 or less. With the kit's mismatch of 3.9 mV um for N and 2.2 mV um for P threshold, the pair gives 0.82 mV and the load 0.36 mV of sigma, 0.90 mV in all against the 0.864 mV measured, so the pair and the load are the cause. Pair at 60u/1.5u and load at 24u/3u (twice and 2.25 times the area), in a copy of the project: sigma 0.908 mV over 30 seeds, with the mean moved from about 0.6 to 1.53 mV, and the summer's margin fell to 48.8 and 47.8 deg at tt and fast (`signoff sim signoff/biquad.toml offset --corner slow --at n=1 --at n0=8 -j 3` and loop at tt and fast, /work/runs/off3, not kept). The larger gates load X1 and d1, and the longer load lowers the pair's drain headroom at slow, which likely moved the mean. It was not kept. After three attempts the row stays open, since a smaller sigma needs more pair area than the margin of X1 allows.
 
-**F27. Start-up at N = 1, N0 = 15 (startup_low_codes).** The run on commit 3e5ba7c found the supply current at (1, 15) still drifting 0.47% over the last tenth of the 600 us run at tt, more than the quarter band that the measure allows, so the row gave no value at two corners. The design power runs on commit bfdf03e read 313, 400 and 301 us at tt, slow and fast. Cause: at Q = 1/15 the damping loop leaves a real pole near f0 Q, about 0.64 kHz at tt, whose time constant of about 250 us belongs to the filter. No attempt was made. A longer run would give a figure, but the row's 200 us cannot be met at that code without changing the filter's response.
+**F27. Start-up at N = 1, N0 = 15 (startup_low_codes).** The run on commit 3e5ba7c found the supply current at (1, 15) still drifting 0.47% over the last tenth of the 600 us run at tt, more than the quarter band that the measure allows, so the row gave no value at two corners. The design power runs on commit bfdf03e read 313, 400 and 301 us at tt, slow and fast. Cause: at Q = 1/15 the damping loop leaves a real pole near f0 Q, about 0.64 kHz at tt, whose time constant of about 250 us belongs to the filter. No attempt was made. A longer run would give a figure, but the row's 200 us cannot be met at that code without changing the filter's response. The whole run on commit 3504e69 reads 376 us at fast, and drifts of 0.50% and 0.42% at tt and slow (build/runs/final2). The power deck of that run at (1, 15) was run for 3 ms instead of 600 us at tt and slow, outside signoff (/work/runs/longpower, not kept), and its records read with meas.power: the current settles within 1% in 708 and 846 us after the ramp, to 50.69 and 32.73 uA, with no drift left at the end. Its excess falls from 2.11 to 0.16 uA between 400 and 1000 us at tt, a time constant of 231 us, which is the filter's real pole near f0 Q.
+
+**F28. Codes at N0 = 15 and slow (review case DR4-13).** `signoff sim signoff/biquad.toml codes --corner slow --at n0=15 -j 1` on commit 3504e69 stopped on a code ratio of 881 (/work/runs/codes_slow_n0_15, not kept). At N = 2 ngspice found no operating point by gmin stepping and fell back to a transient, and at that point LP and BP carried no signal while HP read 0.33 at every frequency, so the fit named an 11.5 MHz pair. At N = 6 the fit read 18.67 kHz where the response puts f0 near 38.5 kHz. The other codes read f0 from 6.53 kHz at N = 1 to 96.28 kHz at N = 15 (fits of the run's raw files with meas.biquad in a one-off script). Cause: the fallback of F21 at another code, which the nodesets on V1 and V2 do not prevent there, and a fit that takes a wrong pair at Q = 0.4. Neither was traced, and no attempt was made. The same run at fast and N0 = 1 met both rows: worst ratio 0.983 and f0(1) 15.50 kHz (/work/runs/codes_fast_n0_1, not kept).
+
+**F29. Summer margin at a crossed corner (stability_summer, review case of the crossings).** The loop bench at the crossed corners on commit 3504e69 (`signoff sim benches/crossings.toml loop --corner x_ff_slowpass -j 1`, /work/runs/loop_x_ff_slowpass, not kept) reads the summer's margin as 51.94 deg at fast process, 70 C and 1.32 V with wcs passives, against 55 deg, and CV4's as 55.07 deg. At x_ss_fastpass and x_ff_low the summer reads 64.05 and 59.59 deg and every other margin is at least 55 deg. Its likely cause, not traced: with wcs rhigh Rt is larger, so the pole of X1 moves towards the summer's fu of 3.39 MHz. No attempt was made, since the locked corners keep their passives with their process. The case stays in signoff/pending.
