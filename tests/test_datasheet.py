@@ -1,0 +1,74 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py  readers of the datasheet generator
+# ---------------------------------------------------------------------------
+import pytest
+
+from meas import MeasurementError, datasheet
+
+# ---------------------------------------------------------------------------
+# values.csv
+# ---------------------------------------------------------------------------
+HEAD = "row,where,value,unit,netlist\n"
+
+
+def test_values_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEAD + "q_n8,slow n=8 n0=8,0.99,,schematic\n"
+                    'csn_weight_b0,"tt, 3sigma of 30 samples",2.6,%,configured\n')
+    rows = datasheet.read_values(path)
+    assert rows[0][:2] == ("q_n8", "slow")
+    assert rows[1][1] == "tt" and rows[1][3] == pytest.approx(2.6)
+
+
+def test_values_garbled_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEAD + "q_n8,tt n=8 n0=8,abc,,schematic\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.read_values(path)
+
+
+def test_values_wrong_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\nq_n8,1\n")
+    with pytest.raises(MeasurementError, match="unknown columns"):
+        datasheet.read_values(path)
+
+
+def test_values_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# ---------------------------------------------------------------------------
+# signoff's table and the codes map
+# ---------------------------------------------------------------------------
+def test_status_in_order(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                    "|---|---|---|---|---|---|---|---|\n"
+                    "| \\|LP\\| gain | at most 0.1 | 0.01 |  | tt | 0 | 0.01 | met |\n"
+                    "| start | at most 200 |  | us |  |  |  | not measured |\n")
+    assert datasheet.read_status(path) == [("|LP| gain", "met"),
+                                           ("start", "not measured")]
+
+
+def test_status_unparsed_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("head\n---\n| a | b |\n")
+    with pytest.raises(MeasurementError, match="unparsed"):
+        datasheet.read_status(path)
+
+
+def test_map_needs_every_pair(tmp_path):
+    lines = ["n,n0,f0_khz,q,marked"] + [f"{n},1,{n},1,0" for n in range(1, 16)]
+    (tmp_path / "codes_map.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="15 pairs"):
+        datasheet.read_map(tmp_path)
+
+
+def test_map_checks_garbled_fail(tmp_path):
+    (tmp_path / "checks.csv").write_text(
+        "n,n0,f0_model_khz,f0_tr_khz,f0_diff_pct,q_model,q_tr,q_diff_pct\n"
+        "1,15,9.5,,1,0.07,0.07,0\n")
+    with pytest.raises(MeasurementError, match="unparsed"):
+        datasheet.read_map_checks(tmp_path)
