@@ -14,12 +14,15 @@ Iiq   vdd    iq     0.07u
 * ----------------------------------------------------------------------------
 * conveyor with its X load and Z ammeters
 * ----------------------------------------------------------------------------
+* dz holds the Z ports off VCM, for the CSN switches' swing. The rows run
+* at dz = 0.
+.param dz = 0
 Vy    y      vcm    dc 0 ac 1
 XR1   x      xr     0      rhigh  w=0.5u  l=16.31u  $ R, 53.1 kohm
 Vxr   xr     vcm    0
-Vz1   z1     vcm    0
-Vzp   zp2    vcm    0
-Vzn   zn2    vcm    0
+Vz1   z1     vcm    dc {dz}
+Vzp   zp2    vcm    dc {dz}
+Vzn   zn2    vcm    dc {dz}
 XDUT  y x x z1 zp2 zn2 b3 b2 b1 b0 gp gn itail iq vdd 0   ccii
 
 * ----------------------------------------------------------------------------
