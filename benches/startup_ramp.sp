@@ -12,8 +12,9 @@ Iin   vcm  src  dc 0
 * idd is the time-weighted mean over the last tenth of the run, as in the
 * power bench. settle is the last time the current lies outside 1% of idd,
 * counted from the ramp's end, and drift is twice the difference of the
-* window's two halves, the change of a straight line over the window. A
-* settle inside the window or a drift above 0.25% means the run is too short.
+* window's two halves, the change of a straight line over the window, taken
+* as a magnitude. Own rows hold the drift at most 0.25%, so that a run too
+* short to settle fails instead of giving a settling time.
 .option method=gear reltol=1e-4
 .control
 
@@ -30,7 +31,7 @@ let err    = abs(ia - iw) / iw
 let tout   = vecmax((err gt 0.01) * (time gt 1e-3) * time)
 let settle = (tout - 1e-3) * (tout gt 1e-3) * 1e6
 let idd    = iw * 1e6
-let drift  = 2 * (iw2 - iw1) / iw * 100
+let drift  = abs(2 * (iw2 - iw1) / iw * 100)
 let lpdc   = i(vlp)[length(i(vlp))-1] * 1e9
 let vhi    = v(vdd)[length(v(vdd))-1]
 set vh = "$&vhi"
@@ -55,7 +56,7 @@ let err    = abs(ib - jw) / jw
 let tout   = vecmax((err gt 0.01) * time)
 let settle = tout * 1e6
 let idd    = jw * 1e6
-let drift  = 2 * (jw2 - jw1) / jw * 100
+let drift  = abs(2 * (jw2 - jw1) / jw * 100)
 let lpdc   = i(vlp)[length(i(vlp))-1] * 1e9
 echo "idd_zero_ua = $&idd"
 echo "settle_zero_us = $&settle"
