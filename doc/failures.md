@@ -85,3 +85,7 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 **F28. Codes at N0 = 15 and slow (review case DR4-13).** `signoff sim signoff/biquad.toml codes --corner slow --at n0=15 -j 1` on commit 3504e69 stopped on a code ratio of 881 (/work/runs/codes_slow_n0_15, not kept). At N = 2 ngspice found no operating point by gmin stepping and fell back to a transient, and at that point LP and BP carried no signal while HP read 0.33 at every frequency, so the fit named an 11.5 MHz pair. At N = 6 the fit read 18.67 kHz where the response puts f0 near 38.5 kHz. The other codes read f0 from 6.53 kHz at N = 1 to 96.28 kHz at N = 15 (fits of the run's raw files with meas.biquad in a one-off script). Cause: the fallback of F21 at another code, which the nodesets on V1 and V2 do not prevent there, and a fit that takes a wrong pair at Q = 0.4. Neither was traced, and no attempt was made. The same run at fast and N0 = 1 met both rows: worst ratio 0.983 and f0(1) 15.50 kHz (/work/runs/codes_fast_n0_1, not kept).
 
 **F29. Summer margin at a crossed corner (stability_summer, review case of the crossings).** The loop bench at the crossed corners on commit 3504e69 (`signoff sim benches/crossings.toml loop --corner x_ff_slowpass -j 1`, /work/runs/loop_x_ff_slowpass, not kept) reads the summer's margin as 51.94 deg at fast process, 70 C and 1.32 V with wcs passives, against 55 deg, and CV4's as 55.07 deg. At x_ss_fastpass and x_ff_low the summer reads 64.05 and 59.59 deg and every other margin is at least 55 deg. Its likely cause, not traced: with wcs rhigh Rt is larger, so the pole of X1 moves towards the summer's fu of 3.39 MHz. No attempt was made, since the locked corners keep their passives with their process. The case stays in signoff/pending.
+
+**F30. Z compliance at slow and the offset at N = 1, N0 = 15 (review cases DR4-14 and DR4-6).** The weights bench with every Z port held dz off VCM (`signoff sim signoff/biquad.toml weights --corner slow --samples 0 --at dz=D -j 1`, commit 7d2ce1c, /work/wt_runs/build/runs/weights_dz_*, not kept) reads every bit's weight error as 0.09% at dz = 0 and -0.01% at -0.2 V, but 0.12% at +0.10 V, -2.2% at +0.12 V, -49% at +0.13 V and -56.6% at +0.2 V (hand copies of the run deck). Moving z1 alone gives the whole loss, and its DC current moves from +1 nA to -67 nA, so the P half of z1 leaves saturation about 0.12 V above VCM at slow. In the tile V1 and V2 are Z nodes. The offset bench at N = 1, N0 = 15 and slow over 30 fixed seeds (`signoff sim signoff/biquad.toml offset --corner slow --samples 30 --at n=1 --at n0=15 -j 1`, commit 4ef8051, /work/wt_runs/build/runs/offset_1_15, not kept) reads the summer's offset sigma as 0.881 mV (mean 0.569 mV, worst 2.07 mV), V2 up to 148 mV above VCM in 5 of 30 samples, beyond that edge, and LP from -152 to 229 nA of DC. Sample 8 reached its operating point only through ngspice's transient fallback, and its LP of 229 nA against a V2 of 95 mV does not fit the other samples, so that point is likely false. Without mismatch the offset is 0.464 mV, V2 21.3 mV and LP 20.75 nA. The same offset cause as F26 holds at (1, 15). Both stay in signoff/pending.
+
+**F31. Start-up from a slow ramp and from zero state (review case DR4-10).** The bench startup_ramp ramps VDD in 1 ms, and then starts again with every node at 0 V and the supply stepped at t = 0 (`signoff sim signoff/biquad.toml startup_ramp --corner C --at n=15 --at n0=8 -j 1`, commit 7d2ce1c, /work/wt_runs/build/runs/startup_tt, startup_slow and startup_fast). Both starts reach the power bench's state at every corner, 59.119, 38.057 and 103.04 uA at tt, slow and fast, and settle 1.4, 4.5 and 0 us after the ramp and 43.3, 41.7 and 33.0 us from the zero state, with a drift of at most 5e-5% over the last tenth. No rest state was found. The own rows startup_slow_ramp, startup_zero_state and their drift rows now hold these in CI. A repeat at slow on commit af7572f read 4.49 and 41.73 us (/work/runs/startup_slow_main).
