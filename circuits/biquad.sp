@@ -28,11 +28,11 @@ XRt  in vcm vss  rhigh w=0.5u l=5.675u               $ Rt = 0.35 R, 18.6 kohm
 * centres f0(1) between 6.5 kHz at slow and 16 kHz at fast.
 XC1  c1 vcm      cap_cmim w=118.1u l=118.1u          $ 20.9 pF, top plate on V1
 * Rz's phase lead cancels the summer's lag, whose fu is fixed, at every code, and
-* most of the excess damping of the loop, so no band-pass tap is needed. Rz1
-* was raised with the summer's fu lowered to 3 MHz, and with the follower
-* pairs self-cascoded, until 1/Q - N0/N read near zero at tt at both (8, 8)
-* and (15, 1).
-XRz1 v1 c1 vss   rhigh w=1u l=3.193u                 $ 5.0 kohm, zero near 1.5 MHz
+* most of the excess damping of the loop, so no band-pass tap is needed. BP
+* carries Rz1's lead but not Rz2's, so at Q = 15 the lead is split between
+* the two for a flat BP phase at f0. Their sum and Rd hold 1/Q - N0/N near
+* zero at tt at both (8, 8) and (15, 1) with CL1 on gp3.
+XRz1 v1 c1 vss   rhigh w=1u l=2.957u                 $ 4.63 kohm, zero near 1.6 MHz
 
 * ----------------------------------------------------------------------------
 * CV2, first integrator driver
@@ -40,7 +40,7 @@ XRz1 v1 c1 vss   rhigh w=1u l=3.193u                 $ 5.0 kohm, zero near 1.5 M
 XCV2 v1 x2 xf2 v2 bp bp nf3 nf2 nf1 nf0 gp2 gn2 t2 q2 vdd vss  ccii
 XR2  x2 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 XC2  c2 vcm      cap_cmim w=118.1u l=118.1u          $ 20.9 pF, top plate on V2
-XRz2 v2 c2 vss   rhigh w=1u l=1.66u                  $ 2.6 kohm
+XRz2 v2 c2 vss   rhigh w=1u l=2.292u                 $ 3.59 kohm
 
 * ----------------------------------------------------------------------------
 * CV3, second integrator driver
@@ -49,7 +49,21 @@ XCV3 v2 x3 xf3 lp in in nf3 nf2 nf1 nf0 gp3 gn3 t3 q3 vdd vss  ccii
 XR3  x3 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 
 * BR and AP copies of i_lp
-XCP3 gp3 gn3 br ap ap nf3 nf2 nf1 nf0 vdd vss  csn
+* h reaches BR and AP with the summer's lag, about 2.4 deg at 141 kHz, and
+* i_lp without it, so at Q = 15 the notch filled to 0.53 of the input. The
+* gate resistors give the copies the same lag with the copies' gate
+* capacitance, and both the lag and the summer's fu scale with rhigh.
+XRQ3 gp3 gq3 vss rhigh w=1u l=9.58u                  $ 15.0 kohm, P gates
+XRR3 gn3 gr3 vss rhigh w=1u l=6.39u                  $ 10.0 kohm, N gates, more area
+XCP3 gq3 gr3 br ap ap nf3 nf2 nf1 nf0 vdd vss  csn
+
+* HP lead
+* HP = h has no i_lp copy to lag, so its lag is cancelled by a lead instead.
+* gp3 carries -i_lp/gm, so CL1 adds -s CL1 i_lp/gm to HP, which near f0
+* matches the summer's missing (1 - L) i_lp at N = 15. It loads gp3, which
+* slows CV3 and takes 0.012 from 1/Q at every code, so Rz1, Rz2 and Rd
+* were re-centred with it.
+XCL1 gp3 hp       cap_cmim w=38.3u l=38.3u           $ 2.2 pF, top plate on gp3
 
 * ----------------------------------------------------------------------------
 * CV4, damping
@@ -69,8 +83,10 @@ Cw7  bp  vss 20f
 Cw8  hp  vss 20f
 Cw9  br  vss 30f
 Cw10 ap  vss 40f
-Cw11 gp3 vss 5f                                      $ gates to the BR and AP copies
+Cw11 gp3 vss 5f                                      $ to the gate resistors and CL1
 Cw12 gn3 vss 5f
+Cw13 gq3 vss 5f                                      $ gates to the BR and AP copies
+Cw14 gr3 vss 5f
 
 .ends biquad_open
 
