@@ -89,3 +89,7 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 **F30. Z compliance at slow and the offset at N = 1, N0 = 15 (review cases DR4-14 and DR4-6).** The weights bench with every Z port held dz off VCM (`signoff sim signoff/biquad.toml weights --corner slow --samples 0 --at dz=D -j 1`, commit 7d2ce1c, /work/wt_runs/build/runs/weights_dz_*, not kept) reads every bit's weight error as 0.09% at dz = 0 and -0.01% at -0.2 V, but 0.12% at +0.10 V, -2.2% at +0.12 V, -49% at +0.13 V and -56.6% at +0.2 V (hand copies of the run deck). Moving z1 alone gives the whole loss, and its DC current moves from +1 nA to -67 nA, so the P half of z1 leaves saturation about 0.12 V above VCM at slow. In the tile V1 and V2 are Z nodes. The offset bench at N = 1, N0 = 15 and slow over 30 fixed seeds (`signoff sim signoff/biquad.toml offset --corner slow --samples 30 --at n=1 --at n0=15 -j 1`, commit 4ef8051, /work/wt_runs/build/runs/offset_1_15, not kept) reads the summer's offset sigma as 0.881 mV (mean 0.569 mV, worst 2.07 mV), V2 up to 148 mV above VCM in 5 of 30 samples, beyond that edge, and LP from -152 to 229 nA of DC. Sample 8 reached its operating point only through ngspice's transient fallback, and its LP of 229 nA against a V2 of 95 mV does not fit the other samples, so that point is likely false. Without mismatch the offset is 0.464 mV, V2 21.3 mV and LP 20.75 nA. The same offset cause as F26 holds at (1, 15). Both stay in signoff/pending.
 
 **F31. Start-up from a slow ramp and from zero state (review case DR4-10).** The bench startup_ramp ramps VDD in 1 ms, and then starts again with every node at 0 V and the supply stepped at t = 0 (`signoff sim signoff/biquad.toml startup_ramp --corner C --at n=15 --at n0=8 -j 1`, commit 7d2ce1c, /work/wt_runs/build/runs/startup_tt, startup_slow and startup_fast). Both starts reach the power bench's state at every corner, 59.119, 38.057 and 103.04 uA at tt, slow and fast, and settle 1.4, 4.5 and 0 us after the ramp and 43.3, 41.7 and 33.0 us from the zero state, with a drift of at most 5e-5% over the last tenth. No rest state was found. The own rows startup_slow_ramp, startup_zero_state and their drift rows now hold these in CI. A repeat at slow on commit af7572f read 4.49 and 41.73 us (/work/runs/startup_slow_main).
+
+**F32. Response error at N = 15, N0 = 1, the attempts (function_15_1).** The baseline on commit 4ef8051 splits the 0.738 at tt into LP 0.075, BP 0.189, HP 0.535, BR 0.527 and AP 0.738 (`signoff sim signoff/biquad.toml bode --corner tt --at n=15 --at n0=1 -j 1`, /work/runs/circA/t0_tt_15_1). HP carries as much as BR: HP = h has the summer's lag of about 2.4 deg at f0 in its numerator, which F18 did not count. AP has a second cause, the -i_d copy, which lags 26 deg at f0 and reads 0.90 of its size because the inverter's diodes carry one unit's current at N0 = 1. Attempt 1: a 2.2 pF MIM from gp3 to hp, br and ap: 1.199, with Q(15, 1) at 29.4, since the capacitors load gp3. Attempt 2: series rhigh of 12.5 and 8.3 kohm into the gates of CV3's BR and AP copies, which lags them as the summer lags h, with the inverter's upper devices at 8u/2u: BR 0.121 and AP 0.128, but HP kept the row at 0.532. Attempt 3: attempt 2 with the 2.2 pF capacitor from gp3 to hp alone, whose current -s C i_lp/gm leads HP: 0.264, Q 17.24. The next steps re-centred the damping: gate resistors 15.0 and 10.0 kohm, Rz1 4.63 kohm, Rz2 3.59 kohm and Rd 51.8 kohm, which flatten BP's phase at f0: 0.140 at tt (hand decks and runs of that bench in /work/runs/circA, c1, c2 and t7). The inverter's larger devices failed zinv_gain (0.029 and 0.0103 against 0.01), so the inverter stayed as it was, and a 1.2 pF MIM from CV4's gp to ap leads -i_d instead, by an amount that scales as 1/N0 as the inverter's pole does. Fix (commit 28d23e6): 0.187 at tt with Q 14.50 and a leftover of 0.0023, 0.578 at slow and 5.52 at fast (Q 11.74 and 62.8). At tt the response error at (8, 8) reads 0.123, function_codes 0.041, 0.024, 0.144 and 0.132, the gain errors at most 0.024, the supply current 59.119 uA and every loop margin at least 57.47 deg (/work/runs/circA/t9_*). The row is met at tt, where it is written. The fast corner's Q(15, 1) rose from 54.8 to 62.8 (F19). The HP lead scales as 1/N squared and is sized for N = 15.
+
+**F33. The pole on gn at slow, third attempt (f0_n1, code_linearity).** The floating class-AB control's drive was doubled in the ccii (XMQ2 5.6u, XPS2 m=6, XMNA 2u, XMPA 4u), to raise the gm that sets the pole on gn, and the core redrawn (a copy of the project, /work/runs/circA/B1_floating_pair_2x.diff). Codes at slow then gave values: f0(1) 6.581 kHz and a worst ratio of 0.978, with a clean pair at N = 4 (26.27 kHz, Q 0.493) and the next pole at 177 kHz. At N = 3 the operating point came from ngspice's transient fallback (F21, F28), so that code's figure is not valid, and without it the worst ratio reads 0.983. The loop at slow held (CV2 60.83 deg). It was not kept: the ccii bench at tt read an offset spread of 8.35 mV against 1 mV and an idle-to-tail ratio of 1.07 against 1.177 to 1.438, because the doubled pair upsets the balance of XPS2 and XMQ2. After three attempts (F13, F25 and this one) f0_n1 stays open with its best figures, and the pole on gn needs a floating control whose balance is kept while its drive rises.
