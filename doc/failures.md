@@ -93,3 +93,5 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 **F32. Response error at N = 15, N0 = 1, the attempts (function_15_1).** The baseline on commit 4ef8051 splits the 0.738 at tt into LP 0.075, BP 0.189, HP 0.535, BR 0.527 and AP 0.738 (`signoff sim signoff/biquad.toml bode --corner tt --at n=15 --at n0=1 -j 1`, /work/runs/circA/t0_tt_15_1). HP carries as much as BR: HP = h has the summer's lag of about 2.4 deg at f0 in its numerator, which F18 did not count. AP has a second cause, the -i_d copy, which lags 26 deg at f0 and reads 0.90 of its size because the inverter's diodes carry one unit's current at N0 = 1. Attempt 1: a 2.2 pF MIM from gp3 to hp, br and ap: 1.199, with Q(15, 1) at 29.4, since the capacitors load gp3. Attempt 2: series rhigh of 12.5 and 8.3 kohm into the gates of CV3's BR and AP copies, which lags them as the summer lags h, with the inverter's upper devices at 8u/2u: BR 0.121 and AP 0.128, but HP kept the row at 0.532. Attempt 3: attempt 2 with the 2.2 pF capacitor from gp3 to hp alone, whose current -s C i_lp/gm leads HP: 0.264, Q 17.24. The next steps re-centred the damping: gate resistors 15.0 and 10.0 kohm, Rz1 4.63 kohm, Rz2 3.59 kohm and Rd 51.8 kohm, which flatten BP's phase at f0: 0.140 at tt (hand decks and runs of that bench in /work/runs/circA, c1, c2 and t7). The inverter's larger devices failed zinv_gain (0.029 and 0.0103 against 0.01), so the inverter stayed as it was, and a 1.2 pF MIM from CV4's gp to ap leads -i_d instead, by an amount that scales as 1/N0 as the inverter's pole does. Fix (commit 28d23e6): 0.187 at tt with Q 14.50 and a leftover of 0.0023, 0.578 at slow and 5.52 at fast (Q 11.74 and 62.8). At tt the response error at (8, 8) reads 0.123, function_codes 0.041, 0.024, 0.144 and 0.132, the gain errors at most 0.024, the supply current 59.119 uA and every loop margin at least 57.47 deg (/work/runs/circA/t9_*). The row is met at tt, where it is written. The fast corner's Q(15, 1) rose from 54.8 to 62.8 (F19). The HP lead scales as 1/N squared and is sized for N = 15.
 
 **F33. The pole on gn at slow, third attempt (f0_n1, code_linearity).** The floating class-AB control's drive was doubled in the ccii (XMQ2 5.6u, XPS2 m=6, XMNA 2u, XMPA 4u), to raise the gm that sets the pole on gn, and the core redrawn (a copy of the project, /work/runs/circA/B1_floating_pair_2x.diff). Codes at slow then gave values: f0(1) 6.581 kHz and a worst ratio of 0.978, with a clean pair at N = 4 (26.27 kHz, Q 0.493) and the next pole at 177 kHz. At N = 3 the operating point came from ngspice's transient fallback (F21, F28), so that code's figure is not valid, and without it the worst ratio reads 0.983. The loop at slow held (CV2 60.83 deg). It was not kept: the ccii bench at tt read an offset spread of 8.35 mV against 1 mV and an idle-to-tail ratio of 1.07 against 1.177 to 1.438, because the doubled pair upsets the balance of XPS2 and XMQ2. After three attempts (F13, F25 and this one) f0_n1 stays open with its best figures, and the pole on gn needs a floating control whose balance is kept while its drive rises.
+
+**F34. Z compliance at slow, the attempts (review case DR4-14), and unit_rz.** Operating points of the weights deck at slow with bit 0 on and dz = +0.13 V (main 3c9e268, /work/runs/zout/diag) show the cause of F30. The P half's drain switch is an NMOS with its gate at VDD and its body at VSS, so at +0.13 V it has 0.41 V of gate drive against a threshold of 0.433 V raised by the body effect. It saturates below the unit's 72.9 nA and pulls the cascode's drain up to 1.03 V, so the P cascode (VDS 1.1 mV against 0.247 V) and then the unit fall into triode. The cascode's own headroom, set by vcp at the unit's VSG less 50 mV, runs out near +0.10 V at the same time. At tt and fast the switch has 0.40 and 0.46 V of drive at +0.2 V, and the weights hold within 0.13% from -0.2 to +0.2 V. Attempt 1: vcp from one long diode (0.3u/16u) that gives the P units about 0.18 V at every corner, and z1's P switches at 4u/1u per unit weight: every bit within 0.13% from -0.2 to +0.2 V at slow, but rz 0.220 Gohm at fast and the summer's margin 52.61 deg at slow. Attempt 2: that diode with switches at 3u/0.5u: within 0.13% from -0.2 to +0.2 V at slow, tt and fast, the follower's margin 58.10 and 62.35 deg, but the summer's margin 52.90 deg at fast and rz 0.927 and 0.364 Gohm at tt and fast (attempt 2 at unit_rz). Attempt 3: the diode alone: -0.66% at +0.12 V and -49.5% at +0.13 V, so the switch decides (`signoff sim signoff/biquad.toml weights --corner C --samples 0 --at dz=D -j 1`, ccii and loop runs, in copies of the project, /work/runs/zout/t1 to t3, patches trial1 to trial3 there, not kept). None was kept. The larger switch loads X1, since CV4's z1 is X1 and ccii is one drawn cell, and its gate tunnelling current, about 0.39 nA at fast for 4u/1u, moves with v(z1) and so acts as a conductance on the Z port. A PMOS switch driven from an inverted bit, or a separate cell with large switches for CV2, would remove the limit, and both change a block or its ports, so they wait for a design review. unit_rz stays open after two attempts. Its N half gives about 0.72 Gohm at fast (unit gds 66 nS and a cascode gain of 47.7), and a second N cascode has no room at slow and dz = -0.2 V, where the N cascode already sits at 0.111 V against 0.102 V.
