@@ -81,9 +81,22 @@ extract: layout $(PYTHON)
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# conveyor model
+# ----------------------------------------------------------------------------
+build/osdi/dpccii.osdi: model/dpccii.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+# The model bench at one corner: parameters from this corner's block benches
+# on the extracted core, then f0 and Q of the model tile against the
+# transistor tile at N = 1, 4 and 15, N0 = 8, as a table.
+model-check: layout build/osdi/dpccii.osdi $(PYTHON)
+	$(PYTHON) -m meas.modelcheck $(CONFIG) $(CORNER)
+
+# ----------------------------------------------------------------------------
 # not built yet
 # ----------------------------------------------------------------------------
-codes-map model-check datasheet:
+codes-map datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

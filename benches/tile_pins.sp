@@ -2,10 +2,7 @@
 * tile_pins.sp  bench pins, source and loads around the tile
 * ============================================================================
 * Needs the parameters n, n0 and vdd and a supply node vdd. The tile's
-* instance XT is the including deck's.
-
-.include circuits/biquad.sp
-.include circuits/dpr.sp
+* circuit and its instance XT are the including fixture's.
 
 * ----------------------------------------------------------------------------
 * bench pins
