@@ -37,6 +37,8 @@ CHECK_TAIL   = 6                   # CV2 tail code off the table
 LOW_FREQ     = 10.0                # Hz, DC transfers
 FIT_TOP      = 3.0                 # fit band ends this far above |Yx| min
 FIT_ITER     = 200
+LAG_FLOOR    = 0.01                # deg, a smaller copy lag is none
+WZ_NONE      = 1e12                # rad/s, a copy without lag
 FIGURE_FORMAT = ".6g"
 
 # Each conveyor: bench deck, Z outputs it holds, and its table nodes as
@@ -57,6 +59,23 @@ NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
 
 class SimulationError(MeasurementError):
     """An ngspice run that failed or left a record out."""
+
+
+class ComparisonFailure(MeasurementError):
+    """A bode run whose fit names no pair. The figures that could be made
+    are still printed, with the f0 of each order that the failed fit
+    tried, but the comparison has no value."""
+
+    def __init__(self, failures, figures):
+        names = ", ".join(f"{'transistor' if kind == 'tr' else 'model'} "
+                          f"tile at N = {n}" for kind, n in failures)
+        super().__init__(f"the pole fit names no pair for the {names}: "
+                         + "; ".join(str(e) for e in failures.values()))
+        self.figures = list(figures)
+        for (kind, n), error in sorted(failures.items()):
+            self.figures += [(f"fit_{kind}_n{n:02d}_o{order:02d}_khz",
+                              f0 / 1e3)
+                             for order, f0 in error.order_f0().items()]
 
 
 # ---------------------------------------------------------------------------
@@ -183,6 +202,18 @@ def inner_gain(v_x, v_y, i_dut, g0, gox):
     return float((((gox + g0) * v_x - i_dut) / (g0 * v_y)).real)
 
 
+def copy_pole(freq, phase):
+    """rad/s of a Z copy's first-order lag from its phase in degrees at
+    freq, or WZ_NONE for a copy with no lag to speak of."""
+    lag = -np.radians(phase)
+    if lag >= np.pi / 2:
+        raise MeasurementError(f"Z copy lags {-phase:.4g} deg at {freq:.4g} "
+                               f"Hz, more than one pole can")
+    if lag <= np.radians(LAG_FLOOR):
+        return WZ_NONE
+    return float(min(2 * np.pi * freq / np.tan(lag), WZ_NONE))
+
+
 def bit_weight(i_z, i_xs, bit):
     """alpha of one bit: I(Z) over its ideal share of the X-stage current."""
     if i_xs == 0:
@@ -245,9 +276,11 @@ def _read_node(folder, zports):
     node["cy"] = float((-plot.vector("i(vy)")[top] / v_y[top]).imag
                        / (2 * np.pi * freq[top]))
     i_xs = (gox + 2j * np.pi * freq * table["cx"]) * v_x - i_dut
+    node["wz"] = {}
     for k in zports:
         copy = plot.vector(f"i(vz{k})") / i_xs
         node["phase"][k] = float(np.degrees(np.angle(copy[top] / copy[0])))
+        node["wz"][k] = copy_pole(freq[top], node["phase"][k])
     for bit in BITS:
         plot = rawfile.read_plot(folder / f"b{bit}.raw", "ac")
         i_xs = stage_current(plot.vector("i(vxa)")[0], plot.vector("v(x)")[0],
@@ -271,6 +304,8 @@ def instance_parameters(name, nodes):
         params[f"tn{index}"] = t
         for key in TABLE:
             params[f"{key}_{index}"] = node["table"][key]
+        for k in ZPORTS:
+            params[f"wz{k}_{index}"] = node["wz"].get(k, WZ_NONE)
     top, low = nodes[-1], nodes[0]
     for k in ZPORTS:
         for bit in BITS:
@@ -435,27 +470,39 @@ def _measure(pool, env, work, n0):
                           "model/tile_fixture.sp"}, osdi=OSDI,
                  extra=[f".include {conveyors}"]),
             bode_records)
-    poles = {key: bode_pole(jobs[key].result())
-             for key in jobs if key[0] in ("tr", "md")}
-    return figures(params, nodes, poles)
+    poles, failures = {}, {}
+    for key in [key for key in jobs if key[0] in ("tr", "md")]:
+        try:
+            poles[key] = bode_pole(jobs[key].result())
+        except biquad.FitFailure as error:
+            failures[key] = error
+    out = figures(params, nodes, poles)
+    if failures:
+        raise ComparisonFailure(failures, out)
+    return out
 
 
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
 def figures(params, nodes, poles):
+    """Figures of the comparison; the worst differences only when every
+    code's pair was fitted on both tiles."""
     out = []
-    f0_err = {n: poles[("md", n)][0] / poles[("tr", n)][0] - 1 for n in CODES}
-    q_err = {n: poles[("md", n)][1] / poles[("tr", n)][1] - 1 for n in CODES}
-    out.append(("f0_error_pct", 100 * max(abs(e) for e in f0_err.values())))
-    out.append(("q_error_pct", 100 * max(abs(e) for e in q_err.values())))
+    both = [n for n in CODES if ("md", n) in poles and ("tr", n) in poles]
+    f0_err = {n: poles[("md", n)][0] / poles[("tr", n)][0] - 1 for n in both}
+    q_err = {n: poles[("md", n)][1] / poles[("tr", n)][1] - 1 for n in both}
+    if len(both) == len(CODES):
+        out.append(("f0_error_pct", 100 * max(abs(e) for e in f0_err.values())))
+        out.append(("q_error_pct", 100 * max(abs(e) for e in q_err.values())))
     for n in CODES:
-        out += [(f"f0_tr_n{n:02d}_khz", poles[("tr", n)][0] / 1e3),
-                (f"f0_md_n{n:02d}_khz", poles[("md", n)][0] / 1e3),
-                (f"q_tr_n{n:02d}", poles[("tr", n)][1]),
-                (f"q_md_n{n:02d}", poles[("md", n)][1]),
-                (f"f0_err_n{n:02d}_pct", 100 * f0_err[n]),
-                (f"q_err_n{n:02d}_pct", 100 * q_err[n])]
+        for kind in ("tr", "md"):
+            if (kind, n) in poles:
+                out += [(f"f0_{kind}_n{n:02d}_khz", poles[(kind, n)][0] / 1e3),
+                        (f"q_{kind}_n{n:02d}", poles[(kind, n)][1])]
+        if n in both:
+            out += [(f"f0_err_n{n:02d}_pct", 100 * f0_err[n]),
+                    (f"q_err_n{n:02d}_pct", 100 * q_err[n])]
     alphas = {}
     for name, (_, zports, _) in INSTANCES.items():
         for k in zports:
@@ -491,6 +538,12 @@ def main(argv):
         return 2
     try:
         out = measure(os.environ)
+    except ComparisonFailure as failure:
+        for name, value in failure.figures:
+            print(f"{name} = {value:{FIGURE_FORMAT}}")
+        sys.stdout.flush()
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
     except (MeasurementError, OSError, FloatingPointError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

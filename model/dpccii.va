@@ -10,12 +10,13 @@
 //   X stage           I_xs = G0 V(h), pushed into X
 //   X port            I(x) = -I_xs + gox V(x) + cx dV(x)/dt
 //   Y port            I(y) = cy dV(y)/dt
-//   Z output k        I(z_k) = -a_k(N) I_xs + gz_k V(z_k) + cz_k dV(z_k)/dt
+//   copy lag          dV(h_k)/dt / wz_k + V(h_k) = V(h)
+//   Z output k        I(z_k) = -a_k(N) G0 V(h_k) + gz_k V(z_k) + cz_k dV(z_k)/dt
 //   code weight       a_k(N) = sum over b of alpha_kb 2^b bit_b / 15
 //
 // I(pin) counts into the model. With Y at ref the X-port admittance is
 // Yx = gox + j w cx + G0 / ((1 + j w/wp1) (1 + j w/w2)).
-// G0, wp1, w2, gox and cx follow the tail code T = (N + Nt)/2, Nt from the
+// G0, wp1, w2, gox, cx and wz_k follow the tail code T = (N + Nt)/2, Nt from the
 // tail pins, through a table of five tail codes, log-log between them.
 // Small signal only: no tail limit, no class-AB law, no Z compliance, no
 // noise. Every parameter defaults outside its range, so a missing value
@@ -29,7 +30,7 @@
 module dpccii(y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vss);
     inout y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vss;
     electrical y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vss;
-    electrical g, h;
+    electrical g, h, h1, h2, h3, h4;
 
     // ------------------------------------------------------------------------
     // follower
@@ -68,6 +69,26 @@ module dpccii(y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vs
     `IPAR(cx_3,    1e-18, 1e-9)
     `IPAR(cx_4,    1e-18, 1e-9)
     `IPAR(cx_5,    1e-18, 1e-9)
+    `IPAR(wz1_1,   1.0,  1e13)     // rad/s, lag of copy 1
+    `IPAR(wz1_2,   1.0,  1e13)
+    `IPAR(wz1_3,   1.0,  1e13)
+    `IPAR(wz1_4,   1.0,  1e13)
+    `IPAR(wz1_5,   1.0,  1e13)
+    `IPAR(wz2_1,   1.0,  1e13)     // rad/s, lag of copy 2
+    `IPAR(wz2_2,   1.0,  1e13)
+    `IPAR(wz2_3,   1.0,  1e13)
+    `IPAR(wz2_4,   1.0,  1e13)
+    `IPAR(wz2_5,   1.0,  1e13)
+    `IPAR(wz3_1,   1.0,  1e13)     // rad/s, lag of copy 3
+    `IPAR(wz3_2,   1.0,  1e13)
+    `IPAR(wz3_3,   1.0,  1e13)
+    `IPAR(wz3_4,   1.0,  1e13)
+    `IPAR(wz3_5,   1.0,  1e13)
+    `IPAR(wz4_1,   1.0,  1e13)     // rad/s, lag of copy 4
+    `IPAR(wz4_2,   1.0,  1e13)
+    `IPAR(wz4_3,   1.0,  1e13)
+    `IPAR(wz4_4,   1.0,  1e13)
+    `IPAR(wz4_5,   1.0,  1e13)
 
     // ------------------------------------------------------------------------
     // Z outputs: weight of each bit, port admittance at N = 1 and 15
@@ -111,7 +132,7 @@ module dpccii(y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vs
     real vmid, s0, s1, s2, s3, r0, r1, r2, r3;
     real ncode, ntail, tcode, lt, u;
     real l1, l2, l3, l4, l5, w_1, w_2, w_3, w_4, w_5;
-    real g0, wp1, w2, gox, cx;
+    real g0, wp1, w2, gox, cx, wz1, wz2, wz3, wz4;
     real a1, a2, a3, a4, fz, ixs;
 
     analog begin
@@ -160,6 +181,14 @@ module dpccii(y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vs
                 + w_4 * ln(gox_4) + w_5 * ln(gox_5));
         cx  = exp(w_1 * ln(cx_1)  + w_2 * ln(cx_2)  + w_3 * ln(cx_3)
                 + w_4 * ln(cx_4)  + w_5 * ln(cx_5));
+        wz1 = exp(w_1 * ln(wz1_1) + w_2 * ln(wz1_2) + w_3 * ln(wz1_3)
+                + w_4 * ln(wz1_4) + w_5 * ln(wz1_5));
+        wz2 = exp(w_1 * ln(wz2_1) + w_2 * ln(wz2_2) + w_3 * ln(wz2_3)
+                + w_4 * ln(wz2_4) + w_5 * ln(wz2_5));
+        wz3 = exp(w_1 * ln(wz3_1) + w_2 * ln(wz3_2) + w_3 * ln(wz3_3)
+                + w_4 * ln(wz3_4) + w_5 * ln(wz3_5));
+        wz4 = exp(w_1 * ln(wz4_1) + w_2 * ln(wz4_2) + w_3 * ln(wz4_3)
+                + w_4 * ln(wz4_4) + w_5 * ln(wz4_5));
 
         // --------------------------------------------------------------------
         // follower loop
@@ -170,6 +199,12 @@ module dpccii(y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vs
         I(x, ref) <+ -ixs + gox * V(x, ref) + cx * ddt(V(x, ref));
         I(y, ref) <+ cy * ddt(V(y, ref));
 
+        // copy lags, the Z mirrors' poles
+        I(h1) <+ V(h1) - V(h) + ddt(V(h1)) / wz1;
+        I(h2) <+ V(h2) - V(h) + ddt(V(h2)) / wz2;
+        I(h3) <+ V(h3) - V(h) + ddt(V(h3)) / wz3;
+        I(h4) <+ V(h4) - V(h) + ddt(V(h4)) / wz4;
+
         // --------------------------------------------------------------------
         // Z outputs
         // --------------------------------------------------------------------
@@ -178,13 +213,13 @@ module dpccii(y, x, z1, z2, z3, z4, b3, b2, b1, b0, t3, t2, t1, t0, ref, vdd, vs
         a3 = (a3_0 * s0 + 2 * a3_1 * s1 + 4 * a3_2 * s2 + 8 * a3_3 * s3) / 15;
         a4 = (a4_0 * s0 + 2 * a4_1 * s1 + 4 * a4_2 * s2 + 8 * a4_3 * s3) / 15;
         fz = (ncode - 1) / 14;
-        I(z1, ref) <+ -a1 * ixs + (gz1_lo + (gz1_hi - gz1_lo) * fz) * V(z1, ref)
+        I(z1, ref) <+ -a1 * g0 * V(h1) + (gz1_lo + (gz1_hi - gz1_lo) * fz) * V(z1, ref)
                     + (cz1_lo + (cz1_hi - cz1_lo) * fz) * ddt(V(z1, ref));
-        I(z2, ref) <+ -a2 * ixs + (gz2_lo + (gz2_hi - gz2_lo) * fz) * V(z2, ref)
+        I(z2, ref) <+ -a2 * g0 * V(h2) + (gz2_lo + (gz2_hi - gz2_lo) * fz) * V(z2, ref)
                     + (cz2_lo + (cz2_hi - cz2_lo) * fz) * ddt(V(z2, ref));
-        I(z3, ref) <+ -a3 * ixs + (gz3_lo + (gz3_hi - gz3_lo) * fz) * V(z3, ref)
+        I(z3, ref) <+ -a3 * g0 * V(h3) + (gz3_lo + (gz3_hi - gz3_lo) * fz) * V(z3, ref)
                     + (cz3_lo + (cz3_hi - cz3_lo) * fz) * ddt(V(z3, ref));
-        I(z4, ref) <+ -a4 * ixs + (gz4_lo + (gz4_hi - gz4_lo) * fz) * V(z4, ref)
+        I(z4, ref) <+ -a4 * g0 * V(h4) + (gz4_lo + (gz4_hi - gz4_lo) * fz) * V(z4, ref)
                     + (cz4_lo + (cz4_hi - cz4_lo) * fz) * ddt(V(z4, ref));
     end
 endmodule

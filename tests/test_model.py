@@ -22,6 +22,7 @@ CONVEYOR = {                          # a T = 15 conveyor
     "g0": 8.9e-3, "wp1": 4.2e4, "w2": 5.5e7, "gox": 1.35e-8, "cx": 1.4e-13,
     "beta0": 1.0016, "cy": 3.3e-14,
     "gz": {1: 1.40e-8, 2: 2.10e-8}, "cz": {1: 2.7e-13, 2: 1.9e-13},
+    "wz": {1: model.WZ_NONE, 2: 6.1e6},    # copy 2 through a mirror pole
     # unequal weights, so that every bit and output is told apart
     "alpha": {(1, 0): 1.012, (1, 1): 0.994, (1, 2): 1.003, (1, 3): 0.998,
               (2, 0): -0.991, (2, 1): -1.006, (2, 2): -0.997, (2, 3): -1.001},
@@ -42,7 +43,7 @@ def _transfer(freq, c, weights):
     v_x = drive / (yx + 1 / R_LOAD)
     i_dut = -v_x / R_LOAD
     i_xs = c["g0"] * _pole(freq, c) * (c["beta0"] - v_x)
-    i_z = {k: weights[k] * i_xs for k in weights}
+    i_z = {k: weights[k] * i_xs / (1 + s / c["wz"][k]) for k in weights}
     i_y = -s * c["cy"]
     return v_x, i_dut, i_z, i_y
 
@@ -137,6 +138,7 @@ def test_node_recovered_from_records(tmp_path):
     for k in (1, 2):
         assert close(node["gz"][k], CONVEYOR["gz"][k])
         assert close(node["cz"][k], CONVEYOR["cz"][k])
+        assert close(node["wz"][k], CONVEYOR["wz"][k])
     for key, wanted in CONVEYOR["alpha"].items():
         assert close(node["alpha"][key], wanted, 1e-4), key
 
@@ -175,6 +177,19 @@ def test_missing_vector_fails(tmp_path):
     folder = write_node(tmp_path / "run", CONVEYOR, zports=(1,))
     with pytest.raises(MeasurementError, match="z2"):
         model.read_node(folder, (1, 2))
+
+
+@pytest.mark.parametrize("lag, pole", [(5.9, 2 * np.pi * 1e5 / np.tan(np.radians(5.9))),
+                                       (0.005, model.WZ_NONE),
+                                       (-0.3, model.WZ_NONE)],
+                         ids=["inverter", "tiny", "lead"])
+def test_copy_pole(lag, pole):
+    assert close(model.copy_pole(1e5, -lag), pole, 1e-9)
+
+
+def test_copy_lag_beyond_one_pole_fails():
+    with pytest.raises(MeasurementError, match="more than one pole"):
+        model.copy_pole(1e5, -95.0)
 
 
 # ---------------------------------------------------------------------------
