@@ -14,7 +14,7 @@
 * The inverter is the model's z2 weight, negative, taken through zinv.
 .subckt dpr_model y x z ap b3 b2 b1 b0 t3 t2 t1 t0 vcm vdd vss
 XCV  y x z ap vcm vcm b3 b2 b1 b0 t3 t2 t1 t0 vcm vdd vss  cv4_model
-XRd  x vcm vss  rhigh w=0.5u l=15.95u                $ Rd, 52.0 kohm
+XRd  x vcm vss  rhigh w=0.5u l=15.88u                $ Rd, 51.8 kohm
 
 * wire load estimate
 Cwx  x  vss 20f
@@ -34,13 +34,13 @@ RIREF iref vss 100k
 XCV1 vcm in v1 hp br ap vdd vdd vdd vdd vdd vdd vdd vdd vcm vdd vss  cv1_model
 XRt  in vcm vss  rhigh w=0.5u l=5.675u               $ Rt = 0.35 R, 18.6 kohm
 XC1  c1 vcm      cap_cmim w=118.1u l=118.1u          $ 20.9 pF, top plate on V1
-XRz1 v1 c1 vss   rhigh w=1u l=3.193u                 $ 5.0 kohm
+XRz1 v1 c1 vss   rhigh w=1u l=2.957u                 $ 4.63 kohm
 
 * CV2, first integrator driver; z1 is V2, z2 carries both halves to BP
 XCV2 v1 x2 v2 bp vcm vcm nf3 nf2 nf1 nf0 nf3 nf2 nf1 nf0 vcm vdd vss  cv2_model
 XR2  x2 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 XC2  c2 vcm      cap_cmim w=118.1u l=118.1u          $ 20.9 pF, top plate on V2
-XRz2 v2 c2 vss   rhigh w=1u l=1.66u                  $ 2.6 kohm
+XRz2 v2 c2 vss   rhigh w=1u l=2.292u                 $ 3.59 kohm
 
 * CV3, second integrator driver; z3 and z4 are the small CSN's BR and AP
 XCV3 v2 x3 lp in br ap nf3 nf2 nf1 nf0 nf3 nf2 nf1 nf0 vcm vdd vss  cv3_model
@@ -49,8 +49,10 @@ XR3  x3 vcm vss  rhigh w=0.5u l=16.31u               $ R, 53.1 kohm
 * CV4, damping, CSN on N0 and tail on (N + N0)/2
 XCV4 v1 x4 in ap nd3 nd2 nd1 nd0 nf3 nf2 nf1 nf0 vcm vdd vss  dpr_model
 
-* wire load estimate, as in the transistor tile; the gate loads of CV3
-* (Cw11, Cw12) are inside CV3's parameters
+* wire load estimate, as in the transistor tile. The loads on CV3's gates
+* (Cw11 to Cw14, the copies' gate resistors and CL1) and on CV4's gp (CA)
+* are inside those conveyors' parameters. CL1's and CA's currents into HP
+* and AP are not modelled, so the model's HP and AP lack their leads.
 Cw1  in  vss 60f
 Cw2  v1  vss 40f
 Cw3  v2  vss 40f

@@ -13,12 +13,18 @@ cv3: parameters of CV3, the second integrator driver
 * z1 is LP, z2 the input node, z3 BR and z4 AP through the small CSN on
 * CV3's X-stage gates.
 XDUT  y xd xfd z1 z2 z2 c3 c2 c1 c0 gp gn t3 q3 vdd 0  ccii
-XCP   gp gn z3 z4 z4 c3 c2 c1 c0 vdd 0  csn
+XRQ3  gp     gq     0  rhigh w=1u l=9.58u               $ copies' P gate resistor
+XRR3  gn     gr     0  rhigh w=1u l=6.39u               $ copies' N gate resistor
+XCP   gq gr z3 z4 z4 c3 c2 c1 c0 vdd 0  csn
+XCL1  gp     hp        cap_cmim w=38.3u l=38.3u         $ HP lead, loads gp
+Vhp   hp     vcm    dc 0 ac 0
 XR    x      xr     0  rhigh w=0.5u l=16.31u             $ R
 Vxr   xr     vcm    0
 Cw5   x      0      20f
 Cw11  gp     0      5f
 Cw12  gn     0      5f
+Cw13  gq     0      5f
+Cw14  gr     0      5f
 Vz1   z1     vcm    dc 0 ac 0
 Vz2   z2     vcm    dc 0 ac 0
 Vz3   z3     vcm    dc 0 ac 0

@@ -13,9 +13,10 @@ cv4: parameters of CV4, the damping conveyor
 * The lines of dpr_open, with the X ammeter between Rd and the conveyor.
 * z1 is the input node, z2 the inverted copy into AP.
 XDUT  y xd xfd z1 zp zn c3 c2 c1 c0 gp gn t4 q4 vdd 0  ccii
-XR    x      xr     0  rhigh w=0.5u l=15.95u             $ Rd
+XR    x      xr     0  rhigh w=0.5u l=15.88u             $ Rd
 Vxr   xr     vcm    0
 XINV  zp zn z2 vdd 0  zinv
+XCA   gp     z2        cap_cmim w=28.3u l=28.3u         $ lead of -i_d, loads gp
 Cwx   x      0      20f
 Vz1   z1     vcm    dc 0 ac 0
 Vz2   z2     vcm    dc 0 ac 0

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_netlists.py  every follower loop closed outside the loop bench
+# test_netlists.py  follower loops closed, model tile passives as the tile
 # ---------------------------------------------------------------------------
 import re
 from pathlib import Path
@@ -156,3 +156,38 @@ def test_loop_bench_opens_followers_only_at_probes():
         for x, xf in pairs:
             assert (x, xf) in voltage, name
             assert current.get(xf) == "0", name
+
+
+# ---------------------------------------------------------------------------
+# model tile against the transistor tile
+# ---------------------------------------------------------------------------
+PASSIVE = re.compile(r"^(X\w+)\s.*\b(rhigh|rppd|cap_cmim)\s+(w=\S+\s+l=\S+)",
+                     re.IGNORECASE)
+MODEL_PASSIVES = ("XRt", "XC1", "XRz1", "XR2", "XC2", "XRz2", "XR3", "XRd")
+
+
+def passives(*paths):
+    found = {}
+    for path in paths:
+        for line in (ROOT / path).read_text().splitlines():
+            match = PASSIVE.match(line)
+            if match:
+                found[match.group(1)] = (match.group(2), match.group(3))
+    return found
+
+
+def test_model_tile_passives_match():
+    circuit = passives("circuits/biquad.sp", "circuits/dpr.sp")
+    model = passives("model/biquad.sp")
+    for name in MODEL_PASSIVES:
+        assert model[name] == circuit[name], name
+
+
+def test_model_benches_hold_tile_loads():
+    circuit = passives("circuits/biquad.sp", "circuits/dpr.sp")
+    cv3 = passives("model/cv3.sp")
+    cv4 = passives("model/cv4.sp")
+    for name in ("XRQ3", "XRR3", "XCL1"):
+        assert cv3[name] == circuit[name], name
+    assert cv4["XCA"] == circuit["XCA"]
+    assert cv4["XR"] == circuit["XRd"]
