@@ -15,7 +15,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORES        ?= 2
 EXTRACTED    := build/extract
 
-.PHONY: all bode codes test codes-map layout layout-png rules extract model-check datasheet clean
+.PHONY: all bode codes test codes-map weights300 layout layout-png rules extract model-check datasheet clean
 
 all: $(PYTHON)
 
@@ -93,12 +93,37 @@ build/osdi/dpccii.osdi: model/dpccii.va
 model-check: layout build/osdi/dpccii.osdi $(PYTHON)
 	$(PYTHON) -m meas.modelcheck $(CONFIG) $(CORNER)
 
+# The codes map: the model tile at all 225 code pairs and the transistor
+# tile at four check pairs, at one corner. Outside CI: it takes minutes.
+codes-map: layout build/osdi/dpccii.osdi $(PYTHON)
+	rm -rf build/codes_map/$(CORNER) build/codes_map_run/$(CORNER)
+	signoff sim benches/codes_map.toml codes_map --corner $(CORNER) -j 1 \
+	  --out build/codes_map_run/$(CORNER)
+	$(PYTHON) -m meas.codesmap --show build/codes_map/$(CORNER)
+
+# The 300-sample weights run at tt, which the datasheet quotes.
+weights300: layout $(PYTHON)
+	rm -rf $(W300)
+	signoff sim $(CONFIG) weights --corner tt --samples 300 -j $(CORES) --out $(W300)
+
 # ----------------------------------------------------------------------------
-# not built yet
+# datasheet
 # ----------------------------------------------------------------------------
-codes-map datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# doc/datasheet.md and doc/plots are generated from the runs. Runs that are
+# missing are made first: both sign-off runs and the codes map at tt. The
+# 300-sample run is quoted where build/runs/weights300 holds one.
+SIGNOFF_RUNS ?= build/signoff
+W300         ?= build/runs/weights300
+DATASHEET    ?= doc/datasheet.md
+PLOTS        ?= doc/plots
+
+datasheet: layout build/osdi/dpccii.osdi $(PYTHON)
+	test -f $(SIGNOFF_RUNS)/biquad/report.json || signoff run signoff/biquad.toml
+	test -f $(SIGNOFF_RUNS)/ccii/report.json || signoff run signoff/ccii.toml
+	test -f build/codes_map/tt/codes_map.csv || $(MAKE) codes-map CORNER=tt
+	$(PYTHON) -m meas.datasheet --signoff $(SIGNOFF_RUNS) --codes-map build/codes_map \
+	  $(if $(wildcard $(W300)/spec/values.csv),--weights300 $(W300)) \
+	  --out $(DATASHEET) --plots $(PLOTS)
 
 clean:
 	rm -rf build spec

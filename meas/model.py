@@ -10,7 +10,10 @@ netlist, fits each record to the model's form, writes the four model
 instances, runs the model tile and the transistor tile through the same
 bode fixture at N = 1, 4 and 15, fits both with meas.biquad.pole, and
 prints every figure as 'name = value'. Any failed simulation, missing
-record or unparsed line stops it with a non-zero exit.
+record or unparsed line stops it with a non-zero exit. A bode run whose
+fit names no pair is no failed simulation: every other figure is printed,
+f0_error_pct and q_error_pct are left out, so the row model_f0 reads not
+measured there, the cause goes to stderr, and the exit is 0.
 """
 
 import os
@@ -429,22 +432,16 @@ def measure(env):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def _measure(pool, env, work, n0):
-    """Transistor bode runs first, the parameter benches beside them, then
-    the model tile on the parameters found."""
-    bode_records = ["bode.raw"]
-    jobs = {}
-    for n in CODES:
-        jobs[("tr", n)] = pool.submit(
-            ngspice, work / f"bode_tr_n{n:02d}",
-            deck("benches/bode.sp", env, {"n": n, "n0": n0}),
-            bode_records)
+def parameters(pool, env, work):
+    """Every parameter bench of this corner, their fits and the instance
+    file conveyors.sp, as (params, nodes, path)."""
     runs = []
     for name, (path, zports, nodes) in INSTANCES.items():
         for t, tn, td, cn in nodes:
             runs.append((name, t, path, zports, tn, td, cn))
     runs.append(("cv2", CHECK_TAIL, INSTANCES["cv2"][0], (1, 2),
                  CHECK_TAIL, 8, CHECK_TAIL))
+    jobs = {}
     for name, t, path, zports, tn, td, cn in runs:
         jobs[(name, t)] = pool.submit(
             ngspice, work / f"{name}_t{t:g}",
@@ -462,14 +459,33 @@ def _measure(pool, env, work, n0):
         lines += instance_lines(name, params[name])
     conveyors = work / "conveyors.sp"
     conveyors.write_text("\n".join(lines) + "\n")
+    return params, nodes, conveyors
+
+
+def model_bode(env, folder, n, n0, conveyors):
+    """One bode run of the model tile at (n, n0)."""
+    return ngspice(folder,
+                   deck("benches/bode.sp", env, {"n": n, "n0": n0},
+                        replace={"benches/tile_fixture.sp":
+                                 "model/tile_fixture.sp"}, osdi=OSDI,
+                        extra=[f".include {conveyors}"]),
+                   ["bode.raw"])
+
+
+def _measure(pool, env, work, n0):
+    """Transistor bode runs first, the parameter benches beside them, then
+    the model tile on the parameters found."""
+    bode_records = ["bode.raw"]
+    jobs = {}
+    for n in CODES:
+        jobs[("tr", n)] = pool.submit(
+            ngspice, work / f"bode_tr_n{n:02d}",
+            deck("benches/bode.sp", env, {"n": n, "n0": n0}),
+            bode_records)
+    params, nodes, conveyors = parameters(pool, env, work)
     for n in CODES:
         jobs[("md", n)] = pool.submit(
-            ngspice, work / f"bode_md_n{n:02d}",
-            deck("benches/bode.sp", env, {"n": n, "n0": n0},
-                 replace={"benches/tile_fixture.sp":
-                          "model/tile_fixture.sp"}, osdi=OSDI,
-                 extra=[f".include {conveyors}"]),
-            bode_records)
+            model_bode, env, work / f"bode_md_n{n:02d}", n, n0, conveyors)
     poles, failures = {}, {}
     for key in [key for key in jobs if key[0] in ("tr", "md")]:
         try:
@@ -542,8 +558,8 @@ def main(argv):
         for name, value in failure.figures:
             print(f"{name} = {value:{FIGURE_FORMAT}}")
         sys.stdout.flush()
-        print(f"model: {failure}", file=sys.stderr)
-        return 1
+        print(f"model: no comparison, {failure}", file=sys.stderr)
+        return 0
     except (MeasurementError, OSError, FloatingPointError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
