@@ -765,8 +765,138 @@ values within the plan and were not reviewed again.
      - power at tt, locked row power (at most 60 uA): 59.12 uA,
        met.
 
-9 Runs quoted
-=============
+9 Review of the model plan
+==========================
+
+The Verilog-A model, its parameter benches, the command bench and the
+codes map change the plan. One fresh reviewer, given only the
+specification and the model's plan, tried to break it with worked failing
+cases and a small numeric loop model, and reported MR-1 to MR-12. The plan
+was revised before it was built: the follower became the loop it is, with
+an error integrator, a gate pole and an X stage whose whole current the Z
+outputs copy, each conveyor was measured with its own tile loads, and the
+tail law became a table. The table gives each finding with its cover. The
+model runs quoted are design runs of ``signoff sim signoff/biquad.toml
+model --corner C -j 1``, on commit 533bc28 of the model's branch and, at
+tt, on the merged tile (/work/runs/m_tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run, result
+   * - MR-1
+     - serious
+     - At (15, 1) Q moves 2.7% per 0.1 deg of loop phase. A single pole
+       fitted at a tenth of the follower's bandwidth, and Z currents that
+       omit the current into the X node, put the model's Q 3 to 13% off.
+     - The model's X stage current I_xs feeds every Z output, including
+       what flows into cx. Its loop is fitted to the complex X-port
+       admittance of each conveyor in its tile loads. q_error_pct is
+       printed beside f0_error_pct.
+     - model bench: q_error_pct 1.13% at tt on the merged tile, 1.98% at
+       fast on commit 533bc28. No Q row was added, since Q at (15, 1) is
+       not compared.
+   * - MR-2
+     - serious
+     - The summer's Y sits at VCM, so a pole in front of a resistor gives
+       its X port no dynamics, while the real X impedance is inductive.
+       Q(15, 1) reads 21.7 in a reference tile against 15 in such a model.
+     - The X port is the output of the modelled loop, so it is inductive.
+       The summer is measured with Rt, the source and its four copies.
+     - model bench: the summer's admittance fit misfits 1.7% rms, and f0
+       agrees within 0.63% at tt.
+   * - MR-3
+     - serious
+     - beta taken with R on X already holds R/(R + rx), and the model
+       applies rx again, so f0 at N = 1 falls by up to 2.8%. alpha's
+       normalisation was not defined.
+     - beta0 is solved from the loaded transfer with the measured
+       admittance. alpha is I(Z) over 2^b/15 of the X-stage current.
+     - tests/test_model.py recovers analytic alpha, beta, G0, wp1, w2,
+       gox, cx and gz within 1%. f0 at N = 1 agrees within 0.63% at tt.
+   * - MR-4
+     - serious
+     - The transistor tile's gate-node pole sits near the band at N = 1,
+       and a one-pole model then misses f0 by 2 to 8%.
+     - The model carries the gate pole w2, fitted with the loop.
+     - model bench at N = 1: f0 9.696 kHz against 9.635 kHz at tt. At
+       slow the transistor tile's fit names no pair at N = 4, so model_f0
+       has no value there (signoff/pending).
+   * - MR-5
+     - moderate
+     - The Z conductance at V1 and V2 moves f0 at (1, 8) by 3.1% per
+       10 nS, and scaling it by N alone misses its tail dependence.
+     - gz and cz of every Z output are measured at N = 1 and 15 in the
+       tile loads and taken as linear in N between them.
+     - Partly covered: N = 4 is not measured. f0 at N = 4 agrees within
+       0.45% at tt.
+   * - MR-6
+     - moderate
+     - Parameters from another corner, netlist or seed would pass
+       silently.
+     - Every run regenerates the parameters from this corner's netlist,
+       without mismatch, and both tiles read the same netlist.
+     - The printed parameters are those written into the instance lines.
+       They are not read back from ngspice, which is left open.
+   * - MR-7
+     - moderate
+     - CV3's gates also drive the small CSN, and CV4 carries Rd and the
+       inverter, so a bare conveyor bench misses their loads. The copies'
+       phase at f0 matters for BR and AP.
+     - Each conveyor has its own bench with its tile loads: CV3 with the
+       copies' gate resistors, the small CSN and CL1, CV4 as dpr with CA.
+       Each Z copy's phase is measured and modelled as a first-order lag.
+     - tests/test_netlists.py holds the model's passives and the benches'
+       tile loads equal to the tile's. Leads of the copies, such as those
+       of CL1 and CA into HP and AP, are not modelled.
+   * - MR-8
+     - moderate
+     - A straight tail law through codes 1 and 15 is 12 to 20% off at
+       code 4 if the real law bends.
+     - A table at tail codes 1, 2, 4, 8 and 15, log-log between them, and
+       CV4's at its sums in use.
+     - The bench prints the interpolation error at code 6: -1.7% on G0,
+       +1.3% on wp1, +0.9% on w2 and +2.5% on cx at tt (commit 533bc28).
+   * - MR-9
+     - moderate
+     - A half-width bit in the one drawn cell moves model and transistors
+       together, so model_f0 does not catch it.
+     - Own row model_alpha on the largest |alpha - 1|, at most 0.02. The
+       fault patch halves bit 2 of the first output in the schematic, and
+       the layout script draws it, so the extracted core carries it.
+     - [[fault]] csn_bit2_half_width fails spec:model_alpha in the whole
+       run (README, section 3). model_alpha reads 0.0039 at tt.
+   * - MR-10
+     - moderate
+     - Check pairs (1, 15), (8, 8) and (15, 1) all put CV4's tail at 8,
+       and only (15, 1) tests Q.
+     - The codes map checks (1, 1), (1, 15), (8, 4) and (15, 1) against
+       transistor runs, which span f0, Q and CV4's tail.
+     - make codes-map at tt, in CI. The differences are printed and
+       recorded in the datasheet.
+   * - MR-11
+     - moderate
+     - OpenVAF parameters are model parameters unless declared per
+       instance, arrays are not allowed, and a straight tail law can go
+       negative below code 1.
+     - Instance parameters with defaults outside their range, scalar
+       tables, and the tail code held within 1 to 15 by a smooth limit.
+     - A missing parameter stops ngspice, and the command fails with it.
+   * - MR-12
+     - minor
+     - The model is linear and noiseless, so THD or noise from it would
+       be wrong.
+     - The model says that it is small-signal only, and the datasheet says
+       so. THD, noise and headroom come from transistor runs.
+     - Datasheet, codes map section.
+
+10 Runs quoted
+==============
 
 Sections 6 to 8 quote the whole sign-off run ``signoff run
 signoff/biquad.toml -j 6`` on commit 3504e69 of 2026-12-24, as the

@@ -34,6 +34,8 @@ The circuit is hand-written SPICE on the kit's sg13_lv MOS, rhigh, rppd and cap_
 | dpr | circuits/dpr.sp | damping conveyor with Rd and the inverter |
 | bias | circuits/bias.sp | UT/Rb reference from IREF, tail DACs, class-AB bias |
 | biquad | circuits/biquad.sp | the tile |
+| dpccii model | model/dpccii.va | Verilog-A model of one conveyor, compiled by OpenVAF |
+| model tile | model/biquad.sp | the tile on four model conveyors, with the kit's R and C |
 
 The tile's ports are given below.
 
@@ -128,11 +130,11 @@ make bode        # f0, Q, the five pass-band gains and the response error; N=8 N
 make test        # the tests of the measurement code, the rule script and the benches' netlists
 ```
 
-`make bode N=4 N0=4 CORNER=slow` sets the codes and the corner. It exits 0 once the run has printed every figure, whatever rows do not apply at that code pair, and non-zero when the simulation failed or a figure is missing. `make codes CORNER=slow` tabulates f0(N)/(N f0(1)) for N = 1 to 15 and prints the fitted poles at N = 1, 2, 3 and 15. At slow and N0 = 8 it exits non-zero for now, because the fit names no pair at N = 3 and 4 (signoff/pending). Both draw the core first and simulate it extracted. `make layout` draws ccii, `make rules` runs the project's own check of rules LU.b and wide-metal spacing on it, `make extract` runs DRC, LVS and extraction and then the extracted core's weights (30 samples at tt) and loop benches at every corner, and `make layout-png` redraws the picture. The targets codes-map, model-check and datasheet are not built yet and say so.
+`make bode N=4 N0=4 CORNER=slow` sets the codes and the corner. It exits 0 once the run has printed every figure, whatever rows do not apply at that code pair, and non-zero when the simulation failed or a figure is missing. `make codes CORNER=slow` tabulates f0(N)/(N f0(1)) for N = 1 to 15 and prints the fitted poles at N = 1, 2, 3 and 15. At slow and N0 = 8 it exits non-zero for now, because the fit names no pair at N = 3 and 4 (signoff/pending). Both draw the core first and simulate it extracted. `make layout` draws ccii, `make rules` runs the project's own check of rules LU.b and wide-metal spacing on it, `make extract` runs DRC, LVS and extraction and then the extracted core's weights (30 samples at tt) and loop benches at every corner, and `make layout-png` redraws the picture. `make model-check CORNER=tt` measures the model's parameters on this corner's block benches, runs the model tile and the transistor tile at N = 1, 4 and 15 with N0 = 8, and prints f0 and Q of both and the parameters. `make codes-map CORNER=tt` gives f0 and Q of all 225 code pairs from the model, as a table and a map in build/codes_map, and checks four pairs against transistor runs. `make datasheet` writes doc/datasheet.md and its plots in doc/plots from the sign-off runs in build/signoff, the codes map and, where it exists, the 300-sample weights run of `make weights300`. It makes the runs that are missing first, which on a fresh clone takes about an hour.
 
 ## 6 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module, Python 3 with venv (the Makefile installs numpy, scipy, matplotlib, pytest and klayout into .venv), and `signoff`, the sign-off command on this machine. `signoff run` holds every figure to the specification's locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs make, patch and python3-venv where they are missing, fails when ngspice, klayout or signoff is absent, runs `make test`, draws the core, runs `make rules`, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module, OpenVAF, Python 3 with venv (the Makefile installs numpy, scipy, matplotlib, pytest and klayout into .venv), and `signoff`, the sign-off command on this machine. `signoff run` holds every figure to the specification's locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs make, patch and python3-venv where they are missing, fails when ngspice, klayout, openvaf or signoff is absent, runs `make test`, draws the core, runs `make rules`, runs `signoff run` on every configuration in signoff/, then `make codes-map CORNER=tt` and `make datasheet` into build/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR or when either make target fails.
 
 ## 7 Layout of the repository
 
@@ -141,9 +143,10 @@ The folders are listed below.
 | folder | content |
 |---|---|
 | circuits | the blocks |
+| model | the conveyor model, the model tile and the model's parameter benches |
 | benches | the sign-off benches, plain ngspice decks, and the crossed corners for design runs |
 | meas | the measurement code that the benches' post steps run |
 | layout | the drawing script of ccii, its picture script and the project's own rule check |
 | tests | pytest tests, cases in tests/cases, planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
-| doc | design review, failures and the layout picture |
+| doc | datasheet and its plots (generated), design review, failures and the layout picture |
