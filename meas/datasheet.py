@@ -111,8 +111,12 @@ def post_figures(folder):
 
 def post_partial(folder):
     """Figures of a post step, and the message it stopped on, if any."""
+    return post_partial_file(Path(folder) / "post.log")
+
+
+def post_partial_file(path):
     figures, stopped = {}, ""
-    for line in _need(Path(folder) / "post.log").read_text().splitlines():
+    for line in _need(path).read_text().splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -500,7 +504,32 @@ def build(args):
     sheet.text("The fitted f0 and Q at those pairs are given below.")
     sheet.table(("N, N0", "f0 / kHz", "Q", "N/N0", "response error"), rows_b)
 
-    # 7 codes map -----------------------------------------------------------
+    # 7 model ---------------------------------------------------------------
+    sheet.title("Model agreement")
+    mrows = []
+    for corner in CORNERS:
+        folders = sorted((spec / "model").glob(f"{corner}_*"))
+        if len(folders) != 1:
+            raise MeasurementError(f"{spec / 'model'}: {len(folders)} runs at "
+                                   f"{corner}, not one")
+        figures, stopped = post_partial_file(folders[0] / "command.log")
+        for n in (1, 4, 15):
+            tag = f"n{n:02d}"
+            cells = [corner, n]
+            for key in (f"f0_tr_{tag}_khz", f"f0_md_{tag}_khz", f"f0_err_{tag}_pct",
+                        f"q_tr_{tag}", f"q_md_{tag}", f"q_err_{tag}_pct"):
+                cells.append(_fmt(figures[key]) if key in figures else "no value")
+            mrows.append(cells)
+    sheet.text("The Verilog-A model of the conveyor takes its parameters from "
+               "block benches at each corner on the extracted core (the model "
+               "bench of the sign-off run). f0 and Q of the model tile and of "
+               "the transistor tile at N0 = 8, both from the same fit, are "
+               "given below. \"No value\" marks a code whose transistor fit "
+               "named no pair.")
+    sheet.table(("corner", "N", "f0 transistors / kHz", "f0 model / kHz",
+                 "f0 diff %", "Q transistors", "Q model", "Q diff %"), mrows)
+
+    # 8 codes map -----------------------------------------------------------
     sheet.title("Codes map")
     cmap = Path(args.codes_map) / "tt"
     mtable = read_map(cmap)
@@ -521,7 +550,7 @@ def build(args):
                "law, no output compliance and no noise, so THD, noise and "
                "headroom come from transistor runs only.")
 
-    # 8 mismatch ------------------------------------------------------------
+    # 9 mismatch ------------------------------------------------------------
     sheet.title("Mismatch")
     mrows = []
     for row, corner, where, value, unit in values:
@@ -542,7 +571,7 @@ def build(args):
                    "datasheet. The last recorded one is in the README, "
                    "section 3.")
 
-    # 9 power ---------------------------------------------------------------
+    # 10 power --------------------------------------------------------------
     sheet.title("Power")
     prow = []
     for corner in CORNERS:
@@ -557,7 +586,7 @@ def build(args):
     sheet.table(("corner", *(f"({n}, {n0}) / uA" for n, n0 in POWER_PAIRS)),
                 prow)
 
-    # 10 start-up -----------------------------------------------------------
+    # 11 start-up ----------------------------------------------------------
     sheet.title("Start-up")
     n, n0 = STARTUP_PAIR
     srec = {c: power_record(spec / "power" / f"{c}_n_{n}_n0_{n0}")
@@ -583,7 +612,7 @@ def build(args):
     sheet.table(("corner", *(f"({a}, {b}) / us" for a, b in POWER_PAIRS)),
                 srow)
 
-    # 11 area ---------------------------------------------------------------
+    # 12 area --------------------------------------------------------------
     sheet.title("Area")
     parts = device_areas()
     sheet.text(f"The drawn conveyor cell ccii measures {area:,.0f} um2 "
@@ -595,12 +624,12 @@ def build(args):
                 [("ccii", 3, f"{3 * area:,.0f}", "drawn")] +
                 [(k, n, f"{v:,.0f}", "device area") for k, (n, v) in parts.items()])
 
-    # 12 layout -------------------------------------------------------------
+    # 13 layout ------------------------------------------------------------
     sheet.title("Layout")
     sheet.text("The drawn conveyor, made by `make layout-png`, is shown below.")
     sheet.text(f"![ccii layout]({rel(Path('doc/ccii_layout.png'))})")
 
-    # 13 open items ---------------------------------------------------------
+    # 14 open items --------------------------------------------------------
     sheet.title("Open items")
     sheet.text("Every item of signoff/pending, which CI prints, is listed "
                "below.")
