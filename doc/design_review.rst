@@ -641,10 +641,14 @@ values within the plan and were not reviewed again.
        in the numerators of BR and AP. Rz1's lead, which cancels it in the
        loop, moves the notch zeros off the jw axis by about f0/fu of the
        summer, so the notch fills in.
-     - None built. A faster summer is the remedy, and the supply budget
-       does not allow it (failure F18).
-     - bode at (15, 1) at tt, row function_15_1 (at most 0.25):
-       0.738, missed. Listed in signoff/pending.
+     - A faster summer does not fit the supply budget (failure F18). The
+       tile instead lags CV3's BR and AP copies through gate resistors as
+       the summer lags h, leads HP with 2.2 pF from gp3 and -i_d with
+       1.2 pF from CV4's gp, and re-centres Rz1, Rz2 and Rd (failure F32,
+       commit 28d23e6). No block, port or budget changed.
+     - bode at (15, 1) at tt, row function_15_1 (at most 0.25): 0.738
+       before, 0.187 after (design run, /work/runs/circA/t9), met. The
+       whole run's figure is in the README, section 3.
    * - DR4-2
      - medium
      - At N = 15 the summer's lag takes the HP, BR and AP gains at 20 f0
