@@ -304,6 +304,19 @@ def _fmt(value):
     return f"{value:.3g}"
 
 
+def power_table(spec, key):
+    """One power bench figure by corner and code pair, or its absence."""
+    rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for n, n0 in POWER_PAIRS:
+            f, stopped = post_partial(spec / "power" / f"{corner}_n_{n}_n0_{n0}")
+            cells.append(_fmt(f[key]) if key in f else
+                         "no value, " + _reason(stopped))
+        rows.append(cells)
+    return rows
+
+
 def _reason(stopped):
     """The short cause of a post step that stopped."""
     if "run longer" in stopped:
@@ -573,14 +586,7 @@ def build(args):
 
     # 10 power --------------------------------------------------------------
     sheet.title("Power")
-    prow = []
-    for corner in CORNERS:
-        cells = [corner]
-        for n, n0 in POWER_PAIRS:
-            f, stopped = post_partial(spec / "power" / f"{corner}_n_{n}_n0_{n0}")
-            cells.append(_fmt(f["idd_ua"]) if "idd_ua" in f else
-                         "no value, " + _reason(stopped))
-        prow.append(cells)
+    prow = power_table(spec, "idd_ua")
     sheet.text("The supply current, IREF included, after the start-up "
                "transient of the power bench is given below.")
     sheet.table(("corner", *(f"({n}, {n0}) / uA" for n, n0 in POWER_PAIRS)),
@@ -598,14 +604,7 @@ def build(args):
                f"records. The plot is cut at 2.5 times the final current. "
                f"The peak during the ramp reads {peaks}.")
     sheet.text(f"![start-up]({rel(plots / 'startup.png')})")
-    srow = []
-    for corner in CORNERS:
-        cells = [corner]
-        for pn, pn0 in POWER_PAIRS:
-            f, stopped = post_partial(spec / "power" / f"{corner}_n_{pn}_n0_{pn0}")
-            cells.append(_fmt(f["settle_us"]) if "settle_us" in f else
-                         "no value, " + _reason(stopped))
-        srow.append(cells)
+    srow = power_table(spec, "settle_us")
     sheet.text("The settling times, to within 1% of the final current, are "
                "given below. \"No value\" means that the run ended while the "
                "current still drifted.")

@@ -72,3 +72,18 @@ def test_map_checks_garbled_fail(tmp_path):
         "1,15,9.5,,1,0.07,0.07,0\n")
     with pytest.raises(MeasurementError, match="unparsed"):
         datasheet.read_map_checks(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# power table
+# ---------------------------------------------------------------------------
+def test_power_table_names_a_drifting_run(tmp_path):
+    for corner in datasheet.CORNERS:
+        for n, n0 in datasheet.POWER_PAIRS:
+            folder = tmp_path / "power" / f"{corner}_n_{n}_n0_{n0}"
+            folder.mkdir(parents=True)
+            text = ("idd_ua = 59.1\nsettle_us = 38.2\n" if n == 15 else
+                    "post power: supply current drifts 0.5%: run longer\n")
+            (folder / "post.log").write_text(text)
+    rows = datasheet.power_table(tmp_path, "idd_ua")
+    assert rows[0] == ["tt", "59.10", "no value, still drifting at the end of the run"]
