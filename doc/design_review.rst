@@ -907,4 +907,6 @@ signoff/biquad.toml -j 6`` on commit 3504e69 of 2026-12-24, as the
 README's table does, unless another run is named. The ccii figures come
 from ``signoff run signoff/ccii.toml -j 2`` on the same commit. Earlier
 sections quote the runs of their own time. The run folders are not kept,
-because build/ was lost when the machine was shut down.
+because build/ was lost when the machine was shut down. Section 9 and the
+updated row DR4-1 quote design runs named in them and the CI run of commit
+d53c188 on a clean clone (2026-12-24), whose figures the README gives.

@@ -53,67 +53,68 @@ Codes 0 are invalid: N0 = 0 removes the damping, and the tile then oscillates ne
 
 ## 3 Results
 
-The table gives the figures of the specification's rows from the whole run `signoff run signoff/biquad.toml -j 6`, made on 2026-12-24 on commit 3504e69, the circuit of this commit. Every row that uses ccii simulates its extracted netlist. Summer, bias, CSN copies, inverter, R and C are schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing.
+The table gives the figures of the specification's rows from the CI run of commit d53c188 on a clean clone (`bash .ci/run`, 2026-12-24, which ran `signoff run signoff/biquad.toml` and `signoff run signoff/ccii.toml`), the circuit of this commit. Later commits change documents only. Every row that uses ccii simulates its extracted netlist. Summer, bias, CSN copies, inverter, R and C are schematic. The model rows compare the Verilog-A model with that netlist. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing, and doc/datasheet.md is generated from it.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| code linearity, N0 = 8 | 1 +- 0.03 | 0.983 | no value | 0.962 (missed) |
-| f0 at N = 1, N0 = 8 | 6.5 to 16 kHz | 9.56 kHz | no value | 15.95 kHz |
-| Q at N = N0 = 8 | 1 +- 0.15 | 1.005 | 0.989 | 1.043 |
-| response error at (8, 8) | at most 0.25 | 0.111 | 0.097 | 0.195 |
-| response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.038, 0.021, 0.181, 0.138 | not run | not run |
-| CV2 follower phase margin, N = 15 | at least 55 deg | 58.66 | 57.83 | 62.10 |
-| summer follower phase margin | at least 55 deg | 56.88 | 61.09 | 56.91 |
-| low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -74.6 | -73.1 | -75.5 |
-| supply current at (15, 8) | at most 60 uA | 59.12 uA | 38.06 uA, printed | 103.0 uA, printed |
+| code linearity, N0 = 8 | 1 +- 0.03 | 0.980 | no value | 0.974 |
+| f0 at N = 1, N0 = 8 | 6.5 to 16 kHz | 9.63 kHz | no value | 15.81 kHz |
+| Q at N = N0 = 8 | 1 +- 0.15 | 0.997 | 0.982 | 1.039 |
+| response error at (8, 8) | at most 0.25 | 0.123 | 0.094 | 0.216 |
+| response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.041, 0.024, 0.144, 0.132 | not run | not run |
+| CV2 follower phase margin, N = 15 | at least 55 deg | 58.60 | 57.79 | 61.16 |
+| summer follower phase margin | at least 55 deg | 57.47 | 61.42 | 57.63 |
+| low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -73.8 | -72.4 | -74.6 |
+| supply current at (15, 8) | at most 60 uA | 59.12 uA | printed in the datasheet | printed in the datasheet |
 | start-up after a 10 us ramp, (15, 8) | at most 200 us | 38.2 us | 39.6 us | 27.0 us |
-| CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 2.67, 1.87, 1.24, 1.05% | not a row | not a row |
-| model f0 agreement | at most 3% | not built | not built | not built |
+| CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 2.67, 1.87, 1.24, 1.06% | not a row | not a row |
+| model f0 agreement, N = 1, 4, 15 | at most 3% | 0.63% | no value | 1.01% |
 
-At slow the fit at N = 3 and 4 names no pair, because a pole on the class-AB gate gn lies within twice the pair's upper pole, so code linearity and f0(1) give no value there. At fast the N = 1 fit takes order 8, and lower orders read f0(1) up to 2.1% lower. Both are open items. The stretch rows are missed: the supply current is 59.12 uA against 30 uA, and code linearity has no value at slow.
+At slow the transistor fit at N = 4 names no pair, because a pole on the class-AB gate gn lies within twice the pair's upper pole, so code linearity, f0(1) and the model's agreement give no value there (lontar-biquad design failures, F14 and F33). In the same run the model reads f0 within 0.78% of the transistors at N = 1 and 15 at slow, and f0(1) at slow reads 6.58 kHz on transistors, which the row f0_n1 cannot use while N = 4 has no value. The stretch rows are missed: the supply current is 59.12 uA against 30 uA, and code linearity has no value at slow. The planted faults, the AP path without its inverter, a BR copy 20% low and bit 2 of a CSN output at half width, each fail their row in the same run.
 
 The project's own rows, from the same run, are given below.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| gain errors LP, BP, HP, BR, AP at (8, 8) | at most 0.1 each | 0.001, 0.005, 0.011, 0.011, 0.044 | 0.001, 0.008, 0.013, 0.014, 0.017 | 0.001, 0.009, 0.015, 0.016, 0.044 |
-| leftover damping at (8, 8), \|1/Q - N0/N\| | at most 0.0087 | 0.0055 | 0.0115 (missed) | 0.0410 (missed) |
-| leftover damping at (15, 1) | at most 0.0087 | 0.0028 | 0.0187 (missed) | 0.0484 (missed) |
-| Q at (15, 1) | 12.75 to 17.25 | 14.39 | 11.72 (missed) | 54.8 (missed) |
-| response error at (15, 1) and (1, 15) | at most 0.25 | 0.738 (missed), 0.021 | not a row | not a row |
-| CV3, CV4 and bias loop margins | at least 55 deg | 69.60, 57.31, 65.35 | 69.09, 58.29, 64.17 | 71.62, 58.58, 68.72 |
-| tail(15)/tail(1) of CV2 and of CV4 | 14.85 to 15.15 | 14.995, 14.989 | 14.999, 14.999 | 14.958, 14.914 |
-| summer offset sigma, 30 seeds, (1, 8) | at most 0.667 mV | not a row | 0.864 mV (missed) | not a row |
+| gain errors LP, BP, HP, BR, AP at (8, 8) | at most 0.1 each | 0.001, 0.013, 0.019, 0.019, 0.024 | 0.001, 0.014, 0.006, 0.006, 0.001 | 0.001, 0.013, 0.021, 0.022, 0.021 |
+| leftover damping at (8, 8), \|1/Q - N0/N\| | at most 0.0087 | 0.0031 | 0.0184 (missed) | 0.0379 (missed) |
+| leftover damping at (15, 1) | at most 0.0087 | 0.0023 | 0.0185 (missed) | 0.0508 (missed) |
+| Q at (15, 1) | 12.75 to 17.25 | 14.50 | 11.74 (missed) | 62.8 (missed) |
+| response error at (15, 1) and (1, 15) | at most 0.25 | 0.187, 0.024 | not a row | not a row |
+| CV3, CV4 and bias loop margins | at least 55 deg | 79.05, 60.99, 65.35 | 78.84, 62.29, 64.17 | 80.18, 61.39, 68.72 |
+| tail(15)/tail(1) of CV2 and of CV4 | 14.85 to 15.15 | 14.99, 14.99 | 15.00, 15.00 | 14.96, 14.91 |
+| summer offset sigma, 30 seeds, (1, 8) | at most 0.667 mV | not a row | 0.948 mV (missed) | not a row |
 | start-up at (1, 15) | at most 200 us | still drifting | still drifting | 376 us (missed) |
+| start-up after a 1 ms ramp, (15, 8) | at most 200 us | 1.3 us | 4.4 us | 0 us |
+| start-up from zero state, (15, 8) | at most 200 us | 43.2 us | 41.6 us | 33.2 us |
+| supply drift over the last tenth, both start-ups | at most 0.25% | 0 | 0.00005% | 0 |
 | follower offset spread over N = 1, 8, 15 | at most 1 mV | 0.289 | 0.192 | 0.618 |
 | damping inverter gain error | at most 0.01 | 0.0033 | 0.0026 | 0.0029 |
 | rz of a unit pair at N = 1 | at least 1 Gohm | 1.065 | 1.507 | 0.593 (missed) |
 | X-stage idle over tail current, N = 15 | 1.177 to 1.438 | 1.282 | 1.212 | 1.307 |
+| model's worst bit weight, \|alpha - 1\| | at most 0.02 | 0.0039 | 0.0029 | 0.0030 |
 
-The main loop's leftover damping grows from tt to fast by six times its window, because each follower's bandwidth does not track the MIM capacitance (lontar-biquad design failures, F19 and F25). At (15, 1) the loop therefore reaches Q = 54.8 at fast, and at (15, 1) the summer's lag fills the notch of BR and AP. The conveyor cell's own run, `signoff run signoff/ccii.toml -j 2` on the same commit, passes DRC, LVS, extraction and its planted layout fault, and gives an area of 75,702 um2. Its stability row reads 58.66, 57.83 and 62.10 deg at tt, slow and fast, and signoff judges it on the schematic only, since the loop bench also holds blocks that are not drawn.
+The main loop's leftover damping grows from tt to fast by several times its window, because each follower's bandwidth does not track the MIM capacitance (lontar-biquad design failures, F19 and F25). At (15, 1) the loop therefore reaches Q = 62.8 at fast. The summer's lag no longer fills the notches at (15, 1): CV3's BR and AP copies take the same lag through gate resistors, and capacitors from CV3's and CV4's gates lead HP and -i_d (F32). The summer offset reads 0.948 mV against 0.864 mV in the previous whole run, with no change of the summer, and signoff notes that some operating points of the offset and loop benches came from ngspice's transient fallback. The conveyor cell's own run passes DRC, LVS, extraction and its planted layout fault (CI log). Its stability row reads the margins above and is judged on the schematic only, since the loop bench also holds blocks that are not drawn.
 
-Further design runs outside CI, each made once with the project's decks, are given below. Their folders are not kept.
+Further design runs outside CI, each made once with the project's decks, are given below. Folders under /work are outside the repository and not kept with it.
 
 | run | figure |
 |---|---|
-| weights, 300 samples at tt on the extracted ccii (`signoff sim signoff/biquad.toml weights --samples 300 --corner tt -j 2`, commit 3e5ba7c, whose ccii is this commit's) | 3 sigma of bits 0 to 3: 2.42, 1.89, 1.29, 1.02% |
-| THD at (8, 8), slow, 30 fixed seeds (`signoff sim signoff/biquad.toml thd --corner slow --samples 30 --at n=8 --at n0=8 -j 2`) | -83.3 to -66.8 dBc, sigma 4.1 dB, -73.1 dBc without mismatch |
-| bode at (8, 8) at the crossed corners x_ss_fastpass, x_ff_low and x_ff_slowpass (benches/crossings.toml) | Q 1.037, 1.050 and 0.992, response error 0.233, 0.225 and 0.064 |
-| bode at (15, 1) at x_ff_low | the fitted pair lies in the right half-plane, the tile oscillates |
-| ccii bench at the three crossed corners | rz 0.972, 0.596 and 0.780 Gohm, offset spread 0.228, 0.723 and 0.343 mV, idle ratio 1.196, 1.223 and 1.326 |
-| bias at the three crossed corners (commit 454ffe2, whose bias is this commit's) | tail ratio of CV2 14.999, 14.981 and 14.912, of CV4 14.999, 14.962 and 14.826 |
-| loop at the three crossed corners | CV2 62.98, 63.77 and 58.30 deg, summer 64.05, 59.59 and 51.94 deg, CV4 61.33, 60.17 and 55.07 deg |
-| codes at fast, N0 = 1 | worst ratio 0.983, f0(1) 15.50 kHz |
-| codes at slow, N0 = 15 | stopped on a false operating point at N = 2 (design failures, F28) |
-| power at (1, 15) for 3 ms at tt and slow | settles 708 and 846 us after the ramp, with no drift left |
-| offset deck without mismatch at (1, 8) and (1, 15) | LP DC 23.5 and 22.4 nA at tt, 20.5 and 20.8 nA at slow, 56.0 and 50.9 nA at fast |
-| peak supply current during the 10 us ramp, from the whole run's power records | 559 and 697 uA at (15, 8) and (1, 15) at tt, at most 697 uA over the corners |
-| `make bode` at (15, 1), (5, 3) and (4, 4) at slow on a fresh clone | exit 0 each, Q 11.72, 1.711 and 1.008 |
-| `make codes CORNER=slow` on a fresh clone | exit 2, because f0(1) and the worst ratio are missing at slow |
-| `make extract CORES=2` on commit 3504e69 | exit 0: DRC, LVS and extraction pass, area 75,702 um2, bit weights 2.67, 1.87, 1.24 and 1.05% (3 sigma of 30), follower margin 58.66, 57.83 and 62.10 deg at tt, slow and fast |
-| summer pair at 60u/1.5u and load at 24u/3u, in a copy of the project (design failures, F26) | offset sigma 0.908 mV, summer margin 48.8 and 47.8 deg at tt and fast, not kept |
+| weights, 300 samples at tt on the extracted ccii (`signoff sim signoff/biquad.toml weights --corner tt --samples 300 -j 2`, commit 4ef8051, whose ccii and CSN are this commit's) | 3 sigma of bits 0 to 3 about the mean: 2.40, 1.84, 1.25, 0.97%. Mean plus 3 sigma: 2.42, 1.89, 1.29, 1.025%. Worst sample of bit 0: 3.26% |
+| model bench at tt, slow and fast (`signoff sim signoff/biquad.toml model --corner C -j 1`, commit 533bc28 before the tile's copy lag, and commit 2098966 at tt) | f0 agreement 0.68, no value and 1.03% on 533bc28, 0.63% at tt on 2098966. At slow the model reads 6.58, 26.13 and 96.92 kHz at N = 1, 4 and 15 against 6.53, no pair and 96.85 kHz |
+| `make codes-map CORNER=tt` on commit 309d704 | all 225 pairs fitted, 11 marked (Q more than 15% off N/N0, all at N0 = 1). Checks against transistors: f0 within 0.47% at (1, 1), (1, 15), (8, 4) and (15, 1), Q within 0.6% except 6.9% at (15, 1) |
+| offset at (1, 15), slow, 30 seeds (commit 4ef8051) | sigma 0.881 mV, V2 up to 148 mV above VCM (F30) |
+| weights with Z held off VCM at slow (dz = -0.2, 0, +0.12, +0.13, +0.2 V) | 0.09% at 0 V, -2.2% at +0.12 V, -49% at +0.13 V, -56.6% at +0.2 V (F30, F34) |
+| THD at (8, 8), slow, 30 fixed seeds (commit 3504e69) | -83.3 to -66.8 dBc, sigma 4.1 dB |
+| bode at (8, 8) at the crossed corners x_ss_fastpass, x_ff_low and x_ff_slowpass (benches/crossings.toml, commit 3504e69) | Q 1.037, 1.050 and 0.992, response error 0.233, 0.225 and 0.064 |
+| bode at (15, 1) at x_ff_low (commit 3504e69) | the fitted pair lies in the right half-plane, the tile oscillates |
+| ccii bench at the three crossed corners (commit 3504e69) | rz 0.972, 0.596 and 0.780 Gohm, offset spread 0.228, 0.723 and 0.343 mV, idle ratio 1.196, 1.223 and 1.326 |
+| loop at the three crossed corners (commit 3504e69) | CV2 62.98, 63.77 and 58.30 deg, summer 64.05, 59.59 and 51.94 deg, CV4 61.33, 60.17 and 55.07 deg |
+| power at (1, 15) for 3 ms at tt and slow (commit 3504e69) | settles 708 and 846 us after the ramp, with no drift left |
+| `make bode` at (15, 1), (5, 3) and (4, 4) at slow on a fresh clone (commit 3504e69) | exit 0 each |
+| `make extract CORES=2` on commit 3504e69 | exit 0: DRC, LVS and extraction pass, area 75,702 um2 |
 
-What is not met or not built stands in signoff/pending, which CI prints, each row with its best figure. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
+The crossed-corner runs predate this issue's tile changes and were not repeated. What is not met or not built stands in signoff/pending, which CI prints, each row with its best figure. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
 
 ## 4 Drawn core
 

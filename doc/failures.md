@@ -4,27 +4,28 @@ Each design failure met on the way is noted here with its cause and fix. Attempt
 
 ## 1 Attempts per missed limit
 
-The table counts the recorded attempts at each row that was missed at least once, and gives its worst figure in the latest whole sign-off run (`signoff run signoff/biquad.toml -j 6` on commit 3504e69, 2026-12-24, build/runs/final2, quoted in the README). Ten rows are still missed or give no value at a corner, and signoff/pending lists each with its best figure. model_f0 is not built. The rows follower_offset_spread, unit_rz and stability give the ccii bench or the loop with ccii extracted.
+The table counts the recorded attempts at each row that was missed at least once, and gives its worst figure in the latest whole sign-off run, the CI run of commit d53c188 on a clean clone (2026-12-24, quoted in the README). Nine rows are still missed or give no value at a corner, and signoff/pending lists each with its best figure. The rows follower_offset_spread, unit_rz and stability give the ccii bench or the loop with ccii extracted.
 
 | row | attempts | worst figure now | state | failures |
 |---|---|---|---|---|
-| code_linearity | 5 | 0.962 at fast, no value at slow | missed | F1, F12, F13, F14, F25 |
-| f0_n1 | 2 | 15.95 kHz at fast, no value at slow | no value at slow | F13, F25 |
-| damping_8_8 | 5 | 0.0410 at fast | missed | F17, F19, F25 |
-| damping_15_1 | 5 | 0.0484 at fast | missed | F17, F19, F25 |
-| q_n15_n0_1 | 6 | 54.8 at fast | missed | F17, F25 |
-| function_15_1 | 0 | 0.738 at tt | missed | F18 |
-| summer_offset | 3 | 0.864 mV sigma at slow | missed | F2, F26 |
-| startup_low_codes | 0 | 376 us at fast, no value at tt and slow | missed | F27 |
-| unit_rz | 1 | 0.593 Gohm at fast | missed | F23 |
+| code_linearity | 6 | no value at slow, 0.974 at fast | no value at slow | F1, F12, F13, F14, F25, F33 |
+| f0_n1 | 3 | no value at slow | no value at slow | F13, F25, F33 |
+| model_f0 | 0 | no value at slow, 1.01% at fast | no value at slow, for the cause of f0_n1 | F33 |
+| damping_8_8 | 5 | 0.0379 at fast | missed | F17, F19, F25, F32 |
+| damping_15_1 | 5 | 0.0508 at fast | missed | F17, F19, F25, F32 |
+| q_n15_n0_1 | 6 | 62.8 at fast | missed | F17, F25 |
+| function_15_1 | 3 | 0.187 at tt | met | F18, F32 |
+| summer_offset | 3 | 0.948 mV sigma at slow | missed | F2, F26, F30 |
+| startup_low_codes | 0 | 376 us at fast, no value at tt and slow | missed, explained by a drift-free run | F27 |
+| unit_rz | 2 | 0.593 Gohm at fast | missed | F23, F34 |
 | power | 2 | 59.12 uA at tt | met | F7 |
-| stability_summer | 6 | 56.88 deg at tt | met | F6, F15 |
-| stability_cv4 | 1 | 57.31 deg at tt | met | F16 |
-| function_codes | 1 | 0.181 at (15, 8) | met | F12 |
+| stability_summer | 6 | 57.47 deg at tt | met | F6, F15 |
+| stability_cv4 | 1 | 60.99 deg at tt | met | F16 |
+| function_codes | 1 | 0.144 at (15, 8) | met | F12 |
 | follower_offset_spread | 5 | 0.618 mV at fast | met | F22 |
-| stability | 2 | 57.83 deg at slow | met | F24 |
+| stability | 2 | 57.79 deg at slow | met | F24 |
 
-Run folders under build/ named in this note are not kept: the machine was shut down more than once during the work of 2026-12-24, and build/ went with it. The commands and commits stay, and the figures were copied from the logs before they were lost, except where a note says so.
+Run folders under build/ named in this note are not kept: the machine was shut down more than once during the work of 2026-12-24, and build/ went with it. The commands and commits stay, and the figures were copied from the logs before they were lost, except where a note says so. Folders under /work named in F30 to F34 lie outside the repository and are not kept with it.
 
 ## 2 Failures
 
