@@ -401,7 +401,10 @@ locked.
    * - CR-8
      - rz of a unit pair falls to 0.53 Gohm at fast against 1 Gohm.
      - The P cascode keeps its first-cut length of 0.5 um. The N half, not
-       the P cascode, limits rz (F23). A regulated N cascode is not built.
+       the P cascode, limits rz (F23). Wider LV cascodes and the kit's HV
+       cascode were tried in device runs (F35): the first adds at most
+       24%, the second needs its gate above the supply at slow. A
+       regulated N cascode has no headroom at slow and is not built.
      - ccii bench at every corner, row unit_rz (at least 1 Gohm): 1.065,
        1.507 and 0.593 Gohm at tt, slow and fast, missed at fast. Listed
        in signoff/pending.
