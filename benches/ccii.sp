@@ -75,6 +75,19 @@ XO15  ol15   vcm    0  rppd w=1u l=3.6u
 Cx15  x15    0      20f
 
 * ----------------------------------------------------------------------------
+* load saturation replica at N = 15
+* ----------------------------------------------------------------------------
+* A copy of the follower's upper load device XM4C, held at the terminal
+* voltages that the N = 15 conveyor's XM4C has at the end of the transient,
+* gives that device's saturation voltage at its own bias. The lower device
+* XM4 of the self-cascode works in triode by design and is not judged.
+* The nets xcore_d1 and xcore_m4 are the extracted ccii's names.
+Vrlg  rlg    0      0
+Vrls  rls    0      0
+Vrld  rld    0      0
+XRL   rld    rlg    rls    vdd  sg13_lv_pmos  w=32u   l=0.5u  m=2   $ as XM4C
+
+* ----------------------------------------------------------------------------
 * unused bias outputs, each into a diode
 * ----------------------------------------------------------------------------
 XD101 t101 t101 0 0 sg13_lv_nmos w=2u l=4u
@@ -129,6 +142,14 @@ echo "idle_n15_a = $&idle" >> ccii.txt
 echo "idle_n15_early_a = $&idlewas" >> ccii.txt
 echo "tail_n15_a = $&tail" >> ccii.txt
 echo "tail_n15_early_a = $&tailwas" >> ccii.txt
+let loadg = v(xc15.xcore_d1)[last]
+let loads = v(xc15.xcore_m4)[last]
+let loadd = v(gp15)[last]
+let loadvsd = loads - loadd
+echo "load_vsd_n15_v = $&loadvsd" >> ccii.txt
+alter vrlg dc = $&loadg
+alter vrls dc = $&loads
+alter vrld dc = $&loadd
 destroy all
 
 alter @vy01[acmag] = 1
@@ -141,6 +162,10 @@ let g15 = -real(i(vo15) / (i(vp15) - i(vn15)))
 echo "zinv_gain_n01 = $&g01" >> ccii.txt
 echo "zinv_gain_n08 = $&g08" >> ccii.txt
 echo "zinv_gain_n15 = $&g15" >> ccii.txt
+let loadsat = abs(@n.xrl.nsg13_lv_pmos[vdss])
+let loadrep = abs(@n.xrl.nsg13_lv_pmos[vds])
+echo "load_vsat_n15_v = $&loadsat" >> ccii.txt
+echo "load_rep_vsd_n15_v = $&loadrep" >> ccii.txt
 destroy all
 
 alter @vy01[acmag] = 0

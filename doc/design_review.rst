@@ -342,9 +342,14 @@ locked.
      - ccii bench at every corner, row follower_offset_spread (at most
        1 mV): 0.289, 0.192 and 0.618 mV at tt, slow and fast, met.
        ``test_ccii.py``: the spread in both code orders.
-       No bench prints the load's triode margin at fast, N = 15. A design
-       run read 0.183 V against 0.127 V (F22), listed in signoff/pending
-       under cr1_load_triode.
+       The ccii bench prints the upper load device's VSD at N = 15 less
+       its saturation voltage, read from a copy of XM4C held at its
+       terminal voltages, own row load_saturation (at least 0 mV). On
+       the extracted core at fast it reads 123.0 mV against 120.2 mV, a
+       margin of 2.83 mV (design run of the ccii bench on commit
+       865704d with this bench, F36), met but thin. The whole run's
+       figures are in the README. The lower device of each
+       self-cascode works in triode by design and is not judged.
    * - CR-2
      - The zinv NMOS mirror copies 10 to 12% high, because its diode and
        output drain voltages differ.

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ccii.py  conveyor block bench: offset, zinv gain, idle, rz
+# ccii.py  conveyor block bench: offset, zinv, idle, rz, load
 # ---------------------------------------------------------------------------
 """Figures of the conveyor block bench from its record ccii.txt.
 
@@ -25,6 +25,7 @@ RECORD = (
     *(f"offset_n{n:02d}_early_v" for n in CODES),
     "idle_n15_a", "idle_n15_early_a",
     "tail_n15_a", "tail_n15_early_a",
+    "load_vsd_n15_v", "load_vsat_n15_v", "load_rep_vsd_n15_v",
     *(f"zinv_gain_n{n:02d}" for n in CODES),
     "rz_n01_ohm",
 )
@@ -33,6 +34,7 @@ DRIFT = (                    # quantity, largest change over the window
     ("idle",   1e-3),        # relative
     ("tail",   1e-3),        # relative
 )
+REPLICA = 1e-3               # V, replica's VSD against the load's
 LINE = re.compile(r"(\w+) = (\S+)")
 
 SANITY = (                   # figure pattern, lowest, highest
@@ -44,6 +46,8 @@ SANITY = (                   # figure pattern, lowest, highest
     (r"tail_ua",                 1e-6,   1e4),
     (r"idle_per_tail",           1e-4,   1e4),
     (r"rz_n01_gohm",             1e-6,   1e6),
+    (r"load_vs[a-z]*_n15_mv",    0.0,    2e3),
+    (r"load_sat_margin_mv",      -2e3,   2e3),
 )
 
 
@@ -128,7 +132,22 @@ def figures(values):
     result += [("idle_ua", 1e6 * idle), ("tail_ua", 1e6 * tail),
                ("idle_per_tail", idle / tail)]
     result += [("rz_n01_gohm", rz / 1e9)]
+    result += _load(values)
     return result
+
+
+def _load(values):
+    """Saturation margin of the upper load device at N = 15."""
+    vsd, vsat = values["load_vsd_n15_v"], values["load_vsat_n15_v"]
+    if vsat <= 0:
+        raise MeasurementError(f"load_vsat_n15_v is {vsat:g}, not positive")
+    if abs(values["load_rep_vsd_n15_v"] - vsd) > REPLICA:
+        raise MeasurementError(
+            "the load replica's VSD is "
+            f"{1e3 * values['load_rep_vsd_n15_v']:.4g} mV against the load's "
+            f"{1e3 * vsd:.4g} mV: the replica is not at the load's bias")
+    return [("load_vsd_n15_mv", 1e3 * vsd), ("load_vsat_n15_mv", 1e3 * vsat),
+            ("load_sat_margin_mv", 1e3 * (vsd - vsat))]
 
 
 def bench(directory):

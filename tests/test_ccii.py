@@ -34,6 +34,19 @@ def test_known_record():
     assert result["tail_ua"] == pytest.approx(1.0)
     assert result["idle_per_tail"] == pytest.approx(1.5)
     assert result["rz_n01_gohm"] == pytest.approx(2.5)
+    assert result["load_sat_margin_mv"] == pytest.approx(53.0)
+
+
+def test_load_in_triode_reads_negative():
+    text = edited("load_vsd_n15_v", 0.1).replace(
+        "load_rep_vsd_n15_v = 0.1801", "load_rep_vsd_n15_v = 0.1")
+    result = dict(bench_figures(read_record(text)))
+    assert result["load_sat_margin_mv"] == pytest.approx(-27.0)
+
+
+def test_load_replica_off_bias_fails():
+    with pytest.raises(MeasurementError, match="not at the load's bias"):
+        bench_figures(read_record(edited("load_rep_vsd_n15_v", 0.17)))
 
 
 def test_post_step_prints_the_figures(tmp_path):
