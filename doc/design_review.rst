@@ -347,7 +347,7 @@ locked.
        terminal voltages, own row load_saturation (at least 0 mV). On
        the extracted core at fast it reads 123.0 mV against 120.2 mV, a
        margin of 2.83 mV (design run of the ccii bench on commit
-       865704d with this bench, F36), met but thin. The whole run's
+       892f1bc, F36), met but thin. The whole run's
        figures are in the README. The lower device of each
        self-cascode works in triode by design and is not judged.
    * - CR-2
