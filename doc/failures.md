@@ -99,4 +99,4 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 
 **F35. Z-port output resistance, third attempt (unit_rz).** The N half sets rz at fast (F23, F34), so two other N cascodes were tried on one N unit (4u/14u at 200 nA) with its cascode's gate 0.2 V above the unit's gate, in plain ngspice decks at the fast corner's process and 70 C (/work/runs/rz/rz.sp and w.sp, not kept). The unit alone gives 12.3 Mohm, gds/Id of 0.41 per volt. The kit's cascode of today, 2u/4u, gives 0.573 Gohm. Attempt 3a: wider or longer LV cascodes give 0.591 Gohm at 8u/4u, 0.613 Gohm at 16u/4u and 0.710 Gohm at 8u/8u, at most 24% more, because the cascode's own gds/Id is the same 0.4 per volt and its gm/Id is already near the weak-inversion limit. With the P half's 5.2 Gohm that gives 0.64 Gohm at best, against 1 Gohm. Attempt 3b: the HV NMOS of the kit as the cascode, 2u/4u, gives 3.23 Gohm, a gain of 263, which would lift the pair to about 2.0 Gohm at fast. Its gate needs the unit's gate voltage plus the HV device's VGS. A diode stack of an LV unit diode and an HV cascode diode at 100 nA reads 0.83, 0.99 and 1.11 V at fast, tt and slow (/work/runs/rz/v_mos_*.sp), so at slow the cascode's gate would sit above the 1.08 V supply, and the leg's PMOS mirror needs it about 0.1 V lower still. A wider HV diode lowers it by only about 50 mV. Neither was built. After three attempts unit_rz stays open in signoff/pending with its best figures, 1.065, 1.507 and 0.593 Gohm at tt, slow and fast (CI run on commit d53c188). A regulated N cascode would need an amplifier per output whose NMOS input holds the unit's drain at its VGS, about 0.3 V at slow, while the Z node at slow and VCM - 0.2 V sits at 0.34 V and leaves the unit's drain at most about 0.24 V (F34).
 
-**F36. Saturation margin of the follower's load (CR-1, load_saturation).** The ccii bench now prints the VSD of the upper load device XM4C at N = 15 and its saturation voltage, read from a copy of XM4C held at the same terminal voltages. On the extracted core at fast it reads 123.0 mV against 120.2 mV, a margin of 2.83 mV (`signoff sim signoff/biquad.toml ccii --corner fast -j 1`, commit 892f1bc, /work/runs/lt/fast, not kept). The design run of F22, attempt 5, had read 0.183 V against 0.127 V at the same corner. That run's folder is lost and the difference was not traced, so the row is met but thin at fast. No change was made.
+**F36. Saturation margin of the follower's load (CR-1, load_saturation).** The ccii bench now prints the VSD of the upper load device XM4C at N = 15 and its saturation voltage, read from a copy of XM4C held at the same terminal voltages. On the extracted core at fast it reads 123.0 mV against 120.2 mV, a margin of 2.83 mV, against margins of 102.1 and 178.4 mV at tt and slow (`signoff sim signoff/biquad.toml ccii --corner C -j 1`, commit 892f1bc, /work/runs/lt, not kept). The design run of F22, attempt 5, had read 0.183 V against 0.127 V at the same corner. That run's folder is lost and the difference was not traced, so the row is met but thin at fast. No change was made.
