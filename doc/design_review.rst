@@ -710,7 +710,10 @@ values within the plan and were not reviewed again.
      - medium
      - The capacitor from gp to gn only halves the third pole's residue at
        N = 1, so f0(1) still moves with the fit order.
-     - None beyond the capacitor (failure F14).
+     - None kept beyond the capacitor (failure F14). Balanced copies of
+       the floating control, two and three of each device, were tried
+       and not kept (F37): they left no pair at N = 1 at slow, or moved
+       the miss to tt without the capacitor.
      - codes at tt, spread of f0(1) over the judged fit orders:
        0.32% at tt, 2.14% at fast, and no pair at N = 3 and 4 at slow.
        Listed in signoff/pending under cr17_order_spread.

@@ -8,9 +8,9 @@ The table counts the recorded attempts at each row that was missed at least once
 
 | row | attempts | worst figure now | state | failures |
 |---|---|---|---|---|
-| code_linearity | 6 | no value at slow, 0.974 at fast | no value at slow | F1, F12, F13, F14, F25, F33 |
-| f0_n1 | 3 | no value at slow | no value at slow | F13, F25, F33 |
-| model_f0 | 0 | no value at slow, 1.01% at fast | no value at slow, for the cause of f0_n1 | F33 |
+| code_linearity | 7 | no value at slow, 0.974 at fast | no value at slow | F1, F12, F13, F14, F25, F33, F37 |
+| f0_n1 | 4 | no value at slow | no value at slow | F13, F25, F33, F37 |
+| model_f0 | 1 | no value at slow, 1.01% at fast | no value at slow, for the cause of f0_n1 | F33, F37 |
 | damping_8_8 | 5 | 0.0379 at fast | missed | F17, F19, F25, F32 |
 | damping_15_1 | 5 | 0.0508 at fast | missed | F17, F19, F25, F32 |
 | q_n15_n0_1 | 6 | 62.8 at fast | missed | F17, F25 |
@@ -100,3 +100,5 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 **F35. Z-port output resistance, third attempt (unit_rz).** The N half sets rz at fast (F23, F34), so two other N cascodes were tried on one N unit (4u/14u at 200 nA) with its cascode's gate 0.2 V above the unit's gate, in plain ngspice decks at the fast corner's process and 70 C (/work/runs/rz/rz.sp and w.sp, not kept). The unit alone gives 12.3 Mohm, gds/Id of 0.41 per volt. The kit's cascode of today, 2u/4u, gives 0.573 Gohm. Attempt 3a: wider or longer LV cascodes give 0.591 Gohm at 8u/4u, 0.613 Gohm at 16u/4u and 0.710 Gohm at 8u/8u, at most 24% more, because the cascode's own gds/Id is the same 0.4 per volt and its gm/Id is already near the weak-inversion limit. With the P half's 5.2 Gohm that gives 0.64 Gohm at best, against 1 Gohm. Attempt 3b: the HV NMOS of the kit as the cascode, 2u/4u, gives 3.23 Gohm, a gain of 263, which would lift the pair to about 2.0 Gohm at fast. Its gate needs the unit's gate voltage plus the HV device's VGS. A diode stack of an LV unit diode and an HV cascode diode at 100 nA reads 0.83, 0.99 and 1.11 V at fast, tt and slow (/work/runs/rz/v_mos_*.sp), so at slow the cascode's gate would sit above the 1.08 V supply, and the leg's PMOS mirror needs it about 0.1 V lower still. A wider HV diode lowers it by only about 50 mV. Neither was built. After three attempts unit_rz stays open in signoff/pending with its best figures, 1.065, 1.507 and 0.593 Gohm at tt, slow and fast (CI run on commit d53c188). A regulated N cascode would need an amplifier per output whose NMOS input holds the unit's drain at its VGS, about 0.3 V at slow, while the Z node at slow and VCM - 0.2 V sits at 0.34 V and leaves the unit's drain at most about 0.24 V (F34).
 
 **F36. Saturation margin of the follower's load (CR-1, load_saturation).** The ccii bench now prints the VSD of the upper load device XM4C at N = 15 and its saturation voltage, read from a copy of XM4C held at the same terminal voltages. On the extracted core at fast it reads 123.0 mV against 120.2 mV, a margin of 2.83 mV, against margins of 102.1 and 178.4 mV at tt and slow (`signoff sim signoff/biquad.toml ccii --corner C -j 1`, commit 892f1bc, /work/runs/lt, not kept). The design run of F22, attempt 5, had read 0.183 V against 0.127 V at the same corner. That run's folder is lost and the difference was not traced, so the row is met but thin at fast. No change was made.
+
+**F37. The pole on gn, fourth attempt (f0_n1, code_linearity, model_f0, CR-17).** F33's doubled control lost its balance because one wide device does not copy a narrow one in this kit: on the schematic at tt a single 5.6u XMQ2 sank 295 nA, 31% more than two 2.8u fingers (225 nA), and the follower pair supplied the difference (design run, /work/runs/gn/explore). Every scaled device was therefore built as m copies of its replica at the replica's finger width: XMQ2 on XMQ1, XPS2 on XPR, XMNA on XNAR and XMPA on XPAR. Three iterations were run with ccii drawn and extracted (`signoff sim signoff/biquad.toml BENCH --corner C -j 1`, a branch off commit 4a54570, folders in /work/runs/gn, not kept). The balance held in each. Iteration 1, two copies with XCAB kept: offset spread 0.434, 0.579 and 0.439 mV and idle ratio 1.283, 1.213 and 1.309 at tt, slow and fast, but codes at slow named no pair at N = 1, where the fit orders read 6.52 to 6.62 kHz, and N = 10 took its operating point from ngspice's transient fallback. The tile drew 59.46 uA at tt and CV2's margin at slow held at 58.08 deg. Iteration 2, three copies: the same at slow, with N = 1 reading 6.44 to 6.65 kHz over the orders, and rz 1.048 Gohm at tt. The fits at N = 1 show a mode near 60 to 75 kHz beside the pair's upper real pole at 53 to 57 kHz. Iteration 3, three copies with XCAB removed: the ccii figures returned to those of the baseline (offset spread 0.262, 0.291 and 0.466 mV, idle ratio 1.282, 1.212 and 1.309), the tile drew 59.80 uA at tt, and every loop margin held (lowest CV2 58.36 deg at slow and the summer 56.84 deg at fast). Codes at slow still named no pair at N = 1 (a pole at 57 kHz beside the upper pole at 55 kHz), and at tt the fit then named no pair at N = 1 either, because the pole on gn at 120 kHz lay within twice the upper pole at 84 kHz. Cause: at N0 = 8 the pair's upper real pole sits near 8 f0(1) for N = 1 to 3, so the pole on gn must either stay below it, paired with XCAB's zero (F14, which fails at N = 3 and 4 at slow), or lie beyond twice it at every corner. With XCAB three copies bring it only to about 70 kHz at slow. Without XCAB it lies at 110 to 150 kHz, which clears slow only in part and fails at tt. Each further copy costs about 0.34 uA at tt over three conveyors, so four copies would draw about 60.14 uA against 60 uA. Not kept. No scaling of the control within the budget moves the pole on gn far enough, and a change in its structure would need a design review. f0_n1, code_linearity, model_f0 and the order spread of CR-17 stay open in signoff/pending with their best figures.
