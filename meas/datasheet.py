@@ -125,6 +125,30 @@ def post_partial_file(path):
     return figures, stopped
 
 
+def bench_figure(spec, row, corner):
+    """A row's figure as its bench printed it at one corner.
+
+    Returns None where the corner's run folder is missing, and "no value"
+    where the run printed no such figure. signoff lists no figure for a row
+    that gave no value at some corner, so the datasheet reads the others
+    from the bench's own log.
+    """
+    bench, dot, name = row.get("figure", "").partition(".")
+    if not dot:
+        return None
+    suffix = "".join(f"_{k}_{v}" for k, v in row.get("at", {}).items())
+    folder = Path(spec) / bench / f"{corner}{suffix}"
+    logs = [folder / log for log in ("post.log", "command.log")
+            if (folder / log).exists()]
+    if not logs:
+        return None
+    for log in logs:
+        figures, _ = post_partial_file(log)
+        if name in figures:
+            return figures[name]
+    return "no value"
+
+
 def read_pending(path):
     rows = []
     for line in _need(path).read_text().splitlines():
@@ -135,14 +159,20 @@ def read_pending(path):
     return rows
 
 
-def git_commit():
+def git_commit(folder="."):
+    """The commit of the checkout that holds folder."""
     try:
         out = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
-                             capture_output=True, text=True, check=True)
+                             capture_output=True, text=True, check=True,
+                             cwd=folder)
+        top = subprocess.run(["git", "rev-parse", "--show-toplevel"],
+                             capture_output=True, text=True, check=True,
+                             cwd=folder).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--",
                                 "circuits", "benches", "meas", "model",
                                 "layout", "signoff"],
-                               capture_output=True, text=True, check=True)
+                               capture_output=True, text=True, check=True,
+                               cwd=top)
     except (OSError, subprocess.CalledProcessError):
         raise MeasurementError("git could not name the commit") from None
     return out.stdout.strip() + (" with local changes" if dirty.stdout.strip()
@@ -170,22 +200,27 @@ def _save(plt, fig, path):
 
 
 def plot_codes(codes, path):
-    plt, fig, (left) = _figure()
-    right = left.twinx()
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.8))
     for corner, figures in codes.items():
         n = [k for k in range(1, 16) if _f0_key(k) in figures]
         f0 = [figures[_f0_key(k)] for k in n]
-        left.plot(n, f0, "o-", label=f"f0, {corner}")
+        top.plot(n, f0, "o-", label=corner)
         ratios = [(k, figures[f"ratio_n{k:02d}"]) for k in n
                   if k > 1 and f"ratio_n{k:02d}" in figures]
         if ratios:
-            right.plot(*zip(*ratios), "x--", label=f"ratio, {corner}")
-    left.set_xlabel("N (N0 = 8)")
-    left.set_ylabel("f0 / kHz")
-    right.set_ylabel("f0(N) / (N f0(1))")
-    right.axhspan(0.97, 1.03, color="0.9", zorder=0)
-    left.legend(loc="upper left", fontsize=7)
-    right.legend(loc="lower right", fontsize=7)
+            bottom.plot(*zip(*ratios), "x--", label=corner)
+    # limit band behind the curves
+    bottom.axhspan(0.97, 1.03, color="0.9", zorder=0)
+    top.set_ylabel("f0 / kHz")
+    bottom.set_ylabel("f0(N) / (N f0(1))")
+    bottom.set_xlabel("N (N0 = 8)")
+    top.grid(True, color="0.85")
+    bottom.grid(True, color="0.85")
+    top.legend(loc="upper left", fontsize=7)
+    bottom.legend(loc="lower left", fontsize=7)
     _save(plt, fig, path)
 
 
@@ -466,7 +501,7 @@ def build(args):
     if len(status) != len(rows):
         raise MeasurementError(f"signoff's table has {len(status)} rows, the "
                                f"configuration {len(rows)}")
-    table = []
+    table, from_log = [], []
     for row, (shown, state) in zip(rows, status):
         name = row["name"]
         words = row.get("about", name)
@@ -476,10 +511,27 @@ def build(args):
         cells = []
         for corner in CORNERS:
             got = by_row.get(name, {}).get(corner)
-            cells.append(", ".join(_fmt(v) for v in got) if got else "")
+            if got:
+                cells.append(", ".join(_fmt(v) for v in got))
+                continue
+            logged = None if name in by_row else bench_figure(spec, row, corner)
+            if logged is None:
+                cells.append("")
+            elif logged == "no value":
+                cells.append("no value")
+            else:
+                cells.append(f"{_fmt(logged)} (log)")
+                from_log.append(name)
         table.append((name, _limit(row), *cells, _source(row),
                       state))
     sheet.table(("row", "limit", *CORNERS, "source", "status"), table)
+    if from_log:
+        sheet.text(
+            "signoff lists no figure for a row that gave no value at one "
+            "corner, and judges it not measured. For such rows ("
+            + ", ".join(dict.fromkeys(from_log)) + ") the cells marked "
+            "\"(log)\" are read from the bench's printed figures in the same "
+            "run, and \"no value\" marks the corner whose run printed none.")
     stab = {corner: v for r, corner, w, v, u in cvalues if r == "stability"}
     sheet.text("The drawn conveyor's own run gives its follower margin at N = "
                "15 as " + ", ".join(f"{_fmt(stab[c])} deg at {c}"
@@ -574,9 +626,15 @@ def build(args):
     sheet.table(("row", "where", "value", "unit"), mrows)
     if args.weights300:
         w300 = read_values(Path(args.weights300) / "spec" / "values.csv")
-        sheet.text(f"A 300-sample weights run at tt (`signoff sim "
-                   f"signoff/biquad.toml weights --samples 300`, {args.weights300}) "
-                   "gives the figures below.")
+        w300_dir  = Path(args.weights300)
+        w300_made = datetime.datetime.fromtimestamp(
+            (w300_dir / "spec" / "values.csv").stat().st_mtime,
+            datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        w300_from = git_commit(w300_dir)
+        sheet.text(f"A 300-sample weights run at tt (`make weights300`, which "
+                   f"runs `signoff sim signoff/biquad.toml weights --samples "
+                   f"300`, read from {w300_dir}, made {w300_made}, commit "
+                   f"{w300_from}) gives the figures below.")
         sheet.table(("row", "where", "value", "unit"),
                     [(r, w, _fmt(v), u) for r, c, w, v, u in w300])
     else:

@@ -87,3 +87,35 @@ def test_power_table_names_a_drifting_run(tmp_path):
             (folder / "post.log").write_text(text)
     rows = datasheet.power_table(tmp_path, "idd_ua")
     assert rows[0] == ["tt", "59.10", "no value, still drifting at the end of the run"]
+
+
+# ---------------------------------------------------------------------------
+# figures read from a bench's log
+# ---------------------------------------------------------------------------
+def test_bench_figure_by_corner(tmp_path):
+    row = {"name": "f0_n1", "figure": "codes.f0_n1_khz", "at": {"n0": 8}}
+    for corner, text in (("tt", "f0_n1_khz = 9.63\n"),
+                         ("slow", "post codes: pole fit names no pair\n")):
+        folder = tmp_path / "codes" / f"{corner}_n0_8"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+    assert datasheet.bench_figure(tmp_path, row, "tt") == 9.63
+    assert datasheet.bench_figure(tmp_path, row, "slow") == "no value"
+    assert datasheet.bench_figure(tmp_path, row, "fast") is None
+
+
+def test_bench_figure_of_a_command_bench(tmp_path):
+    row = {"name": "model_f0", "figure": "model.f0_error_pct", "at": {"n0": 8}}
+    folder = tmp_path / "model" / "fast_n0_8"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("q_md_n04 = 0.5\nf0_error_pct = 1.01\n")
+    assert datasheet.bench_figure(tmp_path, row, "fast") == 1.01
+
+
+def test_bench_figure_needs_both_codes(tmp_path):
+    row = {"name": "startup_low_codes", "figure": "power.settle_us",
+           "at": {"n": 1, "n0": 15}}
+    folder = tmp_path / "power" / "fast_n_15_n0_8"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("settle_us = 27.0\n")
+    assert datasheet.bench_figure(tmp_path, row, "fast") is None
