@@ -347,8 +347,9 @@ locked.
        terminal voltages, own row load_saturation (at least 0 mV). On
        the extracted core at fast it reads 123.0 mV against 120.2 mV, a
        margin of 2.83 mV (design run of the ccii bench on commit
-       892f1bc, F36), met but thin. The whole run's
-       figures are in the README. The lower device of each
+       892f1bc, F36), met but thin. The CI run of commit 0430058
+       reads 102.06, 178.43 and 2.83 mV at tt, slow and fast, the
+       same figures. The lower device of each
        self-cascode works in triode by design and is not judged.
    * - CR-2
      - The zinv NMOS mirror copies 10 to 12% high, because its diode and
@@ -920,4 +921,5 @@ from ``signoff run signoff/ccii.toml -j 2`` on the same commit. Earlier
 sections quote the runs of their own time. The run folders are not kept,
 because build/ was lost when the machine was shut down. Section 9 and the
 updated row DR4-1 quote design runs named in them and the CI run of commit
-d53c188 on a clean clone (2026-12-24), whose figures the README gives.
+d53c188 on a clean clone (2026-12-24). The CI run of commit 0430058
+(2026-12-25) repeats those figures, and the README gives it.

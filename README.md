@@ -53,7 +53,7 @@ Codes 0 are invalid: N0 = 0 removes the damping, and the tile then oscillates ne
 
 ## 3 Results
 
-The table gives the figures of the specification's rows from the CI run of commit d53c188 on a clean clone (`bash .ci/run`, 2026-12-24, which ran `signoff run signoff/biquad.toml` and `signoff run signoff/ccii.toml`), the circuit of this commit. Later commits change documents only. Every row that uses ccii simulates its extracted netlist. Summer, bias, CSN copies, inverter, R and C are schematic. The model rows compare the Verilog-A model with that netlist. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing, and doc/datasheet.md is generated from it.
+The table gives the figures of the specification's rows from the CI run of commit 0430058 on a clean clone (`bash .ci/run`, 2026-12-25, which ran `signoff run signoff/biquad.toml` and `signoff run signoff/ccii.toml`), the circuit of this commit. Later commits change documents, the datasheet generator and its tests only. Every row that uses ccii simulates its extracted netlist. Summer, bias, CSN copies, inverter, R and C are schematic. The model rows compare the Verilog-A model with that netlist. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing. doc/datasheet.md and its plots in doc/plots were generated from this run and the 300-sample run below by meas/datasheet.py, and CI builds a fresh copy in build/ on every run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -89,20 +89,21 @@ The project's own rows, from the same run, are given below.
 | start-up from zero state, (15, 8) | at most 200 us | 43.2 us | 41.6 us | 33.2 us |
 | supply drift over the last tenth, both start-ups | at most 0.25% | 0 | 0.00005% | 0 |
 | follower offset spread over N = 1, 8, 15 | at most 1 mV | 0.289 | 0.192 | 0.618 |
+| saturation margin of the follower's upper load, N = 15 | at least 0 mV | 102.06 | 178.43 | 2.83 (thin, F36) |
 | damping inverter gain error | at most 0.01 | 0.0033 | 0.0026 | 0.0029 |
 | rz of a unit pair at N = 1 | at least 1 Gohm | 1.065 | 1.507 | 0.593 (missed) |
 | X-stage idle over tail current, N = 15 | 1.177 to 1.438 | 1.282 | 1.212 | 1.307 |
 | model's worst bit weight, \|alpha - 1\| | at most 0.02 | 0.0039 | 0.0029 | 0.0030 |
 
-The main loop's leftover damping grows from tt to fast by several times its window, because each follower's bandwidth does not track the MIM capacitance (lontar-biquad design failures, F19 and F25). At (15, 1) the loop therefore reaches Q = 62.8 at fast. The summer's lag no longer fills the notches at (15, 1): CV3's BR and AP copies take the same lag through gate resistors, and capacitors from CV3's and CV4's gates lead HP and -i_d (F32). The summer offset reads 0.948 mV against 0.864 mV in the previous whole run, with no change of the summer, and signoff notes that some operating points of the offset and loop benches came from ngspice's transient fallback. The conveyor cell's own run passes DRC, LVS, extraction and its planted layout fault (CI log). Its stability row reads the margins above and is judged on the schematic only, since the loop bench also holds blocks that are not drawn.
+The main loop's leftover damping grows from tt to fast by several times its window, because each follower's bandwidth does not track the MIM capacitance (lontar-biquad design failures, F19 and F25). At (15, 1) the loop therefore reaches Q = 62.8 at fast. The summer's lag no longer fills the notches at (15, 1): CV3's BR and AP copies take the same lag through gate resistors, and capacitors from CV3's and CV4's gates lead HP and -i_d (F32). The summer offset reads 0.948 mV, as in the CI run of commit d53c188, against 0.864 mV on commit 3504e69, with no change of the summer, and signoff notes that some operating points of the offset and loop benches came from ngspice's transient fallback. The conveyor cell's own run passes DRC, LVS, extraction and its planted layout fault (CI log). Its stability row reads the margins above and is judged on the schematic only, since the loop bench also holds blocks that are not drawn.
 
 Further design runs outside CI, each made once with the project's decks, are given below. Folders under /work are outside the repository and not kept with it.
 
 | run | figure |
 |---|---|
-| weights, 300 samples at tt on the extracted ccii (`signoff sim signoff/biquad.toml weights --corner tt --samples 300 -j 2`, commit 4ef8051, whose ccii and CSN are this commit's) | 3 sigma of bits 0 to 3 about the mean: 2.40, 1.84, 1.25, 0.97%. Mean plus 3 sigma: 2.42, 1.89, 1.29, 1.025%. Worst sample of bit 0: 3.26% |
+| weights, 300 samples at tt on the extracted ccii (`make weights300 CORES=8` on a clean clone of commit 0430058, 2026-12-25, which runs `signoff sim signoff/biquad.toml weights --corner tt --samples 300`) | 3 sigma of bits 0 to 3 about the mean: 2.40, 1.84, 1.25, 0.97%. Mean plus 3 sigma: 2.42, 1.89, 1.29, 1.02%. Worst sample of bit 0: 3.26%. The same figures as the run on commit 4ef8051 |
 | model bench at tt, slow and fast (`signoff sim signoff/biquad.toml model --corner C -j 1`, commit 533bc28 before the tile's copy lag, and commit 2098966 at tt) | f0 agreement 0.68, no value and 1.03% on 533bc28, 0.63% at tt on 2098966. At slow the model reads 6.58, 26.13 and 96.92 kHz at N = 1, 4 and 15 against 6.53, no pair and 96.85 kHz |
-| `make codes-map CORNER=tt` on commit 309d704 | all 225 pairs fitted, 11 marked (Q more than 15% off N/N0, all at N0 = 1). Checks against transistors: f0 within 0.47% at (1, 1), (1, 15), (8, 4) and (15, 1), Q within 0.6% except 6.9% at (15, 1) |
+| `make codes-map CORNER=tt` in the CI run of commit 0430058, as on commit 309d704 | all 225 pairs fitted, 11 marked (Q more than 15% off N/N0, all at N0 = 1). Checks against transistors: f0 within 0.47% at (1, 1), (1, 15), (8, 4) and (15, 1), Q within 0.6% except 6.9% at (15, 1) |
 | offset at (1, 15), slow, 30 seeds (commit 4ef8051) | sigma 0.881 mV, V2 up to 148 mV above VCM (F30) |
 | weights with Z held off VCM at slow (dz = -0.2, 0, +0.12, +0.13, +0.2 V) | 0.09% at 0 V, -2.2% at +0.12 V, -49% at +0.13 V, -56.6% at +0.2 V (F30, F34) |
 | THD at (8, 8), slow, 30 fixed seeds (commit 3504e69) | -83.3 to -66.8 dBc, sigma 4.1 dB |

@@ -4,7 +4,7 @@ Each design failure met on the way is noted here with its cause and fix. Attempt
 
 ## 1 Attempts per missed limit
 
-The table counts the recorded attempts at each row that was missed at least once, and gives its worst figure in the latest whole sign-off run, the CI run of commit d53c188 on a clean clone (2026-12-24, quoted in the README). Nine rows are still missed or give no value at a corner, and signoff/pending lists each with its best figure. The rows follower_offset_spread, unit_rz and stability give the ccii bench or the loop with ccii extracted.
+The table counts the recorded attempts at each row that was missed at least once, and gives its worst figure in the latest whole sign-off run, the CI run of commit 0430058 on a clean clone (2026-12-25, quoted in the README). Nine rows are still missed or give no value at a corner, and signoff/pending lists each with its best figure. The rows follower_offset_spread, unit_rz and stability give the ccii bench or the loop with ccii extracted.
 
 | row | attempts | worst figure now | state | failures |
 |---|---|---|---|---|
