@@ -113,6 +113,7 @@ Further design runs outside CI, each made once with the project's decks, are giv
 | loop at the three crossed corners (commit 3504e69) | CV2 62.98, 63.77 and 58.30 deg, summer 64.05, 59.59 and 51.94 deg, CV4 61.33, 60.17 and 55.07 deg |
 | power at (1, 15) for 3 ms at tt and slow (commit 3504e69) | settles 708 and 846 us after the ramp, with no drift left |
 | `make bode` at (15, 1), (5, 3) and (4, 4) at slow on a fresh clone (commit 3504e69) | exit 0 each |
+| `make bode` and `make model-check CORNER=tt` on a fresh clone of commit bb51c70 with an empty HOME (2026-12-25) | exit 0 each. Q 0.997 and response error 0.123 at (8, 8). The model reads f0 within 0.631, 0.449 and 0.297% of the transistors at N = 1, 4 and 15, N0 = 8 |
 | `make extract CORES=2` on commit 3504e69 | exit 0: DRC, LVS and extraction pass, area 75,702 um2 |
 
 The crossed-corner runs predate this issue's tile changes and were not repeated. What is not met or not built stands in signoff/pending, which CI prints, each row with its best figure. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
