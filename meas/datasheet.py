@@ -159,6 +159,13 @@ def read_pending(path):
     return rows
 
 
+def file_time(path):
+    """When a run wrote path, in UTC."""
+    return datetime.datetime.fromtimestamp(
+        _need(path).stat().st_mtime,
+        datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
 def git_commit(folder="."):
     """The commit of the checkout that holds folder."""
     try:
@@ -182,11 +189,11 @@ def git_commit(folder="."):
 # ---------------------------------------------------------------------------
 # plots
 # ---------------------------------------------------------------------------
-def _figure(width=6.0, height=3.6):
+def _figure(width=6.0, height=3.6, rows=1, cols=1, **share):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(figsize=(width, height))
+    fig, axes = plt.subplots(rows, cols, figsize=(width, height), **share)
     return plt, fig, axes
 
 
@@ -200,10 +207,7 @@ def _save(plt, fig, path):
 
 
 def plot_codes(codes, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.8))
+    plt, fig, (top, bottom) = _figure(6.0, 4.8, rows=2, sharex=True)
     for corner, figures in codes.items():
         n = [k for k in range(1, 16) if _f0_key(k) in figures]
         f0 = [figures[_f0_key(k)] for k in n]
@@ -229,10 +233,7 @@ def _f0_key(n):
 
 
 def plot_bode(records, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, len(records), figsize=(9.0, 3.2), sharey=True)
+    plt, fig, axes = _figure(9.0, 3.2, cols=len(records), sharey=True)
     for axis, ((n, n0), (freq, responses)) in zip(axes, records.items()):
         for name in OUTPUTS:
             axis.semilogx(freq, 20 * np.log10(np.abs(responses[name]) + 1e-12),
@@ -412,9 +413,7 @@ def build(args):
     plots.mkdir(parents=True, exist_ok=True)
     rel     = lambda p: Path(os.path.relpath(p, out.parent)).as_posix()
     commit  = git_commit()
-    made    = datetime.datetime.fromtimestamp(
-        _need(so / "biquad" / "report.json").stat().st_mtime,
-        datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    made    = file_time(so / "biquad" / "report.json")
     run     = (f"`signoff run signoff/biquad.toml` and `signoff run "
                f"signoff/ccii.toml`, read from {so}, made {made}, "
                f"commit {commit}")
@@ -625,16 +624,13 @@ def build(args):
                "are given below.")
     sheet.table(("row", "where", "value", "unit"), mrows)
     if args.weights300:
-        w300 = read_values(Path(args.weights300) / "spec" / "values.csv")
-        w300_dir  = Path(args.weights300)
-        w300_made = datetime.datetime.fromtimestamp(
-            (w300_dir / "spec" / "values.csv").stat().st_mtime,
-            datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        w300_from = git_commit(w300_dir)
+        w300_dir = Path(args.weights300)
+        w300     = read_values(w300_dir / "spec" / "values.csv")
         sheet.text(f"A 300-sample weights run at tt (`make weights300`, which "
                    f"runs `signoff sim signoff/biquad.toml weights --samples "
-                   f"300`, read from {w300_dir}, made {w300_made}, commit "
-                   f"{w300_from}) gives the figures below.")
+                   f"300`, read from {w300_dir}, made "
+                   f"{file_time(w300_dir / 'spec' / 'values.csv')}, commit "
+                   f"{git_commit(w300_dir)}) gives the figures below.")
         sheet.table(("row", "where", "value", "unit"),
                     [(r, w, _fmt(v), u) for r, c, w, v, u in w300])
     else:
