@@ -151,9 +151,15 @@ CWQ4   q4   vss  20f
 * ----------------------------------------------------------------------------
 * bias
 * ----------------------------------------------------------------------------
-.subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
+.subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd vss
 + lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4
 XCORE  iref g    g    vcas vdd  vss  bias_core
 XMIR   g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
 +      bias_mirrors lsb_t1={lsb_t1} lsb_t23={lsb_t23} lsb_t4={lsb_t4}
+
+* start-up hold current, about 0.03 uA
+* qs sets how long the hold keeps V1 and V2 at VCM, and follows UT/Rb as the
+* follower tails do, so the hold is longest where the followers are slowest.
+XQS    g    vcas vdd  qs   vdd  vss  bias_cell k=0.25
+CWQS   qs   vss  20f
 .ends bias

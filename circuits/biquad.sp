@@ -12,7 +12,7 @@
 * ----------------------------------------------------------------------------
 * bias
 * ----------------------------------------------------------------------------
-XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss  bias
+XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd vss  bias
 +    lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4   $ 0.06 uA per step at tt, CV4 0.048
 
 * ----------------------------------------------------------------------------
@@ -69,6 +69,15 @@ XCL1 gp3 hp       cap_cmim w=38.3u l=38.3u           $ 2.2 pF, top plate on gp3
 * CV4, damping
 * ----------------------------------------------------------------------------
 XCV4 v1 x4 xf4 in ap nd3 nd2 nd1 nd0 t4 q4 vcm vdd vss  dpr_open
+
+* ----------------------------------------------------------------------------
+* start-up hold
+* ----------------------------------------------------------------------------
+* During the supply ramp the follower tails come up after the class-AB bias,
+* the X nodes run to the rail and CV2's Z copy charged C2 184 mV off VCM at
+* N = 1, which the real pole at f0 Q then took 700 us to remove. The hold
+* keeps V1 and V2 at VCM until the bias has settled.
+XH   v1 v2 vcm qs vdd vss  hold
 
 * ----------------------------------------------------------------------------
 * wire load estimate

@@ -9,11 +9,11 @@ lontar-biquad design review
 1 Scope
 =======
 
-The plan was reviewed four times by reviewers who had no part in it and
-were given only the requirements and the plan. Each finding below names its
-failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. Results quote the whole sign-off run named in section 9
-unless another run is named. A case whose cover is not built yet says so.
+The plan and each later change to it were reviewed by reviewers who had
+no part in them and were given only the requirements and the plan. Each
+finding below names its failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Results quote the whole
+sign-off run named in section 11 unless another run is named. A case whose cover is not built yet says so.
 
 2 First review of the plan
 ==========================
@@ -172,7 +172,7 @@ and CV4's tail held at their code-15 value, f0 from the band-pass edges, a
 summer offset budget, cascoded units with keepers, and a new power budget.
 A reviewer given only the specification and the changed plan reported the
 findings below. The plan as built differs from the reviewed change in two
-points, both found by the runs of section 9: CV4's tail follows N0 again,
+points, both found by the runs of section 11: CV4's tail follows N0 again,
 as in the first plan, to save 4.7 uA, and the summer's tail is held at 10
 code steps instead of 15 for phase margin at fast.
 
@@ -322,7 +322,7 @@ and documents (CR-1 to CR-17). The changed plan was then reviewed once more
 (RV3-1 to RV3-5). The findings are those of the design review of the
 architecture, section "Review of the first cut". The table gives each one
 with its cover in this project. Figures without a named run come from
-the whole sign-off run on commit 3504e69 (section 9). Rows named in the table are the project's own unless called
+the whole sign-off run on commit 3504e69 (section 11). Rows named in the table are the project's own unless called
 locked.
 
 .. list-table::
@@ -911,7 +911,75 @@ tt, on the merged tile (/work/runs/m_tt).
        so. THD, noise and headroom come from transistor runs.
      - Datasheet, codes map section.
 
-10 Runs quoted
+10 Review of the start-up hold
+==============================
+
+The start-up hold (circuits/hold.sp) adds a block to the tile and an
+output qs to the bias block, so it changes the plan. One fresh reviewer,
+given only the specification and the changed plan, worked cases through it
+on a hand deck of the hold alone (V1 and V2 loaded by 2.5 kohm and 20.9 pF,
+qs from an ideal reference scaled by UT/Rb) and reported SH-1 to SH-4. No
+case of that deck simulated the conveyors. The cases that did not fail
+include the switch drive at slow (5.2 kohm on), the off leakage at fast
+and 70 C (at most 30 pS), charge injection at release (under 0.12 mV on
+V2), the normal operating point (the gate below 3 uV) and the budgets
+(59.15 of 60 uA, 1,332 um2 of MIM). The table gives each finding with its
+cover. The tile runs quoted are design runs of ``signoff sim
+signoff/biquad.toml BENCH --corner C -j 1`` on the hold's branch
+(/work/runs/por, not kept).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, result
+   * - SH-1
+     - moderate
+     - The hold engages only while Cs dVDD/dt exceeds qs, so a supply
+       ramp slower than about 80 us at tt leaves V1 and V2 free. In a
+       1 ms ramp r peaks at 0.09 to 0.27 V.
+     - None built. A supply detector that holds ds at VDD until the
+       supply is in range, with the sink on a replica of a tail cell, is
+       the proposed fix and needs its own review.
+     - startup_ramp at (1, 15) and tt settles 311.75 us after a 1 ms ramp
+       with the hold and without it, against 200 us. No row holds (1, 15)
+       for the slow ramp. Open in signoff/pending under sh1_slow_ramp.
+   * - SH-2
+     - moderate
+     - A supply dip does not re-arm the hold, because MS clamps ds near
+       VSS during the dip. After a 50 us dip to 0.6 V there is no hold,
+       and after a dip to 0 V it lasts 15 to 47 us.
+     - None built, for the reason of SH-1.
+     - No bench dips the supply. Open in signoff/pending under
+       sh2_supply_dip.
+   * - SH-3
+     - moderate
+     - An operating point that ngspice takes from its transient fallback
+       leaves r at VDD, since the release takes 20 to 69 us, and ties V1
+       and V2 to VCM through a few kohm.
+     - The bode and offset benches print the gate at their operating
+       point, and own rows hold it within 10 mV of VSS.
+     - bode_hold_off: 0.00027 mV at (8, 8) and tt, 0.0029 mV at (15, 1)
+       and fast. offset_hold_off at slow over 30 seeds: see F38. The
+       codes, loop and thd benches do not print the gate yet, and stand
+       in signoff/pending under sh3_fallback_hold.
+   * - SH-4
+     - minor
+     - The plan's evidence was an ideal hold released at 30 us, while the
+       real hold releases sooner at fast.
+     - The power bench now prints the release time from the gate it
+       writes, hold_release_us, and rows hold the gate at VSS at the end
+       of each start-up run.
+     - power at (1, 15): release 31.5, 52.6 and 14.6 us after the ramp and
+       settling 39.05, 102.47 and 125.56 us at tt, slow and fast, against
+       200 us. At (15, 8) and tt: 40.63 us. startup_ramp at (15, 8) and
+       slow: 4.43 us after the 1 ms ramp and 59.9 us from zero state.
+
+11 Runs quoted
 ==============
 
 Sections 6 to 8 quote the whole sign-off run ``signoff run

@@ -493,7 +493,7 @@ def build(args):
         "own rows, with signoff's status, the figure at each corner and its "
         "source. \"Extracted ccii, rest schematic\" means that the drawn "
         "conveyor simulates its extracted netlist and the summer, bias, "
-        "copies, inverter, R and C their schematics.")
+        "start-up hold, copies, inverter, R and C their schematics.")
     by_row = {}
     for row, corner, where, value, unit in values:
         by_row.setdefault(row, {}).setdefault(corner, []).append(value)
@@ -707,7 +707,8 @@ def _um(text):
 def device_areas():
     """Count and sum of W L of the MIM and resistors of the tile."""
     sums = {"MIM capacitors": [0, 0.0], "resistors": [0, 0.0]}
-    for name in ("circuits/biquad.sp", "circuits/dpr.sp", "circuits/bias.sp"):
+    for name in ("circuits/biquad.sp", "circuits/dpr.sp", "circuits/bias.sp",
+                 "circuits/hold.sp"):
         for line in _need(name).read_text().splitlines():
             w = re.search(r"\bw=(\S+)", line)
             l = re.search(r"\bl=(\S+)", line)

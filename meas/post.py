@@ -27,6 +27,7 @@ from meas import MeasurementError, biquad, ccii, loop, power, rawfile, thd
 # bench settings
 # ---------------------------------------------------------------------------
 RAMP_END        = 10e-6    # s, supply ramp of the power bench
+HOLD_GATE       = "v(xt.xo.xh.r)"   # start-up hold gate in the tile
 FIT_SHOWN       = (1, 2, 3, 15)   # codes whose fitted poles are printed
 INPUT_PEAK      = 100.0    # nA, thd stimulus
 INPUT_TOLERANCE = 0.02     # relative to INPUT_PEAK
@@ -54,6 +55,8 @@ SANITY = (                   # figure pattern, lowest, highest
     (r"in_peak_na",              1e-3,   1e6),
     (r"idd_ua",                  1e-3,   1e5),
     (r"settle_us",               0.0,    1e6),
+    (r"hold_release_us",         -1e4,   1e6),
+    (r"hold_end_mv",             -1e4,   1e4),
     (r"pm(_\w+)?_deg",           0,      180),
     (r"fu(_\w+)?_mhz",           1e-9,   1e4),
 ) + ccii.SANITY
@@ -189,7 +192,10 @@ def thd_check(figures):
 def power_bench(directory):
     plot = _plot(directory, "power.raw", "tran")
     idd, settle = power.supply(plot.scale, -plot.vector("i(vdd)"), RAMP_END)
-    return [("idd_ua", idd * 1e6), ("settle_us", settle * 1e6)]
+    release, end = power.hold_release(plot.scale, plot.vector(HOLD_GATE),
+                                      plot.vector("v(vdd)"), RAMP_END)
+    return [("idd_ua", idd * 1e6), ("settle_us", settle * 1e6),
+            ("hold_release_us", release * 1e6), ("hold_end_mv", end * 1e3)]
 
 
 # ngspice writes the let vectors of the loop bench as v(v1), i(i1), ...

@@ -89,3 +89,28 @@ def supply(time, current, ramp_end):
             f"supply current settles at {settled:.6g} s, inside the "
             f"averaging window from {tail_start:.6g} s: run longer")
     return final, float(settled - ramp_end)
+
+
+def hold_release(time, gate, supply, ramp_end):
+    """Release time of the start-up hold in s after the ramp's end, and
+    the hold gate's last value in V.
+
+    The hold is engaged while its gate lies above half the supply. The
+    release is the last fall through that level. A gate that never rose
+    there, or that is still above it at the run's end, fails.
+    """
+    time = check_grid(time, "hold time")
+    gate = check_values(gate, time.size, "hold gate").astype(float)
+    supply = check_values(supply, time.size, "hold supply").astype(float)
+    high = gate > 0.5 * supply
+    if not np.any(high):
+        raise MeasurementError("start-up hold never engaged")
+    if high[-1]:
+        raise MeasurementError("start-up hold still engaged at the run's end")
+    last = np.nonzero(high)[0][-1]
+    level = 0.5 * supply
+    a = gate[last] - level[last]
+    b = gate[last + 1] - level[last + 1]
+    released = time[last] + (time[last + 1] - time[last]) * a / (a - b)
+    return float(released - ramp_end), float(gate[-1])
+

@@ -70,12 +70,18 @@ def write_thd(directory, peak=100e-9):
         [t, source, output])])
 
 
-def write_power(directory):
+HOLD_RELEASE = 40e-6           # s, hold gate falls through VDD/2
+
+
+def write_power(directory, release=HOLD_RELEASE):
     t = np.linspace(0, 300e-6, 3001)
     idd = np.where(t <= 10e-6, 60e-6 * t / 10e-6,
                    40e-6 * (1 + 0.5 * np.exp(-(t - 10e-6) / 5e-6)))
+    vdd = np.minimum(t / 10e-6, 1.0) * 1.2
+    gate = vdd * np.clip((release + 5e-6 - t) / 10e-6, 0.0, 1.0)
     write_raw(directory / "power.raw", [raw_plot(
-        "Transient Analysis", ["time", "vdd#branch"], [t, -idd])])
+        "Transient Analysis", ["time", "vdd#branch", "v(vdd)",
+                               "v(xt.xo.xh.r)"], [t, -idd, vdd, gate])])
 
 
 def loop_gain(gain, poles):
@@ -355,9 +361,22 @@ def test_power(tmp_path):
     result = run_post("power", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == ["idd_ua", "settle_us"]
+    assert list(found) == ["idd_ua", "settle_us", "hold_release_us",
+                           "hold_end_mv"]
     assert found["idd_ua"] == pytest.approx(40, rel=1e-6)
     assert found["settle_us"] == pytest.approx(5 * np.log(50), rel=2e-3)
+    assert found["hold_release_us"] == pytest.approx(30, rel=1e-3)
+    assert found["hold_end_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_power_hold_never_released_fails(tmp_path):
+    write_power(tmp_path, release=1.0)
+    assert_fails(run_post("power", tmp_path), "hold still engaged")
+
+
+def test_power_hold_never_engaged_fails(tmp_path):
+    write_power(tmp_path, release=-1.0)
+    assert_fails(run_post("power", tmp_path), "hold never engaged")
 
 
 def test_power_missing_file_fails(tmp_path):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.power import supply
+from meas.power import hold_release, supply
 
 # ---------------------------------------------------------------------------
 # waveforms
@@ -83,3 +83,50 @@ def test_ramp_end_outside_the_run_raises():
     t, i = start_up()
     with pytest.raises(MeasurementError, match="outside the run"):
         supply(t, i, 1e-3)
+
+
+# ---------------------------------------------------------------------------
+# start-up hold
+# ---------------------------------------------------------------------------
+def hold_gate(release, stop=200e-6, points=2001, vdd=1.2):
+    """Gate that follows the supply ramp, then falls linearly through VDD/2
+    at release."""
+    t = np.linspace(0, stop, points)
+    supply_v = np.minimum(t / RAMP, 1.0) * vdd
+    fall = np.clip((release + 2e-6 - t) / 4e-6, 0.0, 1.0)
+    return t, supply_v * fall, supply_v
+
+
+@pytest.mark.parametrize("release", [25e-6, 57.3e-6])
+def test_hold_release_time(release):
+    t, gate, vdd = hold_gate(release)
+    after, end = hold_release(t, gate, vdd, RAMP)
+    assert after == pytest.approx(release - RAMP, abs=1e-9)
+    assert end == pytest.approx(0, abs=1e-12)
+
+
+def test_hold_release_takes_the_last_fall():
+    t, gate, vdd = hold_gate(60e-6)
+    early = (t > 20e-6) & (t < 25e-6)
+    gate = np.where(early, 0.0, gate)
+    after, _ = hold_release(t, gate, vdd, RAMP)
+    assert after == pytest.approx(50e-6, abs=1e-9)
+
+
+def test_hold_still_engaged_fails():
+    t, gate, vdd = hold_gate(1.0)
+    with pytest.raises(MeasurementError, match="still engaged"):
+        hold_release(t, gate, vdd, RAMP)
+
+
+def test_hold_never_engaged_fails():
+    t, _, vdd = hold_gate(40e-6)
+    with pytest.raises(MeasurementError, match="never engaged"):
+        hold_release(t, 0.1 * vdd, vdd, RAMP)
+
+
+def test_hold_garbled_gate_fails():
+    t, gate, vdd = hold_gate(40e-6)
+    with pytest.raises(MeasurementError):
+        hold_release(t, gate[:-3], vdd, RAMP)
+

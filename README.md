@@ -32,7 +32,8 @@ The circuit is hand-written SPICE on the kit's sg13_lv MOS, rhigh, rppd and cap_
 | summer | circuits/summer.sp | summing conveyor with four unity copies |
 | zinv | circuits/zinv.sp | class-AB current inverter |
 | dpr | circuits/dpr.sp | damping conveyor with Rd and the inverter |
-| bias | circuits/bias.sp | UT/Rb reference from IREF, tail DACs, class-AB bias |
+| bias | circuits/bias.sp | UT/Rb reference from IREF, tail DACs, class-AB bias, hold current |
+| hold | circuits/hold.sp | start-up hold of V1 and V2 at VCM until the bias has settled |
 | biquad | circuits/biquad.sp | the tile |
 | dpccii model | model/dpccii.va | Verilog-A model of one conveyor, compiled by OpenVAF |
 | model tile | model/biquad.sp | the tile on four model conveyors, with the kit's R and C |
@@ -53,7 +54,7 @@ Codes 0 are invalid: N0 = 0 removes the damping, and the tile then oscillates ne
 
 ## 3 Results
 
-The table gives the figures of the specification's rows from the CI run of commit 0430058 on a clean clone (`bash .ci/run`, 2026-12-25, which ran `signoff run signoff/biquad.toml` and `signoff run signoff/ccii.toml`), the circuit of this commit. Later commits change documents, the datasheet generator and its tests only. Every row that uses ccii simulates its extracted netlist. Summer, bias, CSN copies, inverter, R and C are schematic. The model rows compare the Verilog-A model with that netlist. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing. doc/datasheet.md and its plots in doc/plots were generated from this run and the 300-sample run below by meas/datasheet.py, and CI builds a fresh copy in build/ on every run.
+The table gives the figures of the specification's rows from the CI run of commit 0430058 on a clean clone (`bash .ci/run`, 2026-12-25, which ran `signoff run signoff/biquad.toml` and `signoff run signoff/ccii.toml`). That circuit had no start-up hold. The hold is off at the operating point, so it moves only the start-up rows, which the design runs of the hold's branch give below (lontar-biquad design failures, F38). In those runs the bode bench at (8, 8) and tt repeats Q 0.997 and a response error of 0.123, and the supply current at (15, 8) and tt reads 59.15 uA. Every row that uses ccii simulates its extracted netlist. Summer, bias, CSN copies, inverter, R and C are schematic. The model rows compare the Verilog-A model with that netlist. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, rhigh and MIM wcs) and fast (ff, 1.32 V, 70 C, bcs). CI repeats the run on every landing. doc/datasheet.md and its plots in doc/plots were generated from this run and the 300-sample run below by meas/datasheet.py, and CI builds a fresh copy in build/ on every run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -66,7 +67,7 @@ The table gives the figures of the specification's rows from the CI run of commi
 | summer follower phase margin | at least 55 deg | 57.47 | 61.42 | 57.63 |
 | low-pass THD at f0/5, 100 nA peak | at most -40 dBc | -73.8 | -72.4 | -74.6 |
 | supply current at (15, 8) | at most 60 uA | 59.12 uA | printed in the datasheet | printed in the datasheet |
-| start-up after a 10 us ramp, (15, 8) | at most 200 us | 38.2 us | 39.6 us | 27.0 us |
+| start-up after a 10 us ramp, (15, 8), with the hold (design runs, F38) | at most 200 us | 40.63 us | 55.67 us | 27.10 us |
 | CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 2.67, 1.87, 1.24, 1.06% | not a row | not a row |
 | model f0 agreement, N = 1, 4, 15 | at most 3% | 0.63% | no value | 1.01% |
 
@@ -84,10 +85,11 @@ The project's own rows, from the same run, are given below.
 | CV3, CV4 and bias loop margins | at least 55 deg | 79.05, 60.99, 65.35 | 78.84, 62.29, 64.17 | 80.18, 61.39, 68.72 |
 | tail(15)/tail(1) of CV2 and of CV4 | 14.85 to 15.15 | 14.99, 14.99 | 15.00, 15.00 | 14.96, 14.91 |
 | summer offset sigma, 30 seeds, (1, 8) | at most 0.667 mV | not a row | 0.948 mV (missed) | not a row |
-| start-up at (1, 15) | at most 200 us | still drifting | still drifting | 376 us (missed) |
-| start-up after a 1 ms ramp, (15, 8) | at most 200 us | 1.3 us | 4.4 us | 0 us |
-| start-up from zero state, (15, 8) | at most 200 us | 43.2 us | 41.6 us | 33.2 us |
-| supply drift over the last tenth, both start-ups | at most 0.25% | 0 | 0.00005% | 0 |
+| start-up at (1, 15), with the hold (design runs, F38) | at most 200 us | 39.05 us | 102.47 us | 125.56 us |
+| start-up hold released by the run's end, (1, 15) and (15, 8) | gate within 10 mV of VSS | below 0.001 mV | below 0.001 mV | 0.003 mV |
+| start-up after a 1 ms ramp, (15, 8), with the hold (design runs, F38) | at most 200 us | 1.33 us | 4.43 us | 0 us |
+| start-up from zero state, (15, 8), with the hold (design runs, F38) | at most 200 us | 45.61 us | 59.94 us | 33.29 us |
+| supply drift over the last tenth, both start-ups at (15, 8), with the hold (design runs, F38) | at most 0.25% | 0 | 0 | 0 |
 | follower offset spread over N = 1, 8, 15 | at most 1 mV | 0.289 | 0.192 | 0.618 |
 | saturation margin of the follower's upper load, N = 15 | at least 0 mV | 102.06 | 178.43 | 2.83 (thin, F36) |
 | damping inverter gain error | at most 0.01 | 0.0033 | 0.0026 | 0.0029 |

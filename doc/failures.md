@@ -16,7 +16,7 @@ The table counts the recorded attempts at each row that was missed at least once
 | q_n15_n0_1 | 6 | 62.8 at fast | missed | F17, F25 |
 | function_15_1 | 3 | 0.187 at tt | met | F18, F32 |
 | summer_offset | 3 | 0.948 mV sigma at slow | missed | F2, F26, F30 |
-| startup_low_codes | 0 | 376 us at fast, no value at tt and slow | missed, explained by a drift-free run | F27 |
+| startup_low_codes | 1 | 376 us at fast, no value at tt and slow | met in design runs with the start-up hold, 125.56 us at fast | F27, F38 |
 | unit_rz | 3 | 0.593 Gohm at fast | missed | F23, F34, F35 |
 | power | 2 | 59.12 uA at tt | met | F7 |
 | stability_summer | 6 | 57.47 deg at tt | met | F6, F15 |
@@ -102,3 +102,6 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 **F36. Saturation margin of the follower's load (CR-1, load_saturation).** The ccii bench now prints the VSD of the upper load device XM4C at N = 15 and its saturation voltage, read from a copy of XM4C held at the same terminal voltages. On the extracted core at fast it reads 123.0 mV against 120.2 mV, a margin of 2.83 mV, against margins of 102.1 and 178.4 mV at tt and slow (`signoff sim signoff/biquad.toml ccii --corner C -j 1`, commit 892f1bc, /work/runs/lt, not kept). The design run of F22, attempt 5, had read 0.183 V against 0.127 V at the same corner. That run's folder is lost and the difference was not traced, so the row is met but thin at fast. No change was made.
 
 **F37. The pole on gn, fourth attempt (f0_n1, code_linearity, model_f0, CR-17).** F33's doubled control lost its balance because one wide device does not copy a narrow one in this kit: on the schematic at tt a single 5.6u XMQ2 sank 295 nA, 31% more than two 2.8u fingers (225 nA), and the follower pair supplied the difference (design run, /work/runs/gn/explore). Every scaled device was therefore built as m copies of its replica at the replica's finger width: XMQ2 on XMQ1, XPS2 on XPR, XMNA on XNAR and XMPA on XPAR. Three iterations were run with ccii drawn and extracted (`signoff sim signoff/biquad.toml BENCH --corner C -j 1`, a branch off commit 4a54570, folders in /work/runs/gn, not kept). The balance held in each. Iteration 1, two copies with XCAB kept: offset spread 0.434, 0.579 and 0.439 mV and idle ratio 1.283, 1.213 and 1.309 at tt, slow and fast, but codes at slow named no pair at N = 1, where the fit orders read 6.52 to 6.62 kHz, and N = 10 took its operating point from ngspice's transient fallback. The tile drew 59.46 uA at tt and CV2's margin at slow held at 58.08 deg. Iteration 2, three copies: the same at slow, with N = 1 reading 6.44 to 6.65 kHz over the orders, and rz 1.048 Gohm at tt. The fits at N = 1 show a mode near 60 to 75 kHz beside the pair's upper real pole at 53 to 57 kHz. Iteration 3, three copies with XCAB removed: the ccii figures returned to those of the baseline (offset spread 0.262, 0.291 and 0.466 mV, idle ratio 1.282, 1.212 and 1.309), the tile drew 59.80 uA at tt, and every loop margin held (lowest CV2 58.36 deg at slow and the summer 56.84 deg at fast). Codes at slow still named no pair at N = 1 (a pole at 57 kHz beside the upper pole at 55 kHz), and at tt the fit then named no pair at N = 1 either, because the pole on gn at 120 kHz lay within twice the upper pole at 84 kHz. Cause: at N0 = 8 the pair's upper real pole sits near 8 f0(1) for N = 1 to 3, so the pole on gn must either stay below it, paired with XCAB's zero (F14, which fails at N = 3 and 4 at slow), or lie beyond twice it at every corner. With XCAB three copies bring it only to about 70 kHz at slow. Without XCAB it lies at 110 to 150 kHz, which clears slow only in part and fails at tt. Each further copy costs about 0.34 uA at tt over three conveyors, so four copies would draw about 60.14 uA against 60 uA. Not kept. No scaling of the control within the budget moves the pole on gn far enough, and a change in its structure would need a design review. f0_n1, code_linearity, model_f0 and the order spread of CR-17 stay open in signoff/pending with their best figures.
+
+**F38. Start-up at N = 1, N0 = 15, attempt 1 (startup_low_codes).** A design run of the power deck at tt with V1, V2, X2, X3 and the bias pins written out (/work/runs/porx, not kept) traced F27's slow start to the ramp itself. The tails of CV2 and CV3, 0.48 uA at N = 1, come up after the class-AB bias, so during the ramp the followers have no loop gain, both halves of each X stage conduct hard (800 uA from the supply at 10 us), and X2 and X3 run to 1.15 V. CV2's Z copy of that X current charged C2 to 184 mV above VCM by 15 us, and the real pole near f0 Q then carried V2 back with a time constant of about 250 us. The supply current follows V2 at about 51 uA per volt, because every CSN unit of CV3 runs whether its bit is on or off. An ideal hold of V1 and V2 at VCM through 1 kohm until 30 us, in hand copies of the deck, settled in 36.9, 100.9 and 126.2 us at tt, slow and fast. Fix: the start-up hold, a block of its own (circuits/hold.sp), reviewed before it was built (lontar-biquad design review, section 10). A 2 pF MIM carries its delay node up with the supply, a sink of the new bias output qs (a quarter mirror unit, about 0.03 uA at tt) discharges it, and two inverters drive transmission gates from V1 and V2 to VCM. Design runs on the hold's branch (`signoff sim signoff/biquad.toml power --corner C --at n=1 --at n0=15 -j 1`, /work/runs/por, not kept) read the release at 31.5, 52.6 and 14.6 us after the ramp and the start-up at 39.05, 102.47 and 125.56 us at tt, slow and fast, against 200 us, with the gate below 0.003 mV at the end of each run. At (15, 8) the start-up reads 40.63 us at tt and the supply current 59.15 uA. From zero state at (1, 15) and tt the tile settles in 99.6 us against 720.6 us without the hold. After a 1 ms ramp at (1, 15) and tt it still settles in 311.75 us, with and without the hold, since the hold does not engage in a slow ramp (review finding SH-1). The bode run at (8, 8) and tt repeats Q 0.997, a response error of 0.123 and a leftover damping of 0.0031. The offset bench at slow over 30 seeds (`signoff sim signoff/biquad.toml offset --corner slow --at n=1 --at n0=8 --samples 30 -j 3`) reads a sigma of 0.825 mV against 0.948 mV in the CI run of commit 0430058. Its sample 27 found no operating point by gmin or source stepping, and ngspice's transient fallback left the hold engaged, with V2 4.9 mV from VCM, LP at 441 nA and an offset of -0.007 mV, which is no DC solution (review finding SH-3). The new row offset_hold_off fails on that sample and stands in signoff/pending. A hand copy of that sample's deck with ngspice's optran option set to a 400 us fallback gave the same point.
+
