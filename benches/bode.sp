@@ -12,7 +12,7 @@ Iin   vcm  src  dc 0 ac 1
 .option method=gear reltol=1e-4
 .control
 op
-let hold_mv = v(xt.xo.xh.r) * 1e3
+let hold_mv = v(hold) * 1e3
 echo "hold_op_mv = $&hold_mv"
 ac dec 50 10 100meg
 write bode.raw i(vin) i(vlp) i(vbp) i(vhp) i(vbr) i(vap)

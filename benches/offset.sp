@@ -19,7 +19,7 @@ op
 let vos_mv  = (v(in) - v(vcm)) * 1e3
 let v2_mv   = (v(xt.xo.v2) - v(vcm)) * 1e3
 let lpdc_na = i(vlp) * 1e9
-let hold_mv = v(xt.xo.xh.r) * 1e3
+let hold_mv = v(hold) * 1e3
 echo "summer_offset_mv = $&vos_mv"
 echo "v2_offset_mv = $&v2_mv"
 echo "lp_dc_na = $&lpdc_na"

@@ -4,3 +4,11 @@
 .include circuits/biquad.sp
 .include circuits/dpr.sp
 .include benches/tile_bench.sp
+
+* ----------------------------------------------------------------------------
+* start-up hold gate probe
+* ----------------------------------------------------------------------------
+* The bode and offset benches read hold at the operating point. The model
+* tile's fixture ties hold to 0 V, since that tile has no hold.
+Ehold hold 0  xt.xo.xh.r 0  1
+

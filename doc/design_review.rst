@@ -946,8 +946,11 @@ signoff/biquad.toml BENCH --corner C -j 1`` on the hold's branch
        supply is in range, with the sink on a replica of a tail cell, is
        the proposed fix and needs its own review.
      - startup_ramp at (1, 15) and tt settles 311.75 us after a 1 ms ramp
-       with the hold and without it, against 200 us. No row holds (1, 15)
-       for the slow ramp. Open in signoff/pending under sh1_slow_ramp.
+       with the hold and without it, against 200 us. The hold releases
+       near 450 us, and V2 ends the ramp 39 mV above its final level
+       (a hand copy of that deck with V2 written out, /work/runs/ramp2,
+       not kept). No row holds (1, 15) for the slow ramp. Open in
+       signoff/pending under sh1_slow_ramp.
    * - SH-2
      - moderate
      - A supply dip does not re-arm the hold, because MS clamps ds near

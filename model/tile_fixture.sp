@@ -5,3 +5,7 @@
 * loads the compiled dpccii model.
 .include model/biquad.sp
 .include benches/tile_bench.sp
+
+* The model tile has no start-up hold, so its gate probe reads 0 V.
+Vhold hold 0  0
+
