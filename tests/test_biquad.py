@@ -507,3 +507,46 @@ def test_fit_fails_on_missing_or_garbled_output(fault):
         h["hp"][100] = np.nan
     with pytest.raises(MeasurementError):
         pole(freq, h)
+
+
+# ---------------------------------------------------------------------------
+# listed miss: a doublet beside the pair's lower real pole
+# ---------------------------------------------------------------------------
+# The tile at N = 6, N0 = 15 and slow has real poles near 18.7 and 81 kHz
+# and a doublet just above the lower one (review case DR4-13). Two poles 3%
+# apart have large partial-fraction terms of opposite sign, so the doublet
+# passes the weight test and partners the lower pole. This case fails today
+# and is kept as a strict xfail, listed in signoff/pending under dr4_13.
+F0_DR4_13  = 39.0e3      # Hz, real poles at 18.711 and 81.289 kHz
+Q_DR4_13   = 0.39
+DOUBLET_AT = 1.03        # doublet pole over the lower real pole
+ZERO_AT    = 1.02        # doublet zero over the doublet pole
+
+
+def doublet_beside_lower_pole():
+    lower, upper = pair_poles(F0_DR4_13, Q_DR4_13)
+    doublet = DOUBLET_AT * lower
+    poles = [lower, upper, doublet, 2.4e6, (3.0e6, 0.6)]
+    near = [ZERO_AT * doublet]
+    zeros = {"lp": near, "bp": [0.0] + near, "hp": [0.0, 0.0] + near}
+    return poles, zeros
+
+
+@pytest.mark.xfail(strict=True, reason="DR4-13: the doublet pole passes the "
+                   "doublet test and partners the lower real pole")
+def test_fit_sets_aside_a_doublet_beside_the_lower_real_pole():
+    freq = deck_grid()
+    poles, zeros = doublet_beside_lower_pole()
+    found = fit_poles(freq, zpk_responses(freq, poles, zeros))
+    assert found.f0 == pytest.approx(F0_DR4_13, rel=2e-3)
+    assert found.q == pytest.approx(Q_DR4_13, rel=2e-3)
+
+
+def test_doublet_case_reads_the_wrong_pair_today():
+    """Today's reading, so that the xfail above fails for its reason."""
+    freq = deck_grid()
+    poles, zeros = doublet_beside_lower_pole()
+    found = fit_poles(freq, zpk_responses(freq, poles, zeros))
+    assert found.f0 == pytest.approx(np.sqrt(18.711e3 * 19.272e3), rel=2e-3)
+    assert found.order == 6
+

@@ -105,3 +105,5 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 
 **F38. Start-up at N = 1, N0 = 15, attempt 1 (startup_low_codes).** A design run of the power deck at tt with V1, V2, X2, X3 and the bias pins written out (/work/runs/porx, not kept) traced F27's slow start to the ramp itself. The tails of CV2 and CV3, 0.48 uA at N = 1, come up after the class-AB bias, so during the ramp the followers have no loop gain, both halves of each X stage conduct hard (800 uA from the supply at 10 us), and X2 and X3 run to 1.15 V. CV2's Z copy of that X current charged C2 to 184 mV above VCM by 15 us, and the real pole near f0 Q then carried V2 back with a time constant of about 250 us. The supply current follows V2 at about 51 uA per volt, because every CSN unit of CV3 runs whether its bit is on or off. An ideal hold of V1 and V2 at VCM through 1 kohm until 30 us, in hand copies of the deck, settled in 36.9, 100.9 and 126.2 us at tt, slow and fast. Fix: the start-up hold, a block of its own (circuits/hold.sp), reviewed before it was built (lontar-biquad design review, section 10). A 2 pF MIM carries its delay node up with the supply, a sink of the new bias output qs (a quarter mirror unit, about 0.03 uA at tt) discharges it, and two inverters drive transmission gates from V1 and V2 to VCM. Design runs on the hold's branch (`signoff sim signoff/biquad.toml power --corner C --at n=1 --at n0=15 -j 1`, /work/runs/por, not kept) read the release at 31.5, 52.6 and 14.6 us after the ramp and the start-up at 39.05, 102.47 and 125.56 us at tt, slow and fast, against 200 us, with the gate below 0.003 mV at the end of each run. At (15, 8) the start-up reads 40.63 us at tt and the supply current 59.15 uA. From zero state at (1, 15) and tt the tile settles in 99.6 us against 720.6 us without the hold. After a 1 ms ramp at (1, 15) and tt it still settles in 311.75 us, with and without the hold, since the hold does not engage in a slow ramp (review finding SH-1). The bode run at (8, 8) and tt repeats Q 0.997, a response error of 0.123 and a leftover damping of 0.0031. The offset bench at slow over 30 seeds (`signoff sim signoff/biquad.toml offset --corner slow --at n=1 --at n0=8 --samples 30 -j 3`) reads a sigma of 0.825 mV against 0.948 mV in the CI run of commit 0430058. Its sample 27 found no operating point by gmin or source stepping, and ngspice's transient fallback left the hold engaged, with V2 4.9 mV from VCM, LP at 441 nA and an offset of -0.007 mV, which is no DC solution (review finding SH-3). The new row offset_hold_off fails on that sample and stands in signoff/pending. A hand copy of that sample's deck with ngspice's optran option set to a 400 us fallback gave the same point.
 
+**F39. Codes at N0 = 15 and slow, the diagnosis (review case DR4-13).** A helper's runs in a worktree of commit 87e8e0a (`signoff sim signoff/biquad.toml codes --corner slow --at n0=15 -j 1` and hand decks, /work/runs/dr413, not kept) split F28 in two. On today's tile every code converges by gmin stepping, so the fallback at N = 2 does not occur, and N = 2 reads 13.234 kHz. On the tile of commit 3504e69 the fallback at N = 2 recurs, and it is a solver failure, not a second state: a 10 us supply ramp, a transient from the fallback's snapshot and Newton's method from the normal state all reach 32.864 uA. Nodesets at VCM on IN, X2 to X4 and the five outputs, beside those on V1 and V2, removed every fallback at 41 operating points and moved no converged point by more than 1.01 uV, but they only steer gmin stepping, and the smaller sets that were tried each failed at some other point. They were not kept, since the bode, power, offset, loop, thd, startup_ramp and model benches were not run with them. At N = 6 the fit names a wrong pair. BP's edges put the tile's poles at 39.06 kHz and Q 0.390, with real poles near 18.7 and 81 kHz, and fit orders 3 and 4 read 39.25 and 39.00 kHz. From order 6 on, a doublet just above the lower pole merges with it into a near-real pair at 17.8 to 19.2 kHz, Q 0.501, whose weight is far above the doublet limit because two poles 3% apart have large partial-fraction terms of opposite sign. The 81 kHz pole then stands apart, and the fit takes order 9 at 19.04 kHz, a code ratio of 0.481. An analytic record of that case (real poles at 18.711 and 81.289 kHz, a doublet pole 3% above the lower one with its zero 2% above that) reads 18.99 kHz at order 6 against 39.0 kHz, and stays in the fit's tests as a strict xfail. Neither the fit nor the bench was changed. Weighing close poles together in the doublet test, or failing a fit whose pair disagrees with BP's centre and width, are the proposed fixes.
+
