@@ -33,7 +33,7 @@ XRd0  cd0    nd0    0  rppd w=1u l=3.6u
 * ----------------------------------------------------------------------------
 * bias under test
 * ----------------------------------------------------------------------------
-XB    iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd 0  bias
+XB    iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd 0  bias
 
 * ----------------------------------------------------------------------------
 * loads: CV2's and CV4's conveyors, tail pins read by 0 V sources
@@ -48,7 +48,6 @@ XD1   t1     t1     0  0  sg13_lv_nmos w=2u l=4u
 XD3   t3     t3     0  0  sg13_lv_nmos w=2u l=4u
 XDq1  q1     q1     0  0  sg13_lv_nmos w=2u l=8u
 XDq3  q3     q3     0  0  sg13_lv_nmos w=2u l=8u
-XDqs  qs     qs     0  0  sg13_lv_nmos w=1u l=8u          $ as the hold's diode
 
 * ----------------------------------------------------------------------------
 * tails at (15, 15), then at (1, 1), each after a supply ramp

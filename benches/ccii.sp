@@ -24,7 +24,7 @@ XRlo  lo     0      0  rppd w=1u l=3.6u
 * conveyor at N = 1
 * ----------------------------------------------------------------------------
 XB01  ir01 lo lo lo hi hi lo lo lo t101 t201 t301 t401 q101 q201 q301 q401
-+     qs01 vdd 0  bias
++     vdd 0  bias
 Vt01  t201   p01    0
 Vy01  y01    vcm    dc 0 ac 0
 XC01  y01 x01 x01 z01 zp01 zn01 lo lo lo hi gp01 gn01 p01 q201 vdd 0  ccii
@@ -42,7 +42,7 @@ Cx01  x01    0      20f
 * conveyor at N = 8
 * ----------------------------------------------------------------------------
 XB08  ir08 hi lo lo lo hi lo lo lo t108 t208 t308 t408 q108 q208 q308 q408
-+     qs08 vdd 0  bias
++     vdd 0  bias
 Vt08  t208   p08    0
 Vy08  y08    vcm    dc 0 ac 0
 XC08  y08 x08 x08 z08 zp08 zn08 hi lo lo lo gp08 gn08 p08 q208 vdd 0  ccii
@@ -60,7 +60,7 @@ Cx08  x08    0      20f
 * conveyor at N = 15
 * ----------------------------------------------------------------------------
 XB15  ir15 hi hi hi hi hi lo lo lo t115 t215 t315 t415 q115 q215 q315 q415
-+     qs15 vdd 0  bias
++     vdd 0  bias
 Vt15  t215   p15    0
 Vy15  y15    vcm    dc 0 ac 0
 XC15  y15 x15 x15 z15 zp15 zn15 hi hi hi hi gp15 gn15 p15 q215 vdd 0  ccii
@@ -96,21 +96,18 @@ XD401 t401 t401 0 0 sg13_lv_nmos w=2u l=4u
 XE101 q101 q101 0 0 sg13_lv_nmos w=2u l=8u
 XE301 q301 q301 0 0 sg13_lv_nmos w=2u l=8u
 XE401 q401 q401 0 0 sg13_lv_nmos w=2u l=8u
-XS01  qs01 qs01 0 0 sg13_lv_nmos w=1u l=8u
 XD108 t108 t108 0 0 sg13_lv_nmos w=2u l=4u
 XD308 t308 t308 0 0 sg13_lv_nmos w=2u l=4u
 XD408 t408 t408 0 0 sg13_lv_nmos w=2u l=4u
 XE108 q108 q108 0 0 sg13_lv_nmos w=2u l=8u
 XE308 q308 q308 0 0 sg13_lv_nmos w=2u l=8u
 XE408 q408 q408 0 0 sg13_lv_nmos w=2u l=8u
-XS08  qs08 qs08 0 0 sg13_lv_nmos w=1u l=8u
 XD115 t115 t115 0 0 sg13_lv_nmos w=2u l=4u
 XD315 t315 t315 0 0 sg13_lv_nmos w=2u l=4u
 XD415 t415 t415 0 0 sg13_lv_nmos w=2u l=4u
 XE115 q115 q115 0 0 sg13_lv_nmos w=2u l=8u
 XE315 q315 q315 0 0 sg13_lv_nmos w=2u l=8u
 XE415 q415 q415 0 0 sg13_lv_nmos w=2u l=8u
-XS15  qs15 qs15 0 0 sg13_lv_nmos w=1u l=8u
 
 * ----------------------------------------------------------------------------
 * runs

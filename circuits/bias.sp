@@ -151,7 +151,20 @@ CWQ4   q4   vss  20f
 * ----------------------------------------------------------------------------
 * bias
 * ----------------------------------------------------------------------------
-.subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd vss
+.subckt bias iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
++ lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4
+XCORE  iref g    g    vcas vdd  vss  bias_core
+XMIR   g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
++      bias_mirrors lsb_t1={lsb_t1} lsb_t23={lsb_t23} lsb_t4={lsb_t4}
+.ends bias
+
+* ----------------------------------------------------------------------------
+* bias of the tile, with the start-up hold's current
+* ----------------------------------------------------------------------------
+* The block benches keep bias without qs. With qs in the model bench's
+* conveyor benches, gmin stepping met a singular matrix in CV4's bench at
+* slow and the Z port read a negative conductance (design failures, F40).
+.subckt bias_tile iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd vss
 + lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4
 XCORE  iref g    g    vcas vdd  vss  bias_core
 XMIR   g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
@@ -162,4 +175,4 @@ XMIR   g vcas nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd vss
 * follower tails do, so the hold is longest where the followers are slowest.
 XQS    g    vcas vdd  qs   vdd  vss  bias_cell k=0.25
 CWQS   qs   vss  20f
-.ends bias
+.ends bias_tile

@@ -12,7 +12,7 @@
 * ----------------------------------------------------------------------------
 * bias
 * ----------------------------------------------------------------------------
-XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd vss  bias
+XB   iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd vss  bias_tile
 +    lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4   $ 0.06 uA per step at tt, CV4 0.048
 
 * ----------------------------------------------------------------------------

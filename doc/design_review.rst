@@ -926,7 +926,9 @@ V2), the normal operating point (the gate below 3 uV) and the budgets
 (59.15 of 60 uA, 1,332 um2 of MIM). The table gives each finding with its
 cover. The tile runs quoted are design runs of ``signoff sim
 signoff/biquad.toml BENCH --corner C -j 1`` on the hold's branch
-(/work/runs/por, not kept).
+(/work/runs/por, not kept). As built, the qs cell sits in bias_tile, the
+tile's variant of the bias block, and the block benches keep the bias
+without it (design failures, F40).
 
 .. list-table::
    :header-rows: 1

@@ -49,9 +49,8 @@ XRc0  cc0    c0     0  rppd w=1u l=3.6u
 * ----------------------------------------------------------------------------
 * bias, as in the tile
 * ----------------------------------------------------------------------------
-XB    iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 qs vdd 0  bias
+XB    iref nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 t1 t2 t3 t4 q1 q2 q3 q4 vdd 0  bias
 +     lsb_t1=0.5 lsb_t23=0.5 lsb_t4=0.4
-XEqs  qs     qs     0  0  sg13_lv_nmos w=1u l=8u       $ hold current, as the tile's diode
 
 * ----------------------------------------------------------------------------
 * X port: injection, ammeter into the conveyor, feedback gate switch

@@ -32,7 +32,7 @@ The circuit is hand-written SPICE on the kit's sg13_lv MOS, rhigh, rppd and cap_
 | summer | circuits/summer.sp | summing conveyor with four unity copies |
 | zinv | circuits/zinv.sp | class-AB current inverter |
 | dpr | circuits/dpr.sp | damping conveyor with Rd and the inverter |
-| bias | circuits/bias.sp | UT/Rb reference from IREF, tail DACs, class-AB bias, hold current |
+| bias | circuits/bias.sp | UT/Rb reference from IREF, tail DACs, class-AB bias. The tile's variant bias_tile adds the hold's current |
 | hold | circuits/hold.sp | start-up hold of V1 and V2 at VCM until the bias has settled |
 | biquad | circuits/biquad.sp | the tile |
 | dpccii model | model/dpccii.va | Verilog-A model of one conveyor, compiled by OpenVAF |
