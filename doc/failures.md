@@ -107,5 +107,5 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 
 **F39. Codes at N0 = 15 and slow, the diagnosis (review case DR4-13).** A helper's runs in a worktree of commit 87e8e0a (`signoff sim signoff/biquad.toml codes --corner slow --at n0=15 -j 1` and hand decks, /work/runs/dr413, not kept) split F28 in two. On today's tile every code converges by gmin stepping, so the fallback at N = 2 does not occur, and N = 2 reads 13.234 kHz. On the tile of commit 3504e69 the fallback at N = 2 recurs, and it is a solver failure, not a second state: a 10 us supply ramp, a transient from the fallback's snapshot and Newton's method from the normal state all reach 32.864 uA. Nodesets at VCM on IN, X2 to X4 and the five outputs, beside those on V1 and V2, removed every fallback at 41 operating points and moved no converged point by more than 1.01 uV, but they only steer gmin stepping, and the smaller sets that were tried each failed at some other point. They were not kept, since the bode, power, offset, loop, thd, startup_ramp and model benches were not run with them. At N = 6 the fit names a wrong pair. BP's edges put the tile's poles at 39.06 kHz and Q 0.390, with real poles near 18.7 and 81 kHz, and fit orders 3 and 4 read 39.25 and 39.00 kHz. From order 6 on, a doublet just above the lower pole merges with it into a near-real pair at 17.8 to 19.2 kHz, Q 0.501, whose weight is far above the doublet limit because two poles 3% apart have large partial-fraction terms of opposite sign. The 81 kHz pole then stands apart, and the fit takes order 9 at 19.04 kHz, a code ratio of 0.481. An analytic record of that case (real poles at 18.711 and 81.289 kHz, a doublet pole 3% above the lower one with its zero 2% above that) reads 18.99 kHz at order 6 against 39.0 kHz, and stays in the fit's tests as a strict xfail. Neither the fit nor the bench was changed. Weighing close poles together in the doublet test, or failing a fit whose pair disagrees with BP's centre and width, are the proposed fixes.
 
-**F40. The model bench at slow with the hold's bias output (model_alpha, model_f0).** The first form of the start-up hold gave the bias block itself a fifth output qs, so every bench that holds a bias carried the extra cell. In the CI run of commit 44634e8 on a clean clone (2026-12-25, from 10:36) the model bench's conveyor bench of CV4 at a tail of 11.5 steps at slow met a singular matrix during gmin stepping (at an off cell of CV2's tail DAC) and reached a point whose Z port read a conductance of -1.96 uS against about 1 nS in the CI run of commit 87e8e0a. The bench then stopped, so model_alpha and model_f0 gave no value at slow. The cell's load on the bias is a quarter mirror unit, so the point is a different path of gmin stepping, as in F21 and F39, not a change of the circuit's DC state. Fix: the bias block keeps its ports, and the tile instantiates bias_tile, the same core and mirrors with the qs cell, defined in the bias block's file, so the block benches of the bias, the conveyor and the model are again the netlists that passed in the CI run of commit 87e8e0a. The power bench at (1, 15) and tt on that form reads 39.05 us, as before. A design run of the model bench on the earlier form with the cell split out passed CV4's bench at a tail of 11.5 steps at slow and then stopped because signoff took bias_tile from no file. The model bench on the final form was started at slow at the end of the session, and its result is not recorded here.
+**F40. The model bench at slow with the hold's bias output (model_alpha, model_f0).** The first form of the start-up hold gave the bias block itself a fifth output qs, so every bench that holds a bias carried the extra cell. In the CI run of commit 44634e8 on a clean clone (2026-12-25, from 10:36) the model bench's conveyor bench of CV4 at a tail of 11.5 steps at slow met a singular matrix during gmin stepping (at an off cell of CV2's tail DAC) and reached a point whose Z port read a conductance of -1.96 uS against about 1 nS in the CI run of commit 87e8e0a. The bench then stopped, so model_alpha and model_f0 gave no value at slow. The cell's load on the bias is a quarter mirror unit, so the point is a different path of gmin stepping, as in F21 and F39, not a change of the circuit's DC state. Fix: the bias block keeps its ports, and the tile instantiates bias_tile, the same core and mirrors with the qs cell, defined in the bias block's file, so the block benches of the bias, the conveyor and the model are again the netlists that passed in the CI run of commit 87e8e0a. The power bench at (1, 15) and tt on that form reads 39.05 us, as before. A design run of the model bench on the earlier form with the cell split out passed CV4's bench at a tail of 11.5 steps at slow and then stopped because signoff took bias_tile from no file. The model bench on the final form at slow (`signoff sim signoff/biquad.toml model --corner slow -j 1`, /work/runs/por, not kept) completed, with model_alpha at 0.00291 and model_f0 without a value, because the transistor fit at N = 4 names no pair, as in the CI run of commit 87e8e0a.
 
