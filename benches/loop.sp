@@ -85,6 +85,10 @@ XDq1  bq1 bq1 0 0 sg13_lv_nmos w=2u l=8u
 XDq2  bq2 bq2 0 0 sg13_lv_nmos w=2u l=8u
 XDq3  bq3 bq3 0 0 sg13_lv_nmos w=2u l=8u
 XDq4  bq4 bq4 0 0 sg13_lv_nmos w=2u l=8u
+* The tile's bias also feeds the start-up hold from g, so the fixture carries
+* that cell and its sink diode.
+XBQS  g vcas vdd bqs vdd 0  bias_cell k=0.25
+XDqs  bqs bqs 0 0 sg13_lv_nmos w=1u l=8u
 
 .option method=gear reltol=1e-4
 .control

@@ -11,7 +11,7 @@ Iin   vcm  src  dc 0
 .option method=gear reltol=1e-4
 .control
 tran 0.1u 600u 0 0.5u
-write power.raw i(vdd) v(vdd) v(xt.xo.xh.r)
+write power.raw i(vdd) v(vdd) v(hold)
 
 * low-pass DC current at zero input, out of the lp pin
 let lp_end = i(vlp)[length(i(vlp))-1] * 1e9

@@ -33,7 +33,7 @@ let settle = (tout - 1e-3) * (tout gt 1e-3) * 1e6
 let idd    = iw * 1e6
 let drift  = abs(2 * (iw2 - iw1) / iw * 100)
 let lpdc   = i(vlp)[length(i(vlp))-1] * 1e9
-let rend   = v(xt.xo.xh.r)[length(v(xt.xo.xh.r))-1] * 1e3
+let rend   = v(hold)[length(v(hold))-1] * 1e3
 let vhi    = v(vdd)[length(v(vdd))-1]
 set vh = "$&vhi"
 echo "idd_ramp_ua = $&idd"
@@ -60,7 +60,7 @@ let settle = tout * 1e6
 let idd    = jw * 1e6
 let drift  = abs(2 * (jw2 - jw1) / jw * 100)
 let lpdc   = i(vlp)[length(i(vlp))-1] * 1e9
-let rend   = v(xt.xo.xh.r)[length(v(xt.xo.xh.r))-1] * 1e3
+let rend   = v(hold)[length(v(hold))-1] * 1e3
 echo "idd_zero_ua = $&idd"
 echo "settle_zero_us = $&settle"
 echo "drift_zero_pct = $&drift"

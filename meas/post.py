@@ -27,7 +27,7 @@ from meas import MeasurementError, biquad, ccii, loop, power, rawfile, thd
 # bench settings
 # ---------------------------------------------------------------------------
 RAMP_END        = 10e-6    # s, supply ramp of the power bench
-HOLD_GATE       = "v(xt.xo.xh.r)"   # start-up hold gate in the tile
+HOLD_GATE       = "v(hold)"  # start-up hold gate probe
 FIT_SHOWN       = (1, 2, 3, 15)   # codes whose fitted poles are printed
 INPUT_PEAK      = 100.0    # nA, thd stimulus
 INPUT_TOLERANCE = 0.02     # relative to INPUT_PEAK

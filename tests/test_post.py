@@ -81,7 +81,7 @@ def write_power(directory, release=HOLD_RELEASE):
     gate = vdd * np.clip((release + 5e-6 - t) / 10e-6, 0.0, 1.0)
     write_raw(directory / "power.raw", [raw_plot(
         "Transient Analysis", ["time", "vdd#branch", "v(vdd)",
-                               "v(xt.xo.xh.r)"], [t, -idd, vdd, gate])])
+                               "v(hold)"], [t, -idd, vdd, gate])])
 
 
 def loop_gain(gain, poles):

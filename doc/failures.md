@@ -109,3 +109,5 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 
 **F40. The model bench at slow with the hold's bias output (model_alpha, model_f0).** The first form of the start-up hold gave the bias block itself a fifth output qs, so every bench that holds a bias carried the extra cell. In the CI run of commit 44634e8 on a clean clone (2026-12-25, from 10:36) the model bench's conveyor bench of CV4 at a tail of 11.5 steps at slow met a singular matrix during gmin stepping (at an off cell of CV2's tail DAC) and reached a point whose Z port read a conductance of -1.96 uS against about 1 nS in the CI run of commit 87e8e0a. The bench then stopped, so model_alpha and model_f0 gave no value at slow. The cell's load on the bias is a quarter mirror unit, so the point is a different path of gmin stepping, as in F21 and F39, not a change of the circuit's DC state. Fix: the bias block keeps its ports, and the tile instantiates bias_tile, the same core and mirrors with the qs cell, defined in the bias block's file, so the block benches of the bias, the conveyor and the model are again the netlists that passed in the CI run of commit 87e8e0a. The power bench at (1, 15) and tt on that form reads 39.05 us, as before. A design run of the model bench on the earlier form with the cell split out passed CV4's bench at a tail of 11.5 steps at slow and then stopped because signoff took bias_tile from no file. The model bench on the final form at slow (`signoff sim signoff/biquad.toml model --corner slow -j 1`, /work/runs/por, not kept) completed, with model_alpha at 0.00291 and model_f0 without a value, because the transistor fit at N = 4 names no pair, as in the CI run of commit 87e8e0a.
 
+
+**F41. The bias loop's row after bias_tile (stability_bias).** The landing CI of commit 1636201 failed on stability_bias alone: signoff judged the row as one about the bias block, and the loop bench no longer held that block, since the tile instantiates bias_tile (F40). Every other failed item was on the pending list. The bias loop's fixture in the loop bench is built from the bias core and mirrors and did not carry the hold's qs cell that the tile's bias has on its driver gate. Fix: the row names bias_tile, whose loop it measures, and the fixture carries the qs cell with its sink diode, so it loads g as the tile does. The limit is unchanged. The loop bench at slow on that form (`signoff sim signoff/biquad.toml loop --corner slow -j 1`, /work/runs/s11/loop_slow, not kept) reads the bias loop's margin as 64.21 deg against 64.17 deg in the CI run of commit 0430058, and the other margins as 57.80, 61.42, 78.84 and 62.29 deg.
