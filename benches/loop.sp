@@ -95,11 +95,26 @@ XDqs  bqs bqs 0 0 sg13_lv_nmos w=1u l=8u
 * Per loop, pass 1 has its voltage probe on and pass 2 its current probe. v
 * is the driving node's voltage and i the current from the gate side into
 * the driving node through the 0 V source.
+*
+* The start-up hold must be off at each code pair's operating point, as in
+* the bode bench, so the largest gate voltage is printed. The const plot
+* keeps it across destroy.
+setplot const
+let hold_max = 0
 
 * ----------------------------------------------------------------------------
 * (N, 15): summer with the bias loop, CV4
 * ----------------------------------------------------------------------------
 save x1 x2 x3 x4 go vp1#branch vp2#branch vp3#branch vp4#branch vpb#branch
+save xt.xt.xh.r
+op
+let hop = abs(v(xt.xt.xh.r)) * 1e3
+set opplot = $curplot
+setplot const
+let hop = {$opplot}.hop
+if hop > hold_max
+  let hold_max = hop
+end
 
 alter @vp1[acmag] = 1
 alter @vpb[acmag] = 1
@@ -150,6 +165,15 @@ destroy all
 alterparam dtile = 8
 reset
 save x1 x2 x3 x4 go vp1#branch vp2#branch vp3#branch vp4#branch vpb#branch
+save xt.xt.xh.r
+op
+let hop = abs(v(xt.xt.xh.r)) * 1e3
+set opplot = $curplot
+setplot const
+let hop = {$opplot}.hop
+if hop > hold_max
+  let hold_max = hop
+end
 
 alter @vp2[acmag] = 1
 ac dec 50 1k 100meg
@@ -189,6 +213,15 @@ destroy all
 alterparam dtile = 1
 reset
 save x1 x2 x3 x4 go vp1#branch vp2#branch vp3#branch vp4#branch vpb#branch
+save xt.xt.xh.r
+op
+let hop = abs(v(xt.xt.xh.r)) * 1e3
+set opplot = $curplot
+setplot const
+let hop = {$opplot}.hop
+if hop > hold_max
+  let hold_max = hop
+end
 
 alter @vp2[acmag] = 1
 ac dec 50 1k 100meg
@@ -229,6 +262,15 @@ alterparam ntile = 1
 alterparam dtile = 15
 reset
 save x1 x2 x3 x4 go vp1#branch vp2#branch vp3#branch vp4#branch vpb#branch
+save xt.xt.xh.r
+op
+let hop = abs(v(xt.xt.xh.r)) * 1e3
+set opplot = $curplot
+setplot const
+let hop = {$opplot}.hop
+if hop > hold_max
+  let hold_max = hop
+end
 
 alter @vp4[acmag] = 1
 ac dec 50 1k 100meg
@@ -245,5 +287,6 @@ let v2 = v(x4)
 let i2 = -i(vp4)
 write loop_cv4_n01.raw v1 i1 v2 i2
 destroy all
+echo "hold_op_mv = $&hold_max"
 .endc
 .end

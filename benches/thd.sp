@@ -20,5 +20,9 @@ let tstop = 10/ftone
 alter @iin[sin] = [ 0 100n $&ftone ]
 tran $&tstep $&tstop 0 $&tstep
 write thd.raw i(vin) i(vlp)
+
+* start-up hold off from the operating point on
+let hold_mv = vecmax(abs(v(hold))) * 1e3
+echo "hold_max_mv = $&hold_mv"
 .endc
 .end

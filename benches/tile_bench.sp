@@ -15,5 +15,11 @@ XT in lp bp hp br ap nf3 nf2 nf1 nf0 nd3 nd2 nd1 nd0 vcm iref vdd 0  biquad
 * snapshot drawing 418 uA as the operating point. That snapshot is no
 * second state: a supply ramp starts into the normal state, and a transient
 * from the snapshot returns to it within 100 us. The nodesets start V1 and
-* V2 at VCM, where the loop holds them, and Newton then converges directly.
-.nodeset v(xt.xo.v1)={vdd/2} v(xt.xo.v2)={vdd/2}
+* V2 at VCM, where the loop holds them.
+* Gmin stepping still runs, and the start only steers its path. With V1 and
+* V2 alone it failed at other codes and samples (design failures, F28, F38
+* and F39), and the transient fallback then leaves the start-up hold
+* engaged. IN and the outputs also sit at VCM at DC, and the transistor
+* tile's fixture adds its X nodes, which the model tile does not have.
+.nodeset v(xt.xo.v1)={vdd/2} v(xt.xo.v2)={vdd/2} v(in)={vdd/2}
+.nodeset v(lp)={vdd/2} v(bp)={vdd/2} v(hp)={vdd/2} v(br)={vdd/2} v(ap)={vdd/2}

@@ -966,12 +966,18 @@ without it (design failures, F40).
      - An operating point that ngspice takes from its transient fallback
        leaves r at VDD, since the release takes 20 to 69 us, and ties V1
        and V2 to VCM through a few kohm.
-     - The bode and offset benches print the gate at their operating
-       point, and own rows hold it within 10 mV of VSS.
+     - The bode, offset, codes, loop and thd benches print the gate at
+       their operating points, and own rows hold it within 10 mV of VSS.
+       The tile's bench fixture starts IN, X2 to X4 and the outputs at
+       VCM beside V1 and V2, so that gmin stepping finds the DC point
+       (design failures, F42).
      - bode_hold_off: 0.00027 mV at (8, 8) and tt, 0.0029 mV at (15, 1)
-       and fast. offset_hold_off at slow over 30 seeds: see F38. The
-       codes, loop and thd benches do not print the gate yet, and stand
-       in signoff/pending under sh3_fallback_hold.
+       and fast. offset_hold_off at slow over 30 seeds failed on one
+       sample (F38) and reads at most 3.3e-5 mV with the nodesets, with
+       no sample from the fallback. codes_hold_off, loop_hold_off and
+       thd_hold_off read 3.1e-5 mV at slow, 2.7e-4 mV at tt and 2.7e-4
+       mV at tt (design runs of F42). codes_hold_off has no value at
+       slow, because the codes post stops at N = 4 (signoff/pending).
    * - SH-4
      - minor
      - The plan's evidence was an ideal hold released at 30 us, while the

@@ -102,15 +102,14 @@ def hold_release(time, gate, supply, ramp_end):
     time = check_grid(time, "hold time")
     gate = check_values(gate, time.size, "hold gate").astype(float)
     supply = check_values(supply, time.size, "hold supply").astype(float)
-    high = gate > 0.5 * supply
+    level = 0.5 * supply
+    high = gate > level
     if not np.any(high):
         raise MeasurementError("start-up hold never engaged")
     if high[-1]:
         raise MeasurementError("start-up hold still engaged at the run's end")
     last = np.nonzero(high)[0][-1]
-    level = 0.5 * supply
     a = gate[last] - level[last]
     b = gate[last + 1] - level[last + 1]
     released = time[last] + (time[last + 1] - time[last]) * a / (a - b)
     return float(released - ramp_end), float(gate[-1])
-

@@ -8,4 +8,3 @@
 
 * The model tile has no start-up hold, so its gate probe reads 0 V.
 Vhold hold 0  0
-

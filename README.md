@@ -97,7 +97,7 @@ The project's own rows, from the same run, are given below.
 | X-stage idle over tail current, N = 15 | 1.177 to 1.438 | 1.282 | 1.212 | 1.307 |
 | model's worst bit weight, \|alpha - 1\| | at most 0.02 | 0.0039 | 0.0029 | 0.0030 |
 
-The main loop's leftover damping grows from tt to fast by several times its window, because each follower's bandwidth does not track the MIM capacitance (lontar-biquad design failures, F19 and F25). At (15, 1) the loop therefore reaches Q = 62.8 at fast. The summer's lag no longer fills the notches at (15, 1): CV3's BR and AP copies take the same lag through gate resistors, and capacitors from CV3's and CV4's gates lead HP and -i_d (F32). The summer offset reads 0.948 mV, as in the CI run of commit d53c188, against 0.864 mV on commit 3504e69, with no change of the summer, and signoff notes that some operating points of the offset and loop benches came from ngspice's transient fallback. The conveyor cell's own run passes DRC, LVS, extraction and its planted layout fault (CI log). Its stability row reads the margins above and is judged on the schematic only, since the loop bench also holds blocks that are not drawn.
+The main loop's leftover damping grows from tt to fast by several times its window, because each follower's bandwidth does not track the MIM capacitance (lontar-biquad design failures, F19 and F25). At (15, 1) the loop therefore reaches Q = 62.8 at fast. The summer's lag no longer fills the notches at (15, 1): CV3's BR and AP copies take the same lag through gate resistors, and capacitors from CV3's and CV4's gates lead HP and -i_d (F32). The summer offset reads 0.948 mV, as in the CI run of commit d53c188, against 0.864 mV on commit 3504e69, with no change of the summer, and signoff notes that some operating points of the offset and loop benches came from ngspice's transient fallback. With the start-up hold that fallback left the hold engaged in one offset sample, and the nodesets of F42 now lead every offset sample and every code to its DC point, where the summer offset reads 0.854 mV (design run, F42). The conveyor cell's own run passes DRC, LVS, extraction and its planted layout fault (CI log). Its stability row reads the margins above and is judged on the schematic only, since the loop bench also holds blocks that are not drawn.
 
 Further design runs outside CI, each made once with the project's decks, are given below. Folders under /work are outside the repository and not kept with it.
 

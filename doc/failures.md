@@ -111,3 +111,17 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 
 
 **F41. The bias loop's row after bias_tile (stability_bias).** The landing CI of commit 1636201 failed on stability_bias alone: signoff judged the row as one about the bias block, and the loop bench no longer held that block, since the tile instantiates bias_tile (F40). Every other failed item was on the pending list. The bias loop's fixture in the loop bench is built from the bias core and mirrors and did not carry the hold's qs cell that the tile's bias has on its driver gate. Fix: the row names bias_tile, whose loop it measures, and the fixture carries the qs cell with its sink diode, so it loads g as the tile does. The limit is unchanged. The loop bench at slow on that form (`signoff sim signoff/biquad.toml loop --corner slow -j 1`, /work/runs/s11/loop_slow, not kept) reads the bias loop's margin as 64.21 deg against 64.17 deg in the CI run of commit 0430058, and the other margins as 57.80, 61.42, 78.84 and 62.29 deg.
+
+**F42. Operating points from the transient fallback (offset_hold_off, review finding SH-3).** With nodesets on V1 and V2 alone, gmin stepping still failed at some codes and samples, and ngspice's transient fallback then left the start-up hold engaged: sample 27 of the offset bench at slow read a gate of 1080 mV (F38), and in the landing CI of commit 1636201 the codes bench at slow and N0 = 8 took N = 4 from the fallback and read a code ratio of 467. Fix: the tile's bench fixture also starts IN, X2 to X4 and the five outputs at VCM, the set that F39's diagnosis had shown to remove every fallback at 41 operating points. The nodesets only steer gmin stepping, which still runs. The codes, loop and thd benches now print the hold's gate as the bode and offset benches do, the largest over each run's operating points (over the whole run for thd), and own rows hold it at most 10 mV. Design runs on that form (`signoff sim signoff/biquad.toml BENCH --corner C -j 1`, /work/runs/s11, not kept) read:
+
+| bench, corner | result |
+|---|---|
+| offset, slow, (1, 8), 30 seeds | no sample took the fallback, gate at most 3.3e-5 mV, summer offset sigma 0.854 mV |
+| codes, slow, N0 = 8 | no code took the fallback, gate 3.1e-5 mV, the fit names no pair at N = 4 as in the CI run of commit 87e8e0a |
+| bode, slow | figures as in the CI run of commit 1636201, gate 3.1e-5 mV |
+| loop, tt | margins as in that CI run, gate 2.7e-4 mV |
+| thd, tt | -73.78 dBc, gate 2.7e-4 mV |
+| power, tt, (1, 15) | start-up 39.05 us, release 31.52 us, as before |
+| model, tt | f0 agreement 0.652% and worst bit weight 0.0039, as before. The model tile has no X nodes, so those three nodesets sit in the transistor tile's fixture |
+
+The summer offset's sigma rises from 0.825 to 0.854 mV, because sample 27 now counts at its DC solution. The codes bench's own post stops at N = 4 at slow, so signoff takes no figure from that run and codes_hold_off has no value there, although the deck printed 3.1e-5 mV. That row stands in signoff/pending for the cause of code_linearity.
