@@ -125,3 +125,5 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 | model, tt | f0 agreement 0.652% and worst bit weight 0.0039, as before. The model tile has no X nodes, so those three nodesets sit in the transistor tile's fixture |
 
 The summer offset's sigma rises from 0.825 to 0.854 mV, because sample 27 now counts at its DC solution. The codes bench's own post stops at N = 4 at slow, so signoff takes no figure from that run and codes_hold_off has no value there, although the deck printed 3.1e-5 mV. That row stands in signoff/pending for the cause of code_linearity.
+
+**F43. Unit check on the new hold rows (codes_hold_off, loop_hold_off, thd_hold_off).** The CI run of commit f0a7fe1 on a clean clone (2026-12-25, from 15:29) failed loop_hold_off and thd_hold_off at every corner, although each read 0.0029 mV at most against 10 mV: with only an upper bound, signoff takes a figure that far below its bound for one printed in the wrong unit. The bode and offset rows bound the gate on both sides and were not flagged. Fix: the codes, loop and thd benches name the gate's figure as printed, as signoff's message proposes. The limit is unchanged. Every other failed item of that run was on the pending list, and the run was stopped after the biquad configuration's verdict. Its figures are those of the design runs of F42: every offset sample reaches its DC point, the gate reads at most 3.3e-5 mV over the 30 samples, and the summer offset's sigma reads 0.854 mV.
