@@ -127,3 +127,5 @@ Run folders under build/ named in this note are not kept: the machine was shut d
 The summer offset's sigma rises from 0.825 to 0.854 mV, because sample 27 now counts at its DC solution. The codes bench's own post stops at N = 4 at slow, so signoff takes no figure from that run and codes_hold_off has no value there, although the deck printed 3.1e-5 mV. That row stands in signoff/pending for the cause of code_linearity.
 
 **F43. Unit check on the new hold rows (codes_hold_off, loop_hold_off, thd_hold_off).** The CI run of commit f0a7fe1 on a clean clone (2026-12-25, from 15:29) failed loop_hold_off and thd_hold_off at every corner, although each read 0.0029 mV at most against 10 mV: with only an upper bound, signoff takes a figure that far below its bound for one printed in the wrong unit. The bode and offset rows bound the gate on both sides and were not flagged. Fix: the codes, loop and thd benches name the gate's figure as printed, as signoff's message proposes. The limit is unchanged. Every other failed item of that run was on the pending list, and the run was stopped after the biquad configuration's verdict. Its figures are those of the design runs of F42: every offset sample reaches its DC point, the gate reads at most 3.3e-5 mV over the 30 samples, and the summer offset's sigma reads 0.854 mV.
+
+**F44. The conveyor's configuration after the start-up hold (ccii stability).** In the CI run of commit 00a4d49 on a clean clone (2026-12-25, from 16:14) the biquad configuration ended open with every failed item on the pending list, and its planted faults passed. The ccii configuration failed: its loop bench stopped on an unknown subcircuit, because that configuration named the tile's schematic blocks as they were before the start-up hold and did not name bias_tile or the hold. Fix: both are named, from the bias block's file and the hold's file. The run was stopped while it made the codes map.
