@@ -780,6 +780,12 @@ values within the plan and were not reviewed again.
      - None.
      - power at tt, locked row power (at most 60 uA): 59.12 uA,
        met.
+   * - DOC-1
+     - low
+     - Documents called code linearity and f0(1) met at fast inside the
+       2.14% fit order spread, left f0 undefined and called (15, 1) valid.
+     - Withdrawn, f0 defined, (15, 1) limited.
+     - README section 3, datasheet sections 3 and 5.
 
 9 Review of the model plan
 ==========================

@@ -43,6 +43,10 @@ STARTUP_PAIR = (15, 8)
 POWER_PAIRS  = ((15, 8), (1, 15))
 MAP_Q_MARK   = 0.15             # relative Q error that marks a map pair
 
+# The crossed-corner run behind the datasheet's limit on (15, 1).
+XING_RUN = ("design run of the bode bench at the crossed corner x_ff_low, "
+            "commit 70807b8")
+
 # Benches whose decks hold no ccii, so their rows are schematic only.
 SCHEMATIC_BENCHES = {"bias"}
 
@@ -340,6 +344,37 @@ def _fmt(value):
     return f"{value:.3g}"
 
 
+def _margin_pct(value, spec):
+    """Distance from value to the nearer limit, in percent of value."""
+    return 100.0 * min(value - spec["min"], spec["max"] - value) / value
+
+
+def not_shown_met(codes, rows):
+    """A sentence for each corner where f0(1) moves over the judged fit
+    orders by more than the margin of code linearity or of f0(1)."""
+    limits = {row["name"]: row for row in rows}
+    lines = []
+    for corner, f in codes.items():
+        keys = ("ratio_worst", "f0_n1_khz", "fit_n01_order", "fit_n01_spread_pct")
+        if not all(key in f for key in keys):
+            continue
+        spread = f["fit_n01_spread_pct"]
+        within = [words for words, key, row in (
+                      ("code linearity", "ratio_worst", "code_linearity"),
+                      ("f0(1)",          "f0_n1_khz",   "f0_n1"))
+                  if spread > _margin_pct(f[key], limits[row])]
+        if not within:
+            continue
+        lines.append(
+            f"At {corner} the order-{f['fit_n01_order']:.0f} fit at N = 1 "
+            f"reads a worst ratio of {_fmt(f['ratio_worst'])} and f0(1) of "
+            f"{_fmt(f['f0_n1_khz'])} kHz, but f0(1) moves by {spread:.2f}% "
+            f"over the judged fit orders (cr17_order_spread), more than the "
+            f"margin of {' and of '.join(within)}, so {corner} is not shown "
+            f"met for {' and '.join(within)}.")
+    return lines
+
+
 def power_table(spec, key):
     """One power bench figure by corner and code pair, or its absence."""
     rows = []
@@ -485,6 +520,13 @@ def build(args):
         "oscillation near 79 kHz with 4.9 uA peak to peak on LP (lontar-biquad "
         "design review, the finding on invalid codes). N = 0 leaves C2 "
         "without a driver. IREF is 1 uA.")
+    q15 = [v for r, c, w, v, u in values if r == "q_n15_n0_1" and c == "fast"]
+    if len(q15) != 1:
+        raise MeasurementError("values hold no single q_n15_n0_1 at fast")
+    sheet.text(
+        f"At N0 = 1 the loop's leftover damping raises Q above N/N0 at fast "
+        f"({_fmt(q15[0])} at (15, 1)), and at (15, 1) the tile oscillates at "
+        f"fast process, 70 C and 1.08 V ({XING_RUN}).")
 
     # 4 results -------------------------------------------------------------
     sheet.title("Results")
@@ -550,6 +592,11 @@ def build(args):
                   _fmt(f["f0_n15_khz"]) if "f0_n15_khz" in f else "no value",
                   _fmt(f["ratio_worst"]) if "ratio_worst" in f else "no value")
                  for c, f in codes.items()])
+    sheet.text("f0 and Q are those of the dominant pole pair, from one "
+               "rational fit of LP, BP and HP. At Q well below 1/2, BP's "
+               "peak and the |HP| = |LP| crossing do not give f0.")
+    for line in not_shown_met(codes, rows):
+        sheet.text(line)
 
     # 6 bode ----------------------------------------------------------------
     sheet.title("Frequency response")

@@ -119,3 +119,39 @@ def test_bench_figure_needs_both_codes(tmp_path):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("settle_us = 27.0\n")
     assert datasheet.bench_figure(tmp_path, row, "fast") is None
+
+
+# ---------------------------------------------------------------------------
+# fit order spread against the margins of code linearity and f0(1)
+# ---------------------------------------------------------------------------
+LIMIT_ROWS = [{"name": "code_linearity", "min": 0.97, "max": 1.03},
+              {"name": "f0_n1",          "min": 6.5,  "max": 16}]
+
+
+def _codes(ratio, f0, spread):
+    return {"ratio_worst": ratio, "f0_n1_khz": f0, "fit_n01_order": 5,
+            "fit_n01_spread_pct": spread}
+
+
+def test_spread_within_both_margins_says_nothing():
+    assert datasheet.not_shown_met({"tt": _codes(0.980, 9.63, 0.32)},
+                                   LIMIT_ROWS) == []
+
+
+def test_spread_beyond_both_margins_names_both():
+    lines = datasheet.not_shown_met({"fast": _codes(0.974, 15.81, 2.14)},
+                                    LIMIT_ROWS)
+    assert len(lines) == 1
+    assert "2.14%" in lines[0]
+    assert "fast is not shown met for code linearity and f0(1)" in lines[0]
+
+
+def test_spread_beyond_one_margin_names_that_row():
+    lines = datasheet.not_shown_met({"fast": _codes(1.00, 15.9, 1.0)},
+                                    LIMIT_ROWS)
+    assert lines and lines[0].endswith("not shown met for f0(1).")
+
+
+def test_corner_without_a_pair_at_n1_says_nothing():
+    assert datasheet.not_shown_met({"slow": {"f0_n15_khz": 96.9}},
+                                   LIMIT_ROWS) == []

@@ -58,8 +58,8 @@ The table gives the figures of the specification's rows from the CI run of commi
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| code linearity, N0 = 8 | 1 +- 0.03 | 0.980 | no value | 0.974 |
-| f0 at N = 1, N0 = 8 | 6.5 to 16 kHz | 9.63 kHz | no value | 15.81 kHz |
+| code linearity, N0 = 8 | 1 +- 0.03 | 0.980 | no value | 0.974, not shown met |
+| f0 at N = 1, N0 = 8 | 6.5 to 16 kHz | 9.63 kHz | no value | 15.81 kHz, not shown met |
 | Q at N = N0 = 8 | 1 +- 0.15 | 0.997 | 0.982 | 1.039 |
 | response error at (8, 8) | at most 0.25 | 0.123 | 0.094 | 0.216 |
 | response error at (1, 8), (1, 15), (15, 8), (15, 15) | at most 0.25 | 0.041, 0.024, 0.144, 0.132 | not run | not run |
@@ -71,7 +71,7 @@ The table gives the figures of the specification's rows from the CI run of commi
 | CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 2.67, 1.87, 1.24, 1.06% | not a row | not a row |
 | model f0 agreement, N = 1, 4, 15 | at most 3% | 0.63% | no value | 1.01% |
 
-At slow the transistor fit at N = 4 names no pair, because a pole on the class-AB gate gn lies within twice the pair's upper pole, so code linearity, f0(1) and the model's agreement give no value there (lontar-biquad design failures, F14 and F33). In the same run the model reads f0 within 0.78% of the transistors at N = 1 and 15 at slow, and f0(1) at slow reads 6.58 kHz on transistors, which the row f0_n1 cannot use while N = 4 has no value. The stretch rows are missed: the supply current is 59.12 uA against 30 uA, and code linearity has no value at slow. The planted faults, the AP path without its inverter, a BR copy 20% low and bit 2 of a CSN output at half width, each fail their row in the same run.
+f0 and Q are those of the dominant pole pair, from one rational fit of LP, BP and HP. At Q well below 1/2, BP's peak and the |HP| = |LP| crossing do not give f0. At fast the order-5 fit reads 0.974, but f0(1) moves by 2.14% over the judged fit orders (cr17_order_spread), more than the margin of either row, so fast is not shown met. At slow the transistor fit at N = 4 names no pair, because a pole on the class-AB gate gn lies within twice the pair's upper pole, so code linearity, f0(1) and the model's agreement give no value there (lontar-biquad design failures, F14 and F33). In the same run the model reads f0 within 0.78% of the transistors at N = 1 and 15 at slow, and f0(1) at slow reads 6.58 kHz on transistors, which the row f0_n1 cannot use while N = 4 has no value. The stretch rows are missed: the supply current is 59.12 uA against 30 uA, and code linearity has no value at slow. The planted faults, the AP path without its inverter, a BR copy 20% low and bit 2 of a CSN output at half width, each fail their row in the same run.
 
 The project's own rows, from the same run, are given below.
 
@@ -110,7 +110,7 @@ Further design runs outside CI, each made once with the project's decks, are giv
 | weights with Z held off VCM at slow (dz = -0.2, 0, +0.12, +0.13, +0.2 V) | 0.09% at 0 V, -2.2% at +0.12 V, -49% at +0.13 V, -56.6% at +0.2 V (F30, F34) |
 | THD at (8, 8), slow, 30 fixed seeds (commit 3504e69) | -83.3 to -66.8 dBc, sigma 4.1 dB |
 | bode at (8, 8) at the crossed corners x_ss_fastpass, x_ff_low and x_ff_slowpass (benches/crossings.toml, commit 3504e69) | Q 1.037, 1.050 and 0.992, response error 0.233, 0.225 and 0.064 |
-| bode at (15, 1) at x_ff_low (commit 3504e69) | the fitted pair lies in the right half-plane, the tile oscillates |
+| bode at (15, 1) at x_ff_low (commit 3504e69, and `signoff sim benches/crossings.toml bode --corner x_ff_low --at n=15 --at n0=1 -j 1` on commit 70807b8, 2026-12-26) | the fitted pair lies in the right half-plane, the tile oscillates. On 70807b8 the order-3 pair's pole sum reads +1.237e4 rad/s |
 | ccii bench at the three crossed corners (commit 3504e69) | rz 0.972, 0.596 and 0.780 Gohm, offset spread 0.228, 0.723 and 0.343 mV, idle ratio 1.196, 1.223 and 1.326 |
 | loop at the three crossed corners (commit 3504e69) | CV2 62.98, 63.77 and 58.30 deg, summer 64.05, 59.59 and 51.94 deg, CV4 61.33, 60.17 and 55.07 deg |
 | power at (1, 15) for 3 ms at tt and slow (commit 3504e69) | settles 708 and 846 us after the ramp, with no drift left |
@@ -118,7 +118,7 @@ Further design runs outside CI, each made once with the project's decks, are giv
 | `make bode` and `make model-check CORNER=tt` on a fresh clone of commit bb51c70 with an empty HOME (2026-12-25) | exit 0 each. Q 0.997 and response error 0.123 at (8, 8). The model reads f0 within 0.631, 0.449 and 0.297% of the transistors at N = 1, 4 and 15, N0 = 8 |
 | `make extract CORES=2` on commit 3504e69 | exit 0: DRC, LVS and extraction pass, area 75,702 um2 |
 
-The crossed-corner runs predate this issue's tile changes and were not repeated. What is not met or not built stands in signoff/pending, which CI prints, each row with its best figure. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
+The crossed-corner runs predate the tile's later changes and were not repeated, except bode at (15, 1) at x_ff_low: on today's tile its fitted pair still lies in the right half-plane, so the tile oscillates there and that case still fails. What is not met or not built stands in signoff/pending, which CI prints, each row with its best figure. The lontar-biquad design review lists the review findings with the run that covers each, and the lontar-biquad design failures note lists the failures and attempts.
 
 ## 4 Drawn core
 

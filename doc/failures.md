@@ -8,8 +8,8 @@ The table counts the recorded attempts at each row that was missed at least once
 
 | row | attempts | worst figure now | state | failures |
 |---|---|---|---|---|
-| code_linearity | 7 | no value at slow, 0.974 at fast | no value at slow | F1, F12, F13, F14, F25, F33, F37 |
-| f0_n1 | 4 | no value at slow | no value at slow | F13, F25, F33, F37 |
+| code_linearity | 7 | no value at slow, 0.974 at fast | no value at slow, not shown met at fast (cr17_order_spread) | F1, F12, F13, F14, F25, F33, F37 |
+| f0_n1 | 4 | no value at slow, 15.81 kHz at fast | no value at slow, not shown met at fast (cr17_order_spread) | F13, F25, F33, F37 |
 | model_f0 | 1 | no value at slow, 1.01% at fast | no value at slow, for the cause of f0_n1 | F33, F37 |
 | damping_8_8 | 5 | 0.0379 at fast | missed | F17, F19, F25, F32 |
 | damping_15_1 | 5 | 0.0508 at fast | missed | F17, F19, F25, F32 |
