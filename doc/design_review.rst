@@ -783,7 +783,7 @@ values within the plan and were not reviewed again.
    * - DOC-1
      - low
      - Documents called code linearity and f0(1) met at fast inside the
-       2.14% fit order spread, left f0 undefined and called (15, 1) valid.
+       fit order spread, left f0 undefined and called (15, 1) valid.
      - Withdrawn, f0 defined, (15, 1) limited.
      - README section 3, datasheet sections 3 and 5.
 

@@ -71,7 +71,7 @@ The table gives the figures of the specification's rows from the CI run of commi
 | CSN bit 0 to 3 weight, 3 sigma of 30 samples | +- 4% | 2.67, 1.87, 1.24, 1.06% | not a row | not a row |
 | model f0 agreement, N = 1, 4, 15 | at most 3% | 0.63% | no value | 1.01% |
 
-f0 and Q are those of the dominant pole pair, from one rational fit of LP, BP and HP. At Q well below 1/2, BP's peak and the |HP| = |LP| crossing do not give f0. At fast the order-5 fit reads 0.974, but f0(1) moves by 2.14% over the judged fit orders (cr17_order_spread), more than the margin of either row, so fast is not shown met. At slow the transistor fit at N = 4 names no pair, because a pole on the class-AB gate gn lies within twice the pair's upper pole, so code linearity, f0(1) and the model's agreement give no value there (lontar-biquad design failures, F14 and F33). In the same run the model reads f0 within 0.78% of the transistors at N = 1 and 15 at slow, and f0(1) at slow reads 6.58 kHz on transistors, which the row f0_n1 cannot use while N = 4 has no value. The stretch rows are missed: the supply current is 59.12 uA against 30 uA, and code linearity has no value at slow. The planted faults, the AP path without its inverter, a BR copy 20% low and bit 2 of a CSN output at half width, each fail their row in the same run.
+f0 and Q are those of the dominant pole pair, from one rational fit of LP, BP and HP. At Q well below 1/2, BP's peak and the |HP| = |LP| crossing do not give f0. At fast the order-5 fit reads 0.974, but f0(1) moves by 1.55% over the judged fit orders (cr17_order_spread, `signoff run signoff/biquad.toml` on commit 4ef2c63), more than the margin of either row, so fast is not shown met. At slow the transistor fit at N = 4 names no pair, because a pole on the class-AB gate gn lies within twice the pair's upper pole, so code linearity, f0(1) and the model's agreement give no value there (lontar-biquad design failures, F14 and F33). In the same run the model reads f0 within 0.78% of the transistors at N = 1 and 15 at slow, and f0(1) at slow reads 6.58 kHz on transistors, which the row f0_n1 cannot use while N = 4 has no value. The stretch rows are missed: the supply current is 59.12 uA against 30 uA, and code linearity has no value at slow. The planted faults, the AP path without its inverter, a BR copy 20% low and bit 2 of a CSN output at half width, each fail their row in the same run.
 
 The project's own rows, from the same run, are given below.
 
@@ -103,7 +103,7 @@ Further design runs outside CI, each made once with the project's decks, are giv
 
 | run | figure |
 |---|---|
-| weights, 300 samples at tt on the extracted ccii (`make weights300 CORES=8` on a clean clone of commit 0430058, 2026-12-25, which runs `signoff sim signoff/biquad.toml weights --corner tt --samples 300`) | 3 sigma of bits 0 to 3 about the mean: 2.40, 1.84, 1.25, 0.97%. Mean plus 3 sigma: 2.42, 1.89, 1.29, 1.02%. Worst sample of bit 0: 3.26%. The same figures as the run on commit 4ef8051 |
+| weights, 300 samples at tt on the extracted ccii (`make weights300 CORES=8` on a clean clone of commit 0430058, 2026-12-25, which runs `signoff sim signoff/biquad.toml weights --corner tt --samples 300`) | 3 sigma of bits 0 to 3 about the mean: 2.40, 1.84, 1.25, 0.97%. Mean plus 3 sigma: 2.42, 1.89, 1.29, 1.02%. Worst sample of bit 0: 3.26%. The same figures as the run on commit 4ef8051, and as the repeat on commit 70807b8 (`make weights300 CORES=6` on a clean clone, 2026-12-26), which the datasheet quotes |
 | model bench at tt, slow and fast (`signoff sim signoff/biquad.toml model --corner C -j 1`, commit 533bc28 before the tile's copy lag, and commit 2098966 at tt) | f0 agreement 0.68, no value and 1.03% on 533bc28, 0.63% at tt on 2098966. At slow the model reads 6.58, 26.13 and 96.92 kHz at N = 1, 4 and 15 against 6.53, no pair and 96.85 kHz |
 | `make codes-map CORNER=tt` in the CI run of commit 0430058, as on commit 309d704 | all 225 pairs fitted, 11 marked (Q more than 15% off N/N0, all at N0 = 1). Checks against transistors: f0 within 0.47% at (1, 1), (1, 15), (8, 4) and (15, 1), Q within 0.6% except 6.9% at (15, 1) |
 | offset at (1, 15), slow, 30 seeds (commit 4ef8051) | sigma 0.881 mV, V2 up to 148 mV above VCM (F30) |
