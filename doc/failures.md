@@ -129,3 +129,5 @@ The summer offset's sigma rises from 0.825 to 0.854 mV, because sample 27 now co
 **F43. Unit check on the new hold rows (codes_hold_off, loop_hold_off, thd_hold_off).** The CI run of commit f0a7fe1 on a clean clone (2026-12-25, from 15:29) failed loop_hold_off and thd_hold_off at every corner, although each read 0.0029 mV at most against 10 mV: with only an upper bound, signoff takes a figure that far below its bound for one printed in the wrong unit. The bode and offset rows bound the gate on both sides and were not flagged. Fix: the codes, loop and thd benches name the gate's figure as printed, as signoff's message proposes. The limit is unchanged. Every other failed item of that run was on the pending list, and the run was stopped after the biquad configuration's verdict. Its figures are those of the design runs of F42: every offset sample reaches its DC point, the gate reads at most 3.3e-5 mV over the 30 samples, and the summer offset's sigma reads 0.854 mV.
 
 **F44. The conveyor's configuration after the start-up hold (ccii stability).** In the CI run of commit 00a4d49 on a clean clone (2026-12-25, from 16:14) the biquad configuration ended open with every failed item on the pending list, and its planted faults passed. The ccii configuration failed: its loop bench stopped on an unknown subcircuit, because that configuration named the tile's schematic blocks as they were before the start-up hold and did not name bias_tile or the hold. Fix: both are named, from the bias block's file and the hold's file. The run was stopped while it made the codes map.
+
+**F45. Run time of the codes bench (code_linearity, f0_n1, codes_hold_off).** The sign-off run of commit 4ef2c63 on a clean clone (2026-12-26, made for the datasheet) stopped the codes bench at slow after signoff's default of 30 minutes, at N = 13, so `make datasheet` found no post log at slow and failed. The runs at tt and fast took 28 and 25 minutes. Cause: since F42 every code solves its operating point twice with dynamic gmin stepping, once for the hold's gate and once inside the ac analysis, 1.5 to 3.3 minutes a code under a full sign-off load. The CI run of commit 70807b8 (2026-12-25) had finished within the limit. Fix: the codes bench may take 60 minutes. No figure or limit changes. Dropping the separate operating point would halve the time, but the ac analysis keeps no DC node voltage to read the gate from, so it stays.
