@@ -130,4 +130,4 @@ The summer offset's sigma rises from 0.825 to 0.854 mV, because sample 27 now co
 
 **F44. The conveyor's configuration after the start-up hold (ccii stability).** In the CI run of commit 00a4d49 on a clean clone (2026-12-25, from 16:14) the biquad configuration ended open with every failed item on the pending list, and its planted faults passed. The ccii configuration failed: its loop bench stopped on an unknown subcircuit, because that configuration named the tile's schematic blocks as they were before the start-up hold and did not name bias_tile or the hold. Fix: both are named, from the bias block's file and the hold's file. The run was stopped while it made the codes map.
 
-**F45. Run time of the codes bench (code_linearity, f0_n1, codes_hold_off).** The sign-off run of commit 4ef2c63 on a clean clone (2026-12-26, made for the datasheet) stopped the codes bench at slow after signoff's default of 30 minutes, at N = 13, so `make datasheet` found no post log at slow and failed. The runs at tt and fast took 28 and 25 minutes. Cause: since F42 every code solves its operating point twice with dynamic gmin stepping, once for the hold's gate and once inside the ac analysis, 1.5 to 3.3 minutes a code under a full sign-off load. The CI run of commit 70807b8 (2026-12-25) had finished within the limit. Fix: the codes bench may take 60 minutes. No figure or limit changes. Dropping the separate operating point would halve the time, but the ac analysis keeps no DC node voltage to read the gate from, so it stays.
+**F45. Run time of the codes bench (code_linearity, f0_n1, codes_hold_off).** The sign-off run of commit 4ef2c63 on a clean clone (2026-12-26, made for the datasheet) stopped the codes bench at slow after signoff's default of 30 minutes, at N = 13, so `make datasheet` found no post log at slow and failed. The runs at tt and fast took 28 and 25 minutes. Cause: since F42 every code solves its operating point twice with dynamic gmin stepping, once for the hold's gate and once inside the ac analysis, 1.5 to 3.3 minutes a code under a full sign-off load. The CI run of commit 70807b8 (2026-12-25) had finished within the limit. Fix: the codes bench may take 60 minutes. The CI run of commit b2a3fd8 on a clean clone (2026-12-26, from 05:25) then finished the codes bench at slow in 37 minutes, but stopped the loop bench at tt and slow after 30 minutes, and fast took 28.6 minutes. The loop bench adds an operating point at each of its four code pairs for the hold (F42), and had taken 24 to 27 minutes in the run of 4ef2c63. Its rows stability, stability_summer, stability_cv3, stability_cv4, stability_bias and loop_hold_off had no value at two corners, so the biquad configuration would have failed, and the run was stopped during the planted faults. Second fix: the loop bench may take 60 minutes in both configurations. The model bench, which took 24 to 25 minutes in that run against its 30, was given 60 too. The codes bench at tt had taken 30 minutes there. No figure or limit changes. Dropping the separate operating point would halve the time, but the ac analysis keeps no DC node voltage to read the gate from, so it stays.
