@@ -103,7 +103,7 @@ Further design runs outside CI, each made once with the project's decks, are giv
 
 | run | figure |
 |---|---|
-| weights, 300 samples at tt on the extracted ccii (`make weights300 CORES=8` on a clean clone of commit 0430058, 2026-12-25, which runs `signoff sim signoff/biquad.toml weights --corner tt --samples 300`) | 3 sigma of bits 0 to 3 about the mean: 2.40, 1.84, 1.25, 0.97%. Mean plus 3 sigma: 2.42, 1.89, 1.29, 1.02%. Worst sample of bit 0: 3.26%. The same figures as the run on commit 4ef8051, and as the repeat on commit 70807b8 (`make weights300 CORES=6` on a clean clone, 2026-12-26), which the datasheet quotes |
+| weights, 300 samples at tt on the extracted ccii (`make weights300 CORES=8` on a clean clone of commit 0430058, 2026-12-25, which runs `signoff sim signoff/biquad.toml weights --corner tt --samples 300`) | 3 sigma of bits 0 to 3 about the mean: 2.40, 1.84, 1.25, 0.97%. Mean plus 3 sigma: 2.42, 1.89, 1.29, 1.02%. Worst sample of bit 0: 3.26%. The same figures as the run on commit 4ef8051, and as the repeat on commit 70807b8 (`make weights300 CORES=6` on a clean clone, 2026-12-26) |
 | model bench at tt, slow and fast (`signoff sim signoff/biquad.toml model --corner C -j 1`, commit 533bc28 before the tile's copy lag, and commit 2098966 at tt) | f0 agreement 0.68, no value and 1.03% on 533bc28, 0.63% at tt on 2098966. At slow the model reads 6.58, 26.13 and 96.92 kHz at N = 1, 4 and 15 against 6.53, no pair and 96.85 kHz |
 | `make codes-map CORNER=tt` in the CI run of commit 0430058, as on commit 309d704 | all 225 pairs fitted, 11 marked (Q more than 15% off N/N0, all at N0 = 1). Checks against transistors: f0 within 0.47% at (1, 1), (1, 15), (8, 4) and (15, 1), Q within 0.6% except 6.9% at (15, 1) |
 | offset at (1, 15), slow, 30 seeds (commit 4ef8051) | sigma 0.881 mV, V2 up to 148 mV above VCM (F30) |
